@@ -1,0 +1,56 @@
+# ============================================================================
+# Makefile  khastack build, simulation and test targets
+# ============================================================================
+
+SHELL      := /bin/bash
+PDK_ROOT   ?= /opt/pdk
+XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+XSCHEM     := xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' --rcfile $(XSCHEMRC)
+BUILD      := build
+CONFIGS    := $(wildcard signoff/*.toml)
+CONFIGS    := $(filter-out %.limits.toml,$(CONFIGS))
+
+LEAVES     := $(basename $(notdir $(wildcard cells/*.sch)))
+LEAF_NETS  := $(addprefix $(BUILD)/cells/,$(addsuffix .spice,$(LEAVES)))
+
+.PHONY: all cells vvp synth seq-check lsu-check sim test clean
+
+all: cells vvp synth
+
+# ---- leaf netlists from xschem
+cells: $(LEAF_NETS)
+
+$(BUILD)/cells/%.spice: cells/%.sch cells/%.sym
+	@mkdir -p $(BUILD)/cells $(HOME)/.xschem
+	cd $(BUILD)/cells && $(XSCHEM) -o $(CURDIR)/$(BUILD)/cells --netlist_filename $*.spice $(CURDIR)/$<
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt"; rm -f $@; exit 1; }
+
+# ---- sequencer: RTL for d_cosim, kit cells for the sleep bench
+SEQ_RTL    := rtl/seq.sv
+KIT_HD     := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+
+vvp: $(BUILD)/seq/seq.vvp
+
+$(BUILD)/seq/seq.vvp: $(SEQ_RTL)
+	@mkdir -p $(BUILD)/seq
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -o $@ -s seq $(SEQ_RTL) \
+	  $(KIT_HD)/primitives.v $(KIT_HD)/sky130_fd_sc_hd.v
+
+synth: $(BUILD)/seq/seq_cells.spice
+
+$(BUILD)/seq/seq_cells.spice: $(SEQ_RTL) rtl/synth.tcl rtl/seq2spice.tcl
+	@mkdir -p $(BUILD)/seq
+	TMPDIR=/tmp yosys -q -c rtl/synth.tcl
+	tclsh rtl/seq2spice.tcl $(BUILD)/seq/seq_syn.v $@
+
+seq-check: $(SEQ_RTL) rtl/seq_check.sv
+	@mkdir -p $(BUILD)/seq
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -o $(BUILD)/seq/seq_check.vvp -s seq_check \
+	  rtl/seq_check.sv $(SEQ_RTL) $(KIT_HD)/primitives.v $(KIT_HD)/sky130_fd_sc_hd.v
+	vvp -n $(BUILD)/seq/seq_check.vvp
+
+lsu-check: cells
+	cd $(BUILD) && ngspice -b $(CURDIR)/benches/lsu_check.sp
+
+clean:
+	rm -rf $(BUILD)
