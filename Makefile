@@ -52,5 +52,15 @@ seq-check: $(SEQ_RTL) rtl/seq_check.sv
 lsu-check: cells
 	cd $(BUILD) && ngspice -b $(CURDIR)/benches/lsu_check.sp
 
+# ---- pattern bench at typical
+sim: all
+	signoff sim signoff/khastack.toml pattern --corner tt
+
+# ---- what CI runs
+test: all
+	tclsh tests/run.tcl
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "---- signoff/pending"; cat signoff/pending; exit $$status
+
 clean:
 	rm -rf $(BUILD)

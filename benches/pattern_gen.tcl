@@ -1,0 +1,315 @@
+#!/usr/bin/env tclsh
+# ============================================================================
+# pattern_gen.tcl  types out the pattern bench deck
+# ============================================================================
+# tclsh benches/pattern_gen.tcl             > benches/pattern.sp
+# tclsh benches/pattern_gen.tcl -fake [-peak PHASE] FLIPS > a stand-in deck
+# The stand-in replays the expected data with FLIPS bits inverted (a list of
+# read:bit pairs) and VMID 60 mV high in the reads of PHASE, so the checks
+# below can be tested without transistors.
+
+set fake  0
+set peak  none
+set flips {}
+if {[llength $argv] >= 1 && [lindex $argv 0] eq "-fake"} {
+    set fake 1
+    set flips [lrange $argv 1 end]
+    if {[lindex $flips 0] eq "-peak"} {
+        set peak  [lindex $flips 1]
+        set flips [lrange $flips 2 end]
+    }
+}
+
+# ---- timing (ns)
+set cycle     50.0
+set high      25.0
+set offset    10.0 ;# EN rises this long after CLK rises
+set setup      2.0
+set hold       2.0
+set edge       0.1
+set sample    24.0 ;# Q is taken just before EN falls
+set t_start  1200.0
+
+# ---- data
+proc checker {word} {
+    # bit b of word w is (b + w) mod 2, so neighbours differ in both directions
+    return [expr {($word % 2) ? 0xAAAA : 0x5555}]
+}
+proc unique {word} {
+    # every word distinct, every bit toggles across words
+    set nibble [expr {$word & 0xF}]
+    set inverse [expr {(~$word) & 0xF}]
+    return [expr {($nibble << 12) | ($inverse << 8) | ($nibble << 4) | $inverse}]
+}
+
+set alternate {0 8 1 9 2 10 3 11 4 12 5 13 6 14 7 15}
+set bursts    {8 9 10 11 12 13 14 15 0 1 2 3 4 5 6 7}
+set scramble  {5 12 3 10 15 0 9 6 1 14 7 2 11 4 13 8}
+
+set ops {}
+foreach w $alternate {lappend ops [list W $w [checker $w] write_checker]}
+foreach w $alternate {lappend ops [list R $w [checker $w] read_alternate]}
+foreach w $bursts    {lappend ops [list W $w [expr {(~[checker $w]) & 0xFFFF}] write_inverse]}
+foreach w $bursts    {lappend ops [list R $w [expr {(~[checker $w]) & 0xFFFF}] read_burst]}
+foreach w $scramble  {lappend ops [list W $w [unique $w] write_unique]}
+foreach w $alternate {lappend ops [list R $w [unique $w] read_unique]}
+lappend ops [list R 3 [unique 3] read_unique]
+
+set reads_before_sleep 0
+foreach op $ops {if {[lindex $op 0] eq "R"} {incr reads_before_sleep}}
+
+# ---- sleep and wake (ns from the end of the active phase)
+set t_active_end [expr {$t_start + [llength $ops] * $cycle}]
+set t_slp_rise   [expr {$t_active_end + 50.0}]
+set t_vddh_fall  [expr {$t_slp_rise + 900.0}]
+set t_vddh_off   [expr {$t_vddh_fall + 100.0}]
+set t_vddh_rise  [expr {$t_vddh_off + 600.0}]
+set t_vddh_on    [expr {$t_vddh_rise + 100.0}]
+set t_slp_fall   [expr {$t_vddh_on + 300.0}]
+set wake_word    5
+set t_resume     [expr {$t_slp_fall + 1000.0}]
+set after_wake   {}
+foreach w $alternate {lappend after_wake [list R $w [unique $w] read_after_wake]}
+set t_end        [expr {$t_resume + [llength $after_wake] * $cycle + 100.0}]
+
+# differing bit between the last read before sleep (word 3) and the wake read
+set wake_bit -1
+for {set b 0} {$b < 16} {incr b} {
+    if {(([unique 3] >> $b) & 1) != (([unique $wake_word] >> $b) & 1)} {set wake_bit $b; break}
+}
+set wake_dir [expr {(([unique $wake_word] >> $wake_bit) & 1) ? "rise" : "fall"}]
+
+# ---- one timed access list: start time, op, word, data, phase
+set accesses {}
+set k 0
+foreach op $ops {
+    lappend accesses [concat [expr {$t_start + $k * $cycle + $offset}] $op]
+    incr k
+}
+set k 0
+foreach op $after_wake {
+    lappend accesses [concat [expr {$t_resume + $k * $cycle + $offset}] $op]
+    incr k
+}
+
+# ---- PWL writer: a list of (time value) breakpoints with finite edges
+proc pwl {points} {
+    global edge
+    set text "PWL("
+    set level [lindex $points 1]
+    append text "0 [lindex $points 1]"
+    foreach {t v} [lrange $points 2 end] {
+        if {$v ne $level} {
+            append text " ${t}n $level [expr {$t + $edge}]n $v"
+            set level $v
+        }
+    }
+    return "$text)"
+}
+proc level {bit} { return [expr {$bit ? "{vdd}" : "0"}] }
+
+# address, data and WE: valid from setup before EN to hold after it, garbage between
+proc bus_points {accesses field bit} {
+    global setup hold high
+    set points {0 0}
+    foreach a $accesses {
+        lassign $a t op word data
+        switch $field {
+            A  {set valid [expr {($word >> $bit) & 1}]}
+            D  {set valid [expr {$op eq "W" ? (($data >> $bit) & 1) : (($bit + $word) % 2)}]}
+            WE {set valid [expr {$op eq "W"}]}
+        }
+        lappend points [expr {$t - $setup}] [level $valid]
+        lappend points [expr {$t + $high + $hold}] [level [expr {!$valid}]]
+    }
+    return $points
+}
+
+# ---- stand-in macro for the tests of the checks
+# Q takes each read's data 5 ns after EN, the wake read's data 400 ns after
+# the wake request, VMID sits 40 mV high during reads (60 mV in the peak
+# phase) and 100 mV high during writes, and VDDH feeds 33 kOhm (100 uA).
+proc stand_in {} {
+    global accesses flips peak reads_before_sleep t_slp_rise t_slp_fall wake_word wake_bit edge t_vddh_fall t_vddh_on
+    puts ".subckt host clk enp rdy en vdd vss"
+    puts "ben en vss V=(v(enp) > 0.9 && v(rdy) > 0.9) ? 1.8 : 0"
+    puts ".ends host"
+    puts ".subckt macro vddh vdd vss clk rst_n slp rdy asleep en we a0 a1 a2 a3 [join [lmap b [lsearch -all [lrepeat 16 x] x] {string cat d $b}]] [join [lmap b [lsearch -all [lrepeat 16 x] x] {string cat q $b}]] tsae0 tsae1 tib0 tib1"
+    puts "rload vddh vss 33k"
+    puts "vstk vstk vss 3.3"
+    set mid {0 1.65}
+    foreach a $accesses {
+        lassign $a t op word data phase
+        set v [expr {$op eq "R" ? ($phase eq $peak ? 1.71 : 1.69) : 1.75}]
+        lappend mid [expr {$t - 1}] $v [expr {$t + 30}] 1.65
+    }
+    puts "vmid vmid vss [pwl $mid]"
+    puts "vrdy rdy vss PWL(0 0 500n 0 [expr {500 + $edge}]n 1.8 ${t_slp_rise}n 1.8 [expr {$t_slp_rise + 20}]n 0 [expr {$t_slp_fall + 380}]n 0 [expr {$t_slp_fall + 381}]n 1.8)"
+    puts "vasl asleep vss PWL(0 0 [expr {$t_slp_rise + 500}]n 0 [expr {$t_slp_rise + 501}]n 1.8 [expr {$t_slp_fall + 20}]n 1.8 [expr {$t_slp_fall + 21}]n 0)"
+    set readno 0
+    set q [lrepeat 16 {0 0}]
+    foreach a $accesses {
+        lassign $a t op word data
+        if {$op ne "R"} continue
+        for {set b 0} {$b < 16} {incr b} {
+            set bit [expr {(($data >> $b) & 1) ^ ([lsearch -exact $flips "$readno:$b"] >= 0)}]
+            set points [lindex $q $b]
+            lappend points [expr {$t + 5}] [level $bit]
+            lset q $b $points
+        }
+        incr readno
+        if {$readno == $reads_before_sleep} {
+            # after the last read before sleep: the wake word arrives 400 ns after the request
+            set data [unique $wake_word]
+            for {set b 0} {$b < 16} {incr b} {
+                set points [lindex $q $b]
+                lappend points [expr {$t_slp_fall + 400}] [level [expr {($data >> $b) & 1}]]
+                lset q $b $points
+            }
+        }
+    }
+    for {set b 0} {$b < 16} {incr b} {
+        puts "vq$b q$b vss [string map {\{vdd\} 1.8} [pwl [lindex $q $b]]]"
+    }
+    puts ".ends macro"
+}
+
+# ---- deck
+puts "* pattern bench: write, read, sleep without VDDH, wake, read (generated by benches/pattern_gen.tcl)"
+puts ""
+if {!$fake} {
+    puts ".include \$ROOT/spice/wires.spice"
+    puts ".include \$ROOT/spice/macro.spice"
+    puts ".include \$ROOT/spice/seq_rtl.spice"
+    puts ".include \$ROOT/benches/host.spice"
+} else {
+    puts ".param vdd=1.8 vddh=3.3"
+    stand_in
+}
+puts ""
+puts "* ---- supplies (VDDH removed during sleep)"
+puts "vvdd  vdd  0 {vdd}"
+puts "vvddh vddh 0 PWL(0 {vddh} ${t_vddh_fall}n {vddh} ${t_vddh_off}n 0 ${t_vddh_rise}n 0 ${t_vddh_on}n {vddh})"
+puts ""
+puts "* ---- clock, reset and sleep request through 1 kOhm"
+puts "vclk  clk_s  0 PULSE(0 {vdd} 0 ${edge}n ${edge}n [expr {$cycle / 2 - $edge}]n ${cycle}n)"
+puts "rclk  clk_s  clk 1k"
+puts "vrst  rst_s  0 PWL(0 0 200n 0 [expr {200 + $edge}]n {vdd})"
+puts "rrst  rst_s  rst_n 1k"
+puts "vslp  slp_s  0 PWL(0 0 ${t_slp_rise}n 0 [expr {$t_slp_rise + $edge}]n {vdd} ${t_slp_fall}n {vdd} [expr {$t_slp_fall + $edge}]n 0)"
+puts "rslp  slp_s  slp 1k"
+puts ""
+puts "* ---- host: EN pulses every cycle, passed only while the sampled RDY is high"
+set en_points {0 0}
+foreach a $accesses {
+    set t [lindex $a 0]
+    lappend en_points $t "{vdd}" [expr {$t + $high}] 0
+}
+# pulses while waiting for RDY after the wake request
+for {set t [expr {ceil(($t_slp_fall + 1.0) / $cycle) * $cycle + $offset}]} {$t < $t_resume - $cycle} {set t [expr {$t + $cycle}]} {
+    lappend en_points $t "{vdd}" [expr {$t + $high}] 0
+}
+puts "venp  enp_s  0 [pwl $en_points]"
+puts "renp  enp_s  enp 1k"
+puts "xhost clk enp rdy en vdd 0 host"
+puts ""
+puts "* ---- address, data, write enable through 1 kOhm"
+# the wake read: A held at the wake word from the sleep request on
+set wake_hold [list [list [expr {$t_slp_rise}] R $wake_word 0 wake] ]
+for {set b 0} {$b < 4} {incr b} {
+    set points [bus_points $accesses A $b]
+    puts "va$b  a${b}_s 0 [pwl [lsort -real -stride 2 -index 0 [concat $points [list $t_slp_rise [level [expr {($wake_word >> $b) & 1}]] [expr {$t_resume - 30}] [level [expr {($wake_word >> $b) & 1}]]]]]]"
+    puts "ra$b  a${b}_s a$b 1k"
+}
+for {set b 0} {$b < 16} {incr b} {
+    puts "vd$b  d${b}_s 0 [pwl [bus_points $accesses D $b]]"
+    puts "rd$b  d${b}_s d$b 1k"
+}
+set we_points [bus_points $accesses WE 0]
+lappend we_points $t_slp_rise 0
+puts "vwe   we_s 0 [pwl [lsort -real -stride 2 -index 0 $we_points]]"
+puts "rwe   we_s we 1k"
+puts ""
+puts "* ---- trims at their defaults (TSAE 01, TIB 01)"
+puts "rtsae0 tsae0 vdd 1k"
+puts "rtsae1 tsae1 0   1k"
+puts "rtib0  tib0  vdd 1k"
+puts "rtib1  tib1  0   1k"
+puts ""
+puts "* ---- macro, Q loaded by a flip-flop input and 10 fF"
+set qs {}
+set ds {}
+for {set b 0} {$b < 16} {incr b} {lappend qs q$b; lappend ds d$b}
+puts "xdut vddh vdd 0 clk rst_n slp rdy asleep en we a0 a1 a2 a3 [join $ds] [join $qs] tsae0 tsae1 tib0 tib1 macro"
+for {set b 0} {$b < 16} {incr b} {
+    if {!$fake} {
+        puts "xqload$b clk q$b 0 0 vdd vdd qload$b sky130_fd_sc_hd__dfxtp_1"
+    }
+    puts "cq$b q$b 0 10f"
+}
+puts ""
+puts "* ---- mid-rail deviation probe"
+puts "bmid  middev 0 V=abs(v(xdut.vmid) - 0.5*v(xdut.vstk))"
+puts ""
+puts ".option method=gear"
+puts ".save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)"
+puts ".save v(vdd) v(rdy) v(asleep) v(slp) v(en) v(middev) i(vvddh) v(xdut.vstk) v(xdut.vmid)"
+puts ""
+puts ".control"
+puts "set num_threads=1"
+puts "tran 0.05n ${t_end}n 0 2n"
+puts "meas tran vdd_at find v(vdd) at=1n"
+puts "let half = 0.5 * vdd_at"
+puts ""
+puts "* ---- read checks: every bit of every read, sampled before EN falls"
+puts "let errors = 0"
+puts "let checked = 0"
+set readno 0
+set phases {}
+foreach a $accesses {
+    lassign $a t op word data phase
+    if {$op ne "R"} continue
+    set ts [expr {$t + $sample}]
+    for {set b 0} {$b < 16} {incr b} {
+        set expect [expr {($data >> $b) & 1}]
+        puts "meas tran s_${readno}_$b find v(q$b) at=${ts}n"
+        puts "let errors = errors + abs((s_${readno}_$b gt half) - $expect)"
+        puts "let checked = checked + (s_${readno}_$b gt -1)"
+    }
+    dict lappend phases $phase $t
+    incr readno
+}
+puts ""
+puts "* ---- the sleep really removed VDDH only after ASLEEP, and wake needed RDY"
+puts "meas tran asleep_at find v(asleep) at=[expr {$t_vddh_fall - 1}]n"
+puts "let errors = errors + 16 * (asleep_at lt half)"
+puts "meas tran rdy_asleep find v(rdy) at=[expr {$t_vddh_off}]n"
+puts "let errors = errors + 16 * (rdy_asleep gt half)"
+puts ""
+puts "* ---- wake: request to the first read's data, bit $wake_bit"
+puts "meas tran t_q when v(q$wake_bit)=half $wake_dir=1 from=${t_slp_fall}n"
+puts "let t_wake_ns = t_q * 1e9 - [expr {$t_slp_fall + $edge / 2}]"
+puts ""
+puts "* ---- VDDH current over the alternating reads, mid-rail excursion over reads"
+set alt [dict get $phases read_alternate]
+puts "meas tran i_alt avg i(vvddh) from=[lindex $alt 0]n to=[expr {[lindex $alt end] + $cycle}]n"
+puts "let i_vddh_ua = -i_alt * 1e6"
+set names {}
+foreach phase {read_alternate read_burst read_unique read_after_wake} {
+    set times [dict get $phases $phase]
+    puts "meas tran mid_$phase max v(middev) from=[lindex $times 0]n to=[expr {[lindex $times end] + $high + 15}]n"
+    lappend names "\$&mid_$phase"
+}
+puts "compose mids values [join $names]"
+puts "let mid_read_mv = 1000 * vecmax(mids)"
+puts ""
+puts "if checked = [expr {$readno * 16}]"
+puts "  echo \"errors = \$&errors\""
+puts "else"
+puts "  echo \"read checks incomplete: \$&checked of [expr {$readno * 16}]\""
+puts "end"
+puts "echo \"t_wake_ns = \$&t_wake_ns\""
+puts "echo \"i_vddh_ua = \$&i_vddh_ua\""
+puts "echo \"mid_read_mv = \$&mid_read_mv\""
+puts ".endc"
+puts ".end"

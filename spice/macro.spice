@@ -1,0 +1,152 @@
+* ============================================================================
+* macro.spice  khastack 16x16 stacked-pair retention SRAM
+* ============================================================================
+* Hand-written. Needs wires.spice and one definition of seq (seq_rtl.spice
+* for d_cosim, or the synthesised seq_cells.spice) from the deck.
+
+* ============================================================================
+* slice: one bit of every word
+* ============================================================================
+* The column stacks the upper window (words 8..15, VMID..VSTK) on the lower
+* one (words 0..7, VSS..VMID). Upper write data is shifted up by its own lsu.
+
+.subckt slice VSTK VMID VSS VDD
++ W0_0 W0_1 W0_2 W0_3 W0_4 W0_5 W0_6 W0_7
++ W1_0 W1_1 W1_2 W1_3 W1_4 W1_5 W1_6 W1_7
++ PRE0_N PRE1_N SAE0 SAE1 DEN0 DEN1 SEL D Q
+
+* ---- stacked column and its bit-line wires
+xcol VSTK VMID VSS VDD
++ W0_0 W0_1 W0_2 W0_3 W0_4 W0_5 W0_6 W0_7
++ W1_0 W1_1 W1_2 W1_3 W1_4 W1_5 W1_6 W1_7
++ PRE0_N PRE1_N SAE0 SAE1 bl0 blb0 bl1 blb1 q0 q1 column
+xwire bl0 blb0 bl1 blb1 VSS colwire
+
+* ---- upper write path, shifted to VMID..VSTK
+xshift D du dub VDD VSS VSTK VMID lsu
+xwdhi  bl0 blb0 du dub DEN0 VMID wd_hi
+
+* ---- lower write path
+xinv   D VSS VSS VDD VDD db sky130_fd_sc_hd__inv_1
+xwdlo  bl1 blb1 D db DEN1 VSS wd_lo
+
+* ---- output select
+xmux   q0 q1 SEL Q VDD VSS omux
+.ends slice
+
+* ============================================================================
+* macro
+* ============================================================================
+
+.subckt macro VDDH VDD VSS CLK RST_N SLP RDY ASLEEP EN WE A0 A1 A2 A3
++ D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
++ Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15
++ TSAE0 TSAE1 TIB0 TIB1
+
+* ---- sequencer and stack-rail switch
+xseq  CLK RST_N SLP EN vhok RDY ASLEEP acc hba mhon mlon VDD VSS seq
+POWER_BLOCKS
+
+* ---- access timer
+xctl  EN WE a3 acc TSAE0 TSAE1 wle0 wle1 pre0_n pre1_n den0 den1 sae0 sae1 VDD VSS ctl
+
+* ---- address buffers, lower window in VSS..VDD
+xba0  A0 VSS VSS VDD VDD a0 sky130_fd_sc_hd__buf_2
+xba1  A1 VSS VSS VDD VDD a1 sky130_fd_sc_hd__buf_2
+xba2  A2 VSS VSS VDD VDD a2 sky130_fd_sc_hd__buf_2
+xba3  A3 VSS VSS VDD VDD a3 sky130_fd_sc_hd__buf_2
+xia0  A0 VSS VSS VDD VDD a0b sky130_fd_sc_hd__inv_2
+xia1  A1 VSS VSS VDD VDD a1b sky130_fd_sc_hd__inv_2
+xia2  A2 VSS VSS VDD VDD a2b sky130_fd_sc_hd__inv_2
+
+* ---- shifts to the upper window, VMID..VSTK
+xsa0  a0     u0 u0b     VDD VSS vstk vmid lsu
+xsa1  a1     u1 u1b     VDD VSS vstk vmid lsu
+xsa2  a2     u2 u2b     VDD VSS vstk vmid lsu
+xswle wle0   wle0u wle0ub VDD VSS vstk vmid lsu
+xspre pre0_n pre0u pre0ub VDD VSS vstk vmid lsu
+xssae sae0   sae0u sae0ub VDD VSS vstk vmid lsu
+xsden den0   den0u den0ub VDD VSS vstk vmid lsu
+
+* ---- upper row drivers (word line r of words 8+r)
+xrh0  u0b u1b u2b wle0u wh0 vstk vmid wld_hi
+xrh1  u0  u1b u2b wle0u wh1 vstk vmid wld_hi
+xrh2  u0b u1  u2b wle0u wh2 vstk vmid wld_hi
+xrh3  u0  u1  u2b wle0u wh3 vstk vmid wld_hi
+xrh4  u0b u1b u2  wle0u wh4 vstk vmid wld_hi
+xrh5  u0  u1b u2  wle0u wh5 vstk vmid wld_hi
+xrh6  u0b u1  u2  wle0u wh6 vstk vmid wld_hi
+xrh7  u0  u1  u2  wle0u wh7 vstk vmid wld_hi
+
+* ---- lower row drivers (word line r of words r)
+xrl0  a0b a1b a2b wle1 wl0 vmid VSS wld_lo
+xrl1  a0  a1b a2b wle1 wl1 vmid VSS wld_lo
+xrl2  a0b a1  a2b wle1 wl2 vmid VSS wld_lo
+xrl3  a0  a1  a2b wle1 wl3 vmid VSS wld_lo
+xrl4  a0b a1b a2  wle1 wl4 vmid VSS wld_lo
+xrl5  a0  a1b a2  wle1 wl5 vmid VSS wld_lo
+xrl6  a0b a1  a2  wle1 wl6 vmid VSS wld_lo
+xrl7  a0  a1  a2  wle1 wl7 vmid VSS wld_lo
+
+* ---- word-line and control wires: columns 0..7 near, 8..15 far
+xwh0  wh0 whf0 VSS wlwire
+xwh1  wh1 whf1 VSS wlwire
+xwh2  wh2 whf2 VSS wlwire
+xwh3  wh3 whf3 VSS wlwire
+xwh4  wh4 whf4 VSS wlwire
+xwh5  wh5 whf5 VSS wlwire
+xwh6  wh6 whf6 VSS wlwire
+xwh7  wh7 whf7 VSS wlwire
+xwl0  wl0 wlf0 VSS wlwire
+xwl1  wl1 wlf1 VSS wlwire
+xwl2  wl2 wlf2 VSS wlwire
+xwl3  wl3 wlf3 VSS wlwire
+xwl4  wl4 wlf4 VSS wlwire
+xwl5  wl5 wlf5 VSS wlwire
+xwl6  wl6 wlf6 VSS wlwire
+xwl7  wl7 wlf7 VSS wlwire
+xwp0  pre0u  pre0f  VSS ctlwire
+xwp1  pre1_n pre1f  VSS ctlwire
+xws0  sae0u  sae0f  VSS ctlwire
+xws1  sae1   sae1f  VSS ctlwire
+xwd0  den0u  den0f  VSS ctlwire
+xwd1  den1   den1f  VSS ctlwire
+xwsel a3     a3f    VSS ctlwire
+
+* ---- sixteen bit slices
+xb0  vstk vmid VSS VDD wh0 wh1 wh2 wh3 wh4 wh5 wh6 wh7 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7
++ pre0u pre1_n sae0u sae1 den0u den1 a3 D0 Q0 slice
+xb1  vstk vmid VSS VDD wh0 wh1 wh2 wh3 wh4 wh5 wh6 wh7 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7
++ pre0u pre1_n sae0u sae1 den0u den1 a3 D1 Q1 slice
+xb2  vstk vmid VSS VDD wh0 wh1 wh2 wh3 wh4 wh5 wh6 wh7 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7
++ pre0u pre1_n sae0u sae1 den0u den1 a3 D2 Q2 slice
+xb3  vstk vmid VSS VDD wh0 wh1 wh2 wh3 wh4 wh5 wh6 wh7 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7
++ pre0u pre1_n sae0u sae1 den0u den1 a3 D3 Q3 slice
+xb4  vstk vmid VSS VDD wh0 wh1 wh2 wh3 wh4 wh5 wh6 wh7 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7
++ pre0u pre1_n sae0u sae1 den0u den1 a3 D4 Q4 slice
+xb5  vstk vmid VSS VDD wh0 wh1 wh2 wh3 wh4 wh5 wh6 wh7 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7
++ pre0u pre1_n sae0u sae1 den0u den1 a3 D5 Q5 slice
+xb6  vstk vmid VSS VDD wh0 wh1 wh2 wh3 wh4 wh5 wh6 wh7 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7
++ pre0u pre1_n sae0u sae1 den0u den1 a3 D6 Q6 slice
+xb7  vstk vmid VSS VDD wh0 wh1 wh2 wh3 wh4 wh5 wh6 wh7 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7
++ pre0u pre1_n sae0u sae1 den0u den1 a3 D7 Q7 slice
+xb8  vstk vmid VSS VDD whf0 whf1 whf2 whf3 whf4 whf5 whf6 whf7 wlf0 wlf1 wlf2 wlf3 wlf4 wlf5 wlf6 wlf7
++ pre0f pre1f sae0f sae1f den0f den1f a3f D8 Q8 slice
+xb9  vstk vmid VSS VDD whf0 whf1 whf2 whf3 whf4 whf5 whf6 whf7 wlf0 wlf1 wlf2 wlf3 wlf4 wlf5 wlf6 wlf7
++ pre0f pre1f sae0f sae1f den0f den1f a3f D9 Q9 slice
+xb10 vstk vmid VSS VDD whf0 whf1 whf2 whf3 whf4 whf5 whf6 whf7 wlf0 wlf1 wlf2 wlf3 wlf4 wlf5 wlf6 wlf7
++ pre0f pre1f sae0f sae1f den0f den1f a3f D10 Q10 slice
+xb11 vstk vmid VSS VDD whf0 whf1 whf2 whf3 whf4 whf5 whf6 whf7 wlf0 wlf1 wlf2 wlf3 wlf4 wlf5 wlf6 wlf7
++ pre0f pre1f sae0f sae1f den0f den1f a3f D11 Q11 slice
+xb12 vstk vmid VSS VDD whf0 whf1 whf2 whf3 whf4 whf5 whf6 whf7 wlf0 wlf1 wlf2 wlf3 wlf4 wlf5 wlf6 wlf7
++ pre0f pre1f sae0f sae1f den0f den1f a3f D12 Q12 slice
+xb13 vstk vmid VSS VDD whf0 whf1 whf2 whf3 whf4 whf5 whf6 whf7 wlf0 wlf1 wlf2 wlf3 wlf4 wlf5 wlf6 wlf7
++ pre0f pre1f sae0f sae1f den0f den1f a3f D13 Q13 slice
+xb14 vstk vmid VSS VDD whf0 whf1 whf2 whf3 whf4 whf5 whf6 whf7 wlf0 wlf1 wlf2 wlf3 wlf4 wlf5 wlf6 wlf7
++ pre0f pre1f sae0f sae1f den0f den1f a3f D14 Q14 slice
+xb15 vstk vmid VSS VDD whf0 whf1 whf2 whf3 whf4 whf5 whf6 whf7 wlf0 wlf1 wlf2 wlf3 wlf4 wlf5 wlf6 wlf7
++ pre0f pre1f sae0f sae1f den0f den1f a3f D15 Q15 slice
+
+* ---- wells of both windows
+xwells vstk vmid VSS wells
+.ends macro

@@ -1,0 +1,84 @@
+#!/usr/bin/env tclsh
+# ============================================================================
+# pattern_test.tcl  checks of the pattern bench's measurements
+# ============================================================================
+# The generator's stand-in macro replays known data, timing, currents and
+# mid-rail offsets; each case runs it through plain ngspice.
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set work $root/build/tests/pattern
+file mkdir $work
+
+proc run_case {name args} {
+    global root work
+    set deck $work/$name.sp
+    exec tclsh $root/benches/pattern_gen.tcl -fake {*}$args > $deck
+    return $deck
+}
+
+proc figures {deck} {
+    set figures {}
+    catch {exec ngspice -b $deck 2>@1} log
+    foreach line [split $log \n] {
+        if {[regexp {^(errors|t_wake_ns|i_vddh_ua|mid_read_mv) = (\S+)$} $line -> name value]} {
+            dict set figures $name $value
+        }
+    }
+    return $figures
+}
+
+proc expect {case figures name low high} {
+    if {![dict exists $figures $name]} {
+        puts "FAIL $case ($name missing)"
+        return
+    }
+    set value [dict get $figures $name]
+    if {[string is double -strict $value] && $value >= $low && $value <= $high} {
+        puts "PASS $case"
+    } else {
+        puts "FAIL $case ($name = $value, expected $low..$high)"
+    }
+}
+
+# ---- known answers
+set clean [figures [run_case clean]]
+expect pattern_clean_errors  $clean errors      0     0
+expect pattern_wake_400ns    $clean t_wake_ns   399   401
+expect pattern_vddh_100ua    $clean i_vddh_ua   99    101
+expect pattern_mid_40mv      $clean mid_read_mv 39.5  40.5
+
+# ---- flipped bits of both polarities are counted once each
+set flipped [figures [run_case flipped 3:5 10:0 48:15]]
+expect pattern_flips_counted $flipped errors 3 3
+
+# ---- the worst mid-rail excursion wins, whichever phase holds it
+set early [figures [run_case early -peak read_alternate]]
+expect pattern_peak_first $early mid_read_mv 59.5 60.5
+set late [figures [run_case late -peak read_after_wake]]
+expect pattern_peak_last $late mid_read_mv 59.5 60.5
+
+# ---- a missing output voids the read checks
+set deck [run_case missing]
+set handle [open $deck]
+set text [read $handle]
+close $handle
+regsub {\.save v\(q0\) v\(q1\) v\(q2\) v\(q3\) v\(q4\) v\(q5\) v\(q6\) v\(q7\)} $text {.save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6)} text
+set handle [open $deck w]
+puts $handle $text
+close $handle
+set missing [figures $deck]
+if {[dict exists $missing errors]} {
+    puts "FAIL pattern_missing_q_fails (errors = [dict get $missing errors])"
+} else {
+    puts "PASS pattern_missing_q_fails"
+}
+
+# ---- a garbled deck gives no figure
+set handle [open $deck w]
+puts $handle [string range $text 0 [expr {[string length $text] / 2}]]
+close $handle
+if {[dict size [figures $deck]] == 0} {
+    puts "PASS pattern_garbled_fails"
+} else {
+    puts "FAIL pattern_garbled_fails"
+}
