@@ -47,6 +47,18 @@ xmux   q0 q1 SEL Q VDD VSS omux
 xseq  CLK RST_N SLP EN vhok RDY ASLEEP acc hba mhon mlon VDD VSS seq
 POWER_BLOCKS
 
+* ---- CMID, split evenly so VMID follows VSTK/2 through a rail step
+* MOS gate capacitance under MIM: about 13 pF of gate and 1.6 pF of MIM
+* each side. Gates sit on VMID, inverted in both states.
+xcml  VSS vmid VSS VSS sky130_fd_pr__nfet_01v8 L=20 W=20 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=4 m=4
+xcmh  vstk vmid vstk vstk sky130_fd_pr__pfet_01v8 L=20 W=20 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=4 m=4
+xcmml vmid VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=2 m=2
+xcmmh vstk vmid sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=2 m=2
+
+* ---- CSTK, thick-oxide gate under MIM, about 40 pF
+xcsg  VSS vstk VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=20 W=20 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=24 m=24
+xcsm  vstk VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=12 m=12
+
 * ---- access timer
 xctl  EN WE a3 acc TSAE0 TSAE1 wle0 wle1 pre0_n pre1_n den0 den1 sae0 sae1 VDD VSS ctl
 

@@ -1,0 +1,172 @@
+=====================================
+khastack design review findings
+=====================================
+
+1 Findings on the plan
+======================
+
+The plan was reviewed before design by working concrete cases through it.
+Each finding below gives the failing case, its severity, the fix taken in
+the design and the test or run that covers it. A test marked *not yet* has
+no bench or run in the project so far, and its finding stays open in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - A diamond-buffer holder sets VMID at VREF plus the difference of a
+       PMOS and an NMOS gate voltage, about 0.3 V at tt in sleep and
+       drifting by 0.2 V at the skew corners.
+     - high
+     - Each output device is shifted by a diode of its own type, with its
+       body at its source, and the shifter currents are mirrored.
+     - ``sleep`` bench, ``mid_offset_mv`` at every corner and in mismatch;
+       ``pattern`` bench, ``mid_read_mv`` at sf_cold and fs_hot.
+   * - R2
+     - A running 20 MHz clock into about ten flip-flops draws about 5 uA in
+       sleep against the 2 uA row.
+     - high
+     - The sequencer stops its own clock with a kit clock gate (ICG) and
+       restarts it asynchronously when SLP falls. ASLEEP tells the host
+       that CLK may stop.
+     - ``sleep`` bench with the sequencer as synthesised kit cells and CLK
+       running; ``make seq-check`` stops CLK after ASLEEP.
+   * - R3
+     - Bias branches near 100 pA each add up to about 0.6 nA, twice the
+       conventional array's leakage, and ngspice's default gmin adds about
+       9 pA a cell.
+     - high
+     - All sleep biases together are a few tens of pA at 27 C and track the
+       array leakage through replica devices. Leakage and sleep benches set
+       gmin to 1e-15.
+     - ``leakage`` bench, ``ratio`` at 27 C and 70 C; ``sleep`` bench at
+       fast_hot.
+   * - R4
+     - An upper read left about 0.95 pC in VMID, so an 8-read burst moved
+       VMID by about 150 mV.
+     - high
+     - The read word line falls a short delay after SAE, CMID is 30 pF and
+       the active holder carries at least 30 uA.
+     - ``pattern`` bench, ``mid_read_mv`` with one-window bursts;
+       ``access`` bench prints ``q_read_pc``, the charge of one upper read.
+   * - R5
+     - An lsu output clamped by a thick PMOS with its gate at VMID stops
+       near VSTK - 0.45 V at slow_cold, so the upper window never switches.
+     - high
+     - A thick-oxide DCVS stage swings 0..VSTK and thick inverters between
+       VMID and VSTK restore the level.
+     - ``make lsu-check`` at slow_cold and with VSTK at VDD (recorded run).
+   * - R6
+     - Sleep entry could cut off an access that the host started just after
+       RDY was seen high, and an unsynchronised EN sample could go
+       metastable into ACC and MH.
+     - high
+     - RDY falls first, and ACC falls only after EN, sampled through two
+       flip-flops, has been low for a full cycle.
+     - ``make seq-check`` sweeps EN's phase around CLK as SLP rises
+       (recorded run).
+   * - R7
+     - A wake without VDDH closes MH into the dead VDDH pin and every cell
+       collapses.
+     - medium
+     - vhok gates MH and RDY, VMAX is the highest rail, and a VDD-absent
+       clamp holds both switches open.
+     - ``pattern`` bench removes VDDH in sleep; wake with VDDH late is
+       *not yet* run on transistors (``make seq-check`` covers the logic).
+   * - R8
+     - A resistor-based 100 pA bias needs about a gigaohm and settles in
+       about 5 ms.
+     - medium
+     - nbias has no resistor and its feedback loop has a current-sensing
+       start-up.
+     - ``startup`` bench at every corner.
+   * - R9
+     - A wake request just after entry began waited for the entry to end,
+       and the first read came at 510 ns.
+     - medium
+     - A wake request aborts the entry from its current step.
+     - ``make seq-check`` with a one-cycle SLP pulse; the transistor run
+       is *not yet* recorded.
+   * - R10
+     - The CI budget did not close, and a sleep transient waiting for the
+       holder's time constant would take hours.
+     - medium
+     - Sleep and leakage benches use an operating point with ``.nodeset``
+       cells and a short transient.
+     - CI wall time recorded in the README.
+   * - R11
+     - The U-domain periphery leaks about 1.1 nA into VMID at fast_hot with
+       no lower counterpart.
+     - medium
+     - U-domain leakers are stacked or balanced to a third of the holder's
+       sleep current.
+     - ``sleep`` bench ``mid_offset_mv`` at fast_hot and fs_hot; the net
+       periphery current is *not yet* printed.
+   * - R12
+     - With standard-Vt PMOS pull-ups the cell's trip point at 0.735 V is
+       near 0.14 V and the hold SNM is below 90 mV before mismatch.
+     - high
+     - The pull-ups are pfet_01v8_lvt, sized with the pull-downs for a
+       mid-supply trip point.
+     - ``snm`` bench at every corner, 0 C and 70 C, in mismatch.
+
+2 Findings of the second review
+===============================
+
+A second reading of the plan and the specification found the cases below.
+Each was entered against the design as built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - Mismatch between the holder's two shifter currents flows into the
+       picoamp VREF divider and moves VREF by tens to hundreds of mV.
+     - high
+     - VREF drives gates only. The shifters meet at a node of their own,
+       held at VREF by a differential pair biased by nbias and HBA.
+     - ``sleep`` bench in mismatch at typical (``mid_sleep_mismatch``);
+       mismatch at the other corners is *not yet* run.
+   * - S2
+     - VREF cannot follow the VSTK step into sleep, because its divider
+       carries well under 1 pA and its parasitics load it to VSS only.
+     - high
+     - Equal MIM capacitors from VREF to VSTK and to VSS divide the step.
+     - ``sleep`` bench enters sleep from VDDH and reports the worst offset
+       from ASLEEP on.
+   * - S3
+     - A wake request while VDDH is absent opens ML before vhok is checked,
+       and VSTK floats.
+     - high
+     - The synchronised vhok is tested before HBA rises or ML opens, and
+       the sequencer stays asleep while it is low.
+     - ``make seq-check`` wakes with VHOK low; the transistor run is
+       *not yet* recorded.
+   * - S4
+     - With no setup or hold rule on A, WE and D, a write can land in a
+       neighbouring word when A changes with EN.
+     - high
+     - A, WE and D have a setup of 2 ns before EN rises and a hold of 2 ns
+       after EN falls.
+     - ``pattern`` bench drives A, WE and D to other values outside those
+       limits and checks every word.
+   * - S5
+     - Checkerboard data hides address aliasing, so a macro that stores
+       four words passes.
+     - high
+     - The pattern adds a pass with a distinct value in each word, written
+       in a scrambled order and read before and after sleep.
+     - ``pattern`` bench, ``errors``.

@@ -1,0 +1,72 @@
+#!/usr/bin/env tclsh
+# ============================================================================
+# sleep_test.tcl  checks of the sleep bench's measurements
+# ============================================================================
+# The generator's stand-in macro steps VMID by known offsets, draws 1 uA
+# from VDD and flips chosen cells; each case runs through plain ngspice.
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set work $root/build/tests/sleep
+file mkdir $work
+
+proc run_case {name steps lost} {
+    global root work
+    set deck $work/$name.sp
+    exec tclsh $root/benches/sleep_gen.tcl -fake $steps $lost > $deck
+    return $deck
+}
+
+proc figures {deck} {
+    set figures {}
+    catch {exec ngspice -b $deck 2>@1} log
+    foreach line [split $log \n] {
+        if {[regexp {^(i_vdd_ua|mid_offset_mv|cells_lost) = (\S+)$} $line -> name value]} {
+            dict set figures $name $value
+        }
+    }
+    return $figures
+}
+
+proc expect {case figures name low high} {
+    if {![dict exists $figures $name]} {
+        puts "FAIL $case ($name missing)"
+        return
+    }
+    set value [dict get $figures $name]
+    if {[string is double -strict $value] && $value >= $low && $value <= $high} {
+        puts "PASS $case"
+    } else {
+        puts "FAIL $case ($name = $value, expected $low..$high)"
+    }
+}
+
+# ---- known answers; the larger offset wins whatever its sign and order
+set negative [figures [run_case negative "1600:-30 2000:50 2500:-60" ""]]
+expect sleep_current_1ua     $negative i_vdd_ua      0.99  1.01
+expect sleep_offset_negative $negative mid_offset_mv -60.5 -59.5
+expect sleep_cells_kept      $negative cells_lost    0     0
+set positive [figures [run_case positive "1600:-20 2000:70" ""]]
+expect sleep_offset_positive $positive mid_offset_mv 69.5  70.5
+
+# ---- offsets before ASLEEP do not count
+set early [figures [run_case early "1200:90 1450:20 2000:-10" ""]]
+expect sleep_offset_after_asleep $early mid_offset_mv 19.5 20.5
+
+# ---- a lost upper and a lost lower cell are both counted
+set lost [figures [run_case lost "1600:10" "0:3 0:12"]]
+expect sleep_cells_lost $lost cells_lost 2 2
+
+# ---- a cell that cannot be read voids the data check
+set deck [run_case missing "1600:10" ""]
+set handle [open $deck]
+set text [read $handle]
+close $handle
+regsub { v\(xdut\.xb0\.xcol\.xupper5\.q\)} $text {} text
+set handle [open $deck w]
+puts $handle $text
+close $handle
+if {[dict exists [figures $deck] cells_lost]} {
+    puts "FAIL sleep_missing_cell_fails"
+} else {
+    puts "PASS sleep_missing_cell_fails"
+}
