@@ -45,7 +45,12 @@ xmux   q0 q1 SEL Q VDD VSS omux
 
 * ---- sequencer and stack-rail switch
 xseq  CLK RST_N SLP EN vhok RDY ASLEEP acc hba mhon mlon VDD VSS seq
-POWER_BLOCKS
+xrsw  VDDH VDD VSS vstk vmax mhon mlon vhok railsw
+
+* ---- mid rail: reference, sleep bias and holder
+xref  vstk VSS vref midref
+xbias VDD VSS ibt ibb ibo nbias
+xhold vstk vmid VSS VDD vref hba TIB0 TIB1 ibt ibb ibo holder
 
 * ---- CMID, split evenly so VMID follows VSTK/2 through a rail step
 * MOS gate capacitance under MIM: about 13 pF of gate and 1.6 pF of MIM

@@ -32,6 +32,11 @@ foreach script [lsort [glob -directory $here *_test.tcl]] {
             continue
         }
     }
+    if {![regexp -line {^(PASS|FAIL) } $output]} {
+        puts "FAIL $name (no case reported)"
+        incr failed
+        continue
+    }
     foreach line [split $output \n] {
         if {[regexp {^(PASS|FAIL) (\S+)} $line -> verdict case]} {
             if {$verdict eq "PASS"} {

@@ -36,15 +36,15 @@ foreach {name upper lower worst} {
 } {
     lassign [run_script [file join $cases $name]] status output
     if {$status != 0} {
-        fail "$name: script failed: $output"
+        fail "$name (script failed: $output)"
         continue
     }
     foreach {figure expected} [list hold_snm_upper_mv $upper hold_snm_lower_mv $lower hold_snm_mv $worst] {
         set value [figure $output $figure]
         if {$value eq "" || abs($value - $expected) > $tolerance} {
-            fail "$name: $figure = '$value', expected $expected"
+            fail "${name}_$figure ($figure = '$value', expected $expected)"
         } else {
-            puts "ok   $name $figure = $value"
+            puts "PASS ${name}_$figure"
         }
     }
 }
@@ -53,14 +53,8 @@ foreach {name upper lower worst} {
 foreach name {snm_missing_reverse snm_garbled snm_not_numbers snm_no_such_case} {
     lassign [run_script [file join $cases $name]] status output
     if {$status == 0 || [figure $output hold_snm_mv] ne ""} {
-        fail "$name: accepted bad input: $output"
+        fail "${name}_rejected (accepted bad input: $output)"
     } else {
-        puts "ok   $name rejected"
+        puts "PASS ${name}_rejected"
     }
 }
-
-if {$failures > 0} {
-    puts "$failures failures"
-    exit 1
-}
-puts "all passed"

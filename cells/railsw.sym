@@ -1,0 +1,31 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -80 0 80 0 {}
+L 4 -80 160 80 160 {}
+L 4 -80 0 -80 160 {}
+L 4 80 0 80 160 {}
+B 5 -82.5 17.5 -77.5 22.5 {name=VDDH dir=inout}
+T {VDDH} -72 14 0 0 0.2 0.2 {}
+B 5 -82.5 37.5 -77.5 42.5 {name=VDD dir=inout}
+T {VDD} -72 34 0 0 0.2 0.2 {}
+B 5 -82.5 57.5 -77.5 62.5 {name=VSS dir=inout}
+T {VSS} -72 54 0 0 0.2 0.2 {}
+B 5 -82.5 77.5 -77.5 82.5 {name=VSTK dir=inout}
+T {VSTK} -72 74 0 0 0.2 0.2 {}
+B 5 -82.5 97.5 -77.5 102.5 {name=VMAX dir=inout}
+T {VMAX} -72 94 0 0 0.2 0.2 {}
+B 5 -82.5 117.5 -77.5 122.5 {name=MHON dir=in}
+T {MHON} -72 114 0 0 0.2 0.2 {}
+B 5 -82.5 137.5 -77.5 142.5 {name=MLON dir=in}
+T {MLON} -72 134 0 0 0.2 0.2 {}
+B 5 77.5 17.5 82.5 22.5 {name=VHOK dir=out}
+T {VHOK} 72 14 0 1 0.2 0.2 {}
+T {@symname} -40 164 0 0 0.25 0.25 {}
+T {@name} -40 -20 0 0 0.2 0.2 {}

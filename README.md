@@ -1,0 +1,87 @@
+# khastack
+
+khastack is a 256-bit retention SRAM hard macro on SKY130 for a duty-cycled radio SoC. It holds
+16 words of 16 bits, the radio's channel and calibration words, through sleep. Each of its 16
+columns stacks eight pairs of ordinary 6T cells in series: the upper cell of a pair lies between
+the stack rail VSTK and the mid rail VMID, the lower cell between VMID and VSS. Words 8 to 15 are
+the upper window and words 0 to 7 the lower window. When active, VSTK is switched to VDDH
+(3.0 to 3.6 V) and each cell runs at about half of it. In sleep VSTK is switched to VDD
+(1.62 to 1.98 V), so each cell retains at about VDD/2 and the array leaks through half as many
+paths at half the voltage. A class-AB holder keeps VMID at VSTK/2 in both states.
+
+The design is at its first cut: every block exists at transistor level and the whole macro
+writes, reads, sleeps without VDDH and wakes at the typical corner. Corners, mismatch closure,
+the drawn column, the model and the datasheet come next, and every row that is not met yet stands
+in `signoff/pending`.
+
+## 1 Block diagram
+
+```
+ VDDH ──┐                                                             VDD ────────┐
+   railsw   MH (VDDH to VSTK), ML (VDD to VSTK), wells on VMAX, vhok               │
+ VSTK ══╧══ CSTK ════════ 16 columns ═══════════════════════════════════╗         │
+   upper window (words 8..15), VMID..VSTK, NMOS in isolated p-well on VMID│         │
+   lsu x23 ─ wld_hi x8 → WL0[7:0]   pre_hi   8 upper cells   sa_hi ── Q0 ─┤         │
+             wd_hi x16                                                  │         │
+ VMID ═════ CMID (half to VSS, half to VSTK) ═══ holder ← midref, nbias ═╡         │
+   lower window (words 0..7), VSS..VMID                                 │         │
+             wld_lo x8 → WL1[7:0]   pre_lo   8 lower cells   sa_lo ── Q1 ─┤         │
+             wd_lo x16                                                  │         │
+ VSS ═══════════════════════════════════════════════════════════════════╧═════════╛
+   logic, VSS..VDD: ctl (access timer), omux x16 (Q = A3 ? Q0 : Q1), seq
+```
+
+## 2 Results
+
+RESULTS_TABLE
+
+## 3 Pins
+
+The macro's signal pins are all in the VDD domain.
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDDH | supply | Stack supply when active, 3.0 to 3.6 V. It may be removed while ASLEEP is high |
+| VDD | supply | Logic, sensing and sleep stack supply, 1.62 to 1.98 V |
+| VSS | supply | Ground |
+| A[3:0] | input | Word address. A3 selects the upper window, A[2:0] the row |
+| EN | input | Access strobe. The rising edge starts a cycle, the falling edge ends it |
+| WE | input | Write when high while EN is high |
+| D[15:0] | input | Write data |
+| Q[15:0] | output | Last data read from the window that A3 selects |
+| CLK | input | Sequencer clock, 20 MHz. It may stop while ASLEEP is high and must run when SLP falls |
+| RST_N | input | Asynchronous sequencer reset, active low |
+| SLP | input | Sleep request |
+| RDY | output | Macro awake and accessible. EN is raised only while RDY is high |
+| ASLEEP | output | Sleep entry complete and the internal clock stopped |
+| TSAE[1:0] | input | Sense-strobe delay trim, default 01 |
+| TIB[1:0] | input | Holder active-bias trim, default 01 |
+
+A, WE and D must be valid 2 ns before EN rises and held 2 ns after EN falls. A and WE are
+held until Q has been taken.
+
+## 4 Repository
+
+| Folder | Contents |
+|---|---|
+| `cells/` | Leaf blocks as xschem schematics with symbols |
+| `spice/` | Hand-written levels above the leaves (`column.spice`, `macro.spice`), the wire and well estimates (`wires.spice`) and the d_cosim wrapper of the sequencer |
+| `rtl/` | Sequencer (`seq.sv`), its testbench, synthesis and SPICE writer |
+| `benches/` | ngspice decks of the sign-off benches, and the Tcl generators of the long ones |
+| `signoff/` | Configuration, the copy of the locked limits, and `pending` |
+| `tests/` | Tests of the project's own measurements, with inputs in `tests/cases/` |
+| `doc/` | Design review table |
+| `notes/` | Design failures met, with cause and fix |
+
+## 5 Use
+
+`make` netlists the leaves with xschem, builds the sequencer for d_cosim and synthesises it to
+kit cells. `make sim` runs the pattern bench at the typical corner and prints what was read back
+and the figures. `make test` is what CI runs (`.ci/run` installs what it needs and calls it): the
+project's own tests, then `signoff run` on each configuration in `signoff/`, then the pending list.
+`make seq-check` and `make lsu-check` are recorded runs outside CI.
+
+The project needs `signoff`, the sign-off tool installed on the build machine, together with
+ngspice 45 (with d_cosim and Icarus), xschem, Icarus Verilog, Yosys and the SKY130 kit under
+`$PDK_ROOT`. The last line of `signoff run` is the verdict, and only `SIGNOFF PASS` is signed off.
+While rows stand in `signoff/pending` the verdict is `SIGNOFF OPEN`, which is not a sign-off.
