@@ -7,21 +7,17 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -80 -60 80 -60 {}
-L 4 -80 60 80 60 {}
-L 4 -80 -60 -80 60 {}
-L 4 80 -60 80 60 {}
-B 5 -102.5 -22.5 -97.5 -17.5 {name=BL dir=inout}
-L 4 -100 -20 -80 -20 {}
-T {BL} -75 -26 0 0 0.2 0.2 {}
-B 5 -102.5 17.5 -97.5 22.5 {name=BLB dir=inout}
-L 4 -100 20 -80 20 {}
-T {BLB} -75 14 0 0 0.2 0.2 {}
-B 5 97.5 -22.5 102.5 -17.5 {name=PRE_N dir=in}
-L 4 100 -20 80 -20 {}
-T {PRE_N} 75 -26 0 1 0.2 0.2 {}
-B 5 97.5 17.5 102.5 22.5 {name=VHI dir=inout}
-L 4 100 20 80 20 {}
-T {VHI} 75 14 0 1 0.2 0.2 {}
-T {@symname} -40 -10 0 0 0.25 0.25 {}
-T {@name} -40 -80 0 0 0.2 0.2 {}
+L 4 -80 0 80 0 {}
+L 4 -80 100 80 100 {}
+L 4 -80 0 -80 100 {}
+L 4 80 0 80 100 {}
+B 5 -82.5 17.5 -77.5 22.5 {name=BL dir=inout}
+T {BL} -72 14 0 0 0.2 0.2 {}
+B 5 -82.5 37.5 -77.5 42.5 {name=BLB dir=inout}
+T {BLB} -72 34 0 0 0.2 0.2 {}
+B 5 -82.5 57.5 -77.5 62.5 {name=PRE_N dir=in}
+T {PRE_N} -72 54 0 0 0.2 0.2 {}
+B 5 -82.5 77.5 -77.5 82.5 {name=VHI dir=inout}
+T {VHI} -72 74 0 0 0.2 0.2 {}
+T {@symname} -40 104 0 0 0.25 0.25 {}
+T {@name} -40 -20 0 0 0.2 0.2 {}

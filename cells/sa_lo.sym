@@ -7,27 +7,21 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -80 -80 80 -80 {}
-L 4 -80 80 80 80 {}
-L 4 -80 -80 -80 80 {}
-L 4 80 -80 80 80 {}
-B 5 -102.5 -42.5 -97.5 -37.5 {name=BL dir=in}
-L 4 -100 -40 -80 -40 {}
-T {BL} -75 -46 0 0 0.2 0.2 {}
-B 5 -102.5 -2.5 -97.5 2.5 {name=BLB dir=in}
-L 4 -100 0 -80 0 {}
-T {BLB} -75 -6 0 0 0.2 0.2 {}
-B 5 -102.5 37.5 -97.5 42.5 {name=SAE dir=in}
-L 4 -100 40 -80 40 {}
-T {SAE} -75 34 0 0 0.2 0.2 {}
-B 5 97.5 -42.5 102.5 -37.5 {name=Q dir=out}
-L 4 100 -40 80 -40 {}
-T {Q} 75 -46 0 1 0.2 0.2 {}
-B 5 97.5 -2.5 102.5 2.5 {name=VDD dir=inout}
-L 4 100 0 80 0 {}
-T {VDD} 75 -6 0 1 0.2 0.2 {}
-B 5 97.5 37.5 102.5 42.5 {name=VSS dir=inout}
-L 4 100 40 80 40 {}
-T {VSS} 75 34 0 1 0.2 0.2 {}
-T {@symname} -40 -10 0 0 0.25 0.25 {}
-T {@name} -40 -100 0 0 0.2 0.2 {}
+L 4 -80 0 80 0 {}
+L 4 -80 120 80 120 {}
+L 4 -80 0 -80 120 {}
+L 4 80 0 80 120 {}
+B 5 -82.5 17.5 -77.5 22.5 {name=BL dir=in}
+T {BL} -72 14 0 0 0.2 0.2 {}
+B 5 -82.5 37.5 -77.5 42.5 {name=BLB dir=in}
+T {BLB} -72 34 0 0 0.2 0.2 {}
+B 5 -82.5 57.5 -77.5 62.5 {name=SAE dir=in}
+T {SAE} -72 54 0 0 0.2 0.2 {}
+B 5 77.5 17.5 82.5 22.5 {name=Q dir=out}
+T {Q} 72 14 0 1 0.2 0.2 {}
+B 5 -82.5 77.5 -77.5 82.5 {name=VDD dir=inout}
+T {VDD} -72 74 0 0 0.2 0.2 {}
+B 5 -82.5 97.5 -77.5 102.5 {name=VSS dir=inout}
+T {VSS} -72 94 0 0 0.2 0.2 {}
+T {@symname} -40 124 0 0 0.25 0.25 {}
+T {@name} -40 -20 0 0 0.2 0.2 {}

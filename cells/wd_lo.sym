@@ -7,27 +7,21 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -80 -80 80 -80 {}
-L 4 -80 80 80 80 {}
-L 4 -80 -80 -80 80 {}
-L 4 80 -80 80 80 {}
-B 5 -102.5 -42.5 -97.5 -37.5 {name=BL dir=inout}
-L 4 -100 -40 -80 -40 {}
-T {BL} -75 -46 0 0 0.2 0.2 {}
-B 5 -102.5 -2.5 -97.5 2.5 {name=BLB dir=inout}
-L 4 -100 0 -80 0 {}
-T {BLB} -75 -6 0 0 0.2 0.2 {}
-B 5 -102.5 37.5 -97.5 42.5 {name=D dir=in}
-L 4 -100 40 -80 40 {}
-T {D} -75 34 0 0 0.2 0.2 {}
-B 5 97.5 -42.5 102.5 -37.5 {name=DB dir=in}
-L 4 100 -40 80 -40 {}
-T {DB} 75 -46 0 1 0.2 0.2 {}
-B 5 97.5 -2.5 102.5 2.5 {name=DEN dir=in}
-L 4 100 0 80 0 {}
-T {DEN} 75 -6 0 1 0.2 0.2 {}
-B 5 97.5 37.5 102.5 42.5 {name=VLO dir=inout}
-L 4 100 40 80 40 {}
-T {VLO} 75 34 0 1 0.2 0.2 {}
-T {@symname} -40 -10 0 0 0.25 0.25 {}
-T {@name} -40 -100 0 0 0.2 0.2 {}
+L 4 -80 0 80 0 {}
+L 4 -80 140 80 140 {}
+L 4 -80 0 -80 140 {}
+L 4 80 0 80 140 {}
+B 5 -82.5 17.5 -77.5 22.5 {name=BL dir=inout}
+T {BL} -72 14 0 0 0.2 0.2 {}
+B 5 -82.5 37.5 -77.5 42.5 {name=BLB dir=inout}
+T {BLB} -72 34 0 0 0.2 0.2 {}
+B 5 -82.5 57.5 -77.5 62.5 {name=D dir=in}
+T {D} -72 54 0 0 0.2 0.2 {}
+B 5 -82.5 77.5 -77.5 82.5 {name=DB dir=in}
+T {DB} -72 74 0 0 0.2 0.2 {}
+B 5 -82.5 97.5 -77.5 102.5 {name=DEN dir=in}
+T {DEN} -72 94 0 0 0.2 0.2 {}
+B 5 -82.5 117.5 -77.5 122.5 {name=VLO dir=inout}
+T {VLO} -72 114 0 0 0.2 0.2 {}
+T {@symname} -40 144 0 0 0.25 0.25 {}
+T {@name} -40 -20 0 0 0.2 0.2 {}

@@ -1,0 +1,229 @@
+# ============================================================================
+# blocks.tcl  device lists of the generated leaf cells
+# ============================================================================
+# Read by cells/schgen.tcl. A block line gives the cell, its title and its
+# ports in symbol order, then each device line gives
+#   name  model  W  L  mult  {nets}  {reason}
+# with nets in the order D G S B (two plates for a MIM capacitor).
+
+set blocks  [dict create]
+set current {}
+
+proc block {name description ports} {
+    global blocks current
+    dict set blocks $name [dict create description $description ports $ports devices {}]
+    set current $name
+}
+
+proc device {name model width length mult nets reason} {
+    global blocks current
+    set devices [dict get $blocks $current devices]
+    lappend devices [list $name $model $width $length $mult $nets $reason]
+    dict set blocks $current devices $devices
+}
+
+# ---- series stack
+# Device i joins node i-1 (the upper end) to node i. A PMOS has its source
+# at the upper end and an NMOS its drain.
+proc stack {prefix count model width length gate bulk top bottom node first_reason reason} {
+    for {set i 1} {$i <= $count} {incr i} {
+        set upper [expr {$i == 1 ? $top : "$node[expr {$i - 1}]"}]
+        set lower [expr {$i == $count ? $bottom : "$node$i"}]
+        if {[string match p* $model]} {
+            set nets [list $lower $gate $upper $bulk]
+        } else {
+            set nets [list $upper $gate $lower $bulk]
+        }
+        device $prefix$i $model $width $length 1 $nets [expr {$i == 1 ? $first_reason : $reason}]
+    }
+}
+
+# ============================================================================
+# Array periphery
+# ============================================================================
+
+# ---- precharge
+foreach {name description} {
+    pre_hi  {bit-line precharge to VSTK}
+    pre_lo  {bit-line precharge to VMID}
+} {
+    block $name $description {BL inout BLB inout PRE_N in VHI inout}
+    device MPBL   pfet_01v8  1    0.15  1  {BL  PRE_N VHI VHI}  {restores a written bit line in 0.3 ns}
+    device MPBLB  pfet_01v8  1    0.15  1  {BLB PRE_N VHI VHI}  {restores a written bit line in 0.3 ns}
+    device MPEQ   pfet_01v8  0.5  0.15  1  {BL  PRE_N BLB VHI}  {equaliser, half the precharge}
+}
+
+# ---- write drivers
+foreach {name description} {
+    wd_hi  {write driver to VMID}
+    wd_lo  {write driver to VSS}
+} {
+    block $name $description {BL inout BLB inout D in DB in DEN in VLO inout}
+    device MNENL  nfet_01v8  1  0.15  1  {BL  DEN NL  VLO}  {stack of two, flips a cell in 1 ns}
+    device MNDL   nfet_01v8  1  0.15  1  {NL  DB  VLO VLO}  {stacked, so off-state leakage stays low}
+    device MNENR  nfet_01v8  1  0.15  1  {BLB DEN NR  VLO}  {stack of two, flips a cell in 1 ns}
+    device MNDR   nfet_01v8  1  0.15  1  {NR  D   VLO VLO}  {stacked, so off-state leakage stays low}
+}
+
+# ---- StrongARM core below the tail
+proc strongarm {top bottom} {
+    device MNIL   nfet_01v8  2    0.3   1  [list XL   BL   TAIL $bottom]  {input pair, L 0.3 for offset}
+    device MNIR   nfet_01v8  2    0.3   1  [list XR   BLB  TAIL $bottom]  {input pair, L 0.3 for offset}
+    device MNXL   nfet_01v8  1    0.15  1  [list OUTN OUTP XL   $bottom]  {latch NMOS}
+    device MNXR   nfet_01v8  1    0.15  1  [list OUTP OUTN XR   $bottom]  {latch NMOS}
+    device MPXL   pfet_01v8  1    0.15  1  [list OUTN OUTP $top $top]     {latch PMOS}
+    device MPXR   pfet_01v8  1    0.15  1  [list OUTP OUTN $top $top]     {latch PMOS}
+    device MPRL   pfet_01v8  0.5  0.15  1  [list OUTN SAE  $top $top]     {output reset}
+    device MPRR   pfet_01v8  0.5  0.15  1  [list OUTP SAE  $top $top]     {output reset}
+    device MPRXL  pfet_01v8  0.5  0.15  1  [list XL   SAE  $top $top]     {internal node reset}
+    device MPRXR  pfet_01v8  0.5  0.15  1  [list XR   SAE  $top $top]     {internal node reset}
+}
+
+# ---- sense amplifier, low half
+block sa_lo {StrongARM sense amplifier with SR latch} {
+    BL in  BLB in  SAE in  Q out  VDD inout  VSS inout
+}
+device MNT    nfet_01v8  2    0.15  1  {TAIL SAE VSS VSS}  {tail, sets the resolve current}
+strongarm VDD VSS
+device MPSA   pfet_01v8  1    0.15  1  {Q    OUTN VDD VDD}  {set NAND}
+device MPSB   pfet_01v8  1    0.15  1  {Q    QB   VDD VDD}  {set NAND}
+device MNSA   nfet_01v8  1    0.15  1  {Q    OUTN NS  VSS}  {set NAND, drives the output mux}
+device MNSB   nfet_01v8  1    0.15  1  {NS   QB   VSS VSS}  {set NAND, drives the output mux}
+device MPRA   pfet_01v8  0.5  0.15  1  {QB   OUTP VDD VDD}  {reset NAND, internal}
+device MPRB   pfet_01v8  0.5  0.15  1  {QB   Q    VDD VDD}  {reset NAND, internal}
+device MNRA   nfet_01v8  0.5  0.15  1  {QB   OUTP NR  VSS}  {reset NAND, internal}
+device MNRB   nfet_01v8  0.5  0.15  1  {NR   Q    VSS VSS}  {reset NAND, internal}
+
+# ---- sense amplifier, high half
+block sa_hi {StrongARM sense amplifier with shift down to VDD} {
+    BL in  BLB in  SAE in  Q out  VSTK inout  VMID inout  VDD inout  VSS inout
+}
+device MNT    nfet_01v8       4     0.15  1  {TAIL SAE TS   VMID}  {tail, stacked for sleep leakage into VMID}
+device MNTS   nfet_01v8       4     0.15  1  {TS   SAE VMID VMID}  {tail, stacked for sleep leakage into VMID}
+strongarm VSTK VMID
+device MPHS   pfet_g5v0d10v5  8     0.5   1  {YS   OUTN VSTK VSTK}  {5 V, sees VSTK when off}
+device MPHR   pfet_g5v0d10v5  8     0.5   1  {YR   OUTP VSTK VSTK}  {5 V, sees VSTK when off}
+device MNCS   nfet_05v0_nvt   8     0.9   1  {YS   VDD  ZS   VSS}   {native clamp, passes to 1.2 V, keeps VSTK off the latch}
+device MNCR   nfet_05v0_nvt   8     0.9   1  {YR   VDD  ZR   VSS}   {native clamp, passes to 1.2 V, keeps VSTK off the latch}
+device MNLS   nfet_01v8       0.42  1     1  {ZS   ZR   VSS  VSS}   {long L, the shifter overpowers it}
+device MNLR   nfet_01v8       0.42  1     1  {ZR   ZS   VSS  VSS}   {long L, the shifter overpowers it}
+device MPLS   pfet_01v8       0.42  0.15  1  {ZS   ZR   VDD  VDD}   {holds Q while the StrongARM resets}
+device MPLR   pfet_01v8       0.42  0.15  1  {ZR   ZS   VDD  VDD}   {holds Q while the StrongARM resets}
+device MPO    pfet_01v8       1     0.15  1  {Q    ZR   VDD  VDD}   {output, drives the output mux}
+device MNO    nfet_01v8       0.5   0.15  1  {Q    ZR   VSS  VSS}   {output, drives the output mux}
+device MPOD   pfet_01v8       1     0.15  1  {QD   ZS   VDD  VDD}   {dummy, balances the latch load}
+device MNOD   nfet_01v8       0.5   0.15  1  {QD   ZS   VSS  VSS}   {dummy, balances the latch load}
+
+# ============================================================================
+# Mid-rail power
+# ============================================================================
+
+# ---- VSTK/2 reference
+block midref {VSTK/2 reference from matched PMOS diode stacks} {
+    VSTK inout  VSS inout  VREF out
+}
+stack MTOP 24 pfet_01v8_hvt 0.42 20 VREF VSTK VSTK VREF T \
+    {hvt, 24 in series, L 480 um, tens of pA} {upper diode segment}
+stack MBOT 24 pfet_01v8_hvt 0.42 20 VSS VREF VREF VSS B \
+    {matched to the upper diode, well on VREF} {lower diode segment}
+device CTOP  cap_mim_m3_1  16  16  1  {VSTK VREF}  {0.5 pF, swamps gate load on VREF}
+device CBOT  cap_mim_m3_1  16  16  1  {VREF VSS}   {equal to CTOP, VREF tracks rail steps}
+
+# ---- sleep bias
+block nbias {leakage-tracking sleep bias without resistors} {
+    VDD inout  VSS inout  IBT out  IBB out  IBO out
+}
+device MPSUM   pfet_01v8       0.42  2     5   {PSUM PSUM VDD VDD}  {sums floor and replica, 5:1 to copy}
+stack MNFLOOR 24 nfet_05v0_nvt 1 8 VSS VSS PSUM VSS FLOOR \
+    {native at zero Vgs, 24 in series set the floor} {floor stack}
+device MNREP   nfet_01v8       0.63  0.15  64  {PSUM VSS  VSS VSS}  {cell pull-down replicas, off}
+device MPCOPY  pfet_01v8       0.42  2     1   {NSUM PSUM VDD VDD}  {one fifth of the sum}
+device MNSUM   nfet_g5v0d10v5  0.42  4     1   {NSUM NSUM VSS VSS}  {mirror master, outputs 1:1}
+device MNIBT   nfet_g5v0d10v5  0.42  4     1   {IBT  NSUM VSS VSS}  {sink, drain up to VSTK}
+device MNIBB   nfet_g5v0d10v5  0.42  4     1   {IBB  NSUM VSS VSS}  {sink, holder lower shifter}
+device MNIBO   nfet_g5v0d10v5  0.42  4     1   {IBO  NSUM VSS VSS}  {sink, holder servo tail}
+
+# ---- mid-rail holder
+block holder {class-AB mid-rail follower with servoed shifters} {
+    VSTK inout  VMID inout  VSS inout  VDD inout  VREF in  HBA in  TIB0 in  TIB1 in
+    IBT inout  IBB inout  IBO inout
+}
+device MNOUT       nfet_01v8       5     0.5   5   {VSTK   GN     VMID  VMID}  {5x MNSHIFT, sleep quiescent near 30 pA}
+device MNSHIFT     nfet_01v8       5     0.5   1   {GN     GN     MEET  MEET}  {NMOS diode matched to MNOUT}
+device MPSHIFT     pfet_01v8_lvt   1     4     1   {IBB    IBB    MEET  MEET}  {long lvt diode, density above its own leakage}
+device MPOUT       pfet_01v8_lvt   1     4     5   {VSS    IBB    VMID  VMID}  {5x MPSHIFT, sleep output}
+device MPSHIFTA    pfet_01v8_lvt   5     0.5   2   {GPA    IBB    MEET  MEET}  {active lvt diode, drain switched}
+device MPOUTA      pfet_01v8_lvt   5     0.5   10  {OUTA   IBB    VMID  VMID}  {5x MPSHIFTA, active output}
+device MNSWSHIFT   nfet_01v8       1     0.15  1   {GPA    HBA    IBB   VSS}   {opens MPSHIFTA in sleep}
+device MPSWSHIFT   pfet_01v8       1     0.5   1   {IBB    HBAB   GPA   VDD}   {other half of the gate}
+device MNSWOUT     nfet_01v8       5     0.15  2   {OUTA   HBA    VSS   VSS}   {opens MPOUTA in sleep, 50 ohm}
+device MPINVH      pfet_01v8       0.42  0.5   1   {HBAB   HBA    VDD   VDD}   {HBA inverter}
+device MNINVH      nfet_01v8       0.42  0.5   1   {HBAB   HBA    VSS   VSS}   {HBA inverter}
+device MPTOPREF    pfet_01v8       1     1     1   {IBT    IBT    VSTK  VSTK}  {takes IBT, top shifter mirror}
+device MPTOP       pfet_01v8       1     1     1   {GN     IBT    VSTK  VSTK}  {upper shifter source, 1:1}
+device MNSERVOREF  nfet_g5v0d10v5  1     1     1   {SERVOA VREF   IBO   VSS}   {servo pair, VREF sees a gate only}
+device MNSERVO     nfet_g5v0d10v5  1     1     1   {MEET   MEET   IBO   VSS}   {servo pair, holds MEET at VREF}
+device MPSERVOA    pfet_01v8       1     1     1   {SERVOA SERVOA VSTK  VSTK}  {servo mirror load}
+device MPSERVO     pfet_01v8       1     1     1   {MEET   SERVOA VSTK  VSTK}  {servo mirror output}
+device MNTOPA      nfet_g5v0d10v5  0.42  12    1   {IBT    HBA    VSS   VSS}   {active leg, about 1 uA at 1.8 V}
+device MNTOPB      nfet_g5v0d10v5  0.42  12    1   {IBT    EN0    VSS   VSS}   {TIB0 leg, 1 uA}
+device MNTOPC      nfet_g5v0d10v5  0.42  12    2   {IBT    EN1    VSS   VSS}   {TIB1 leg, 2 uA}
+device MNBOTA      nfet_g5v0d10v5  0.42  12    1   {IBB    HBA    VSS   VSS}   {matches MNTOPA}
+device MNBOTB      nfet_g5v0d10v5  0.42  12    1   {IBB    EN0    VSS   VSS}   {matches MNTOPB}
+device MNBOTC      nfet_g5v0d10v5  0.42  12    2   {IBB    EN1    VSS   VSS}   {matches MNTOPC}
+device MNTAILA     nfet_g5v0d10v5  0.42  12    1   {IBO    HBA    VSS   VSS}   {servo tail follows shifter trim}
+device MNTAILB     nfet_g5v0d10v5  0.42  12    1   {IBO    EN0    VSS   VSS}   {servo tail, TIB0}
+device MNTAILC     nfet_g5v0d10v5  0.42  12    2   {IBO    EN1    VSS   VSS}   {servo tail, TIB1}
+device MPNAND0A    pfet_01v8       0.42  0.5   1   {EN0B   HBA    VDD   VDD}   {trim gate, long for low leakage}
+device MPNAND0B    pfet_01v8       0.42  0.5   1   {EN0B   TIB0   VDD   VDD}   {trim gate}
+device MNNAND0A    nfet_01v8       0.42  0.5   1   {EN0B   HBA    NAND0 VSS}   {trim gate}
+device MNNAND0B    nfet_01v8       0.42  0.5   1   {NAND0  TIB0   VSS   VSS}   {trim gate}
+device MPINV0      pfet_01v8       0.42  0.5   1   {EN0    EN0B   VDD   VDD}   {EN0 = HBA and TIB0}
+device MNINV0      nfet_01v8       0.42  0.5   1   {EN0    EN0B   VSS   VSS}   {trim gate}
+device MPNAND1A    pfet_01v8       0.42  0.5   1   {EN1B   HBA    VDD   VDD}   {trim gate}
+device MPNAND1B    pfet_01v8       0.42  0.5   1   {EN1B   TIB1   VDD   VDD}   {trim gate}
+device MNNAND1A    nfet_01v8       0.42  0.5   1   {EN1B   HBA    NAND1 VSS}   {trim gate}
+device MNNAND1B    nfet_01v8       0.42  0.5   1   {NAND1  TIB1   VSS   VSS}   {trim gate}
+device MPINV1      pfet_01v8       0.42  0.5   1   {EN1    EN1B   VDD   VDD}   {EN1 = HBA and TIB1}
+device MNINV1      nfet_01v8       0.42  0.5   1   {EN1    EN1B   VSS   VSS}   {trim gate}
+
+# ---- level shifter driving one rail switch gate
+proc shifter {tag input} {
+    set a  A$tag
+    set ab AB$tag
+    set g  G$tag
+    set inverted ${input}B
+    device MPINV$tag    pfet_01v8       0.42  0.15  1  [list $inverted $input    VDD  VDD]   {input inverter}
+    device MNINV$tag    nfet_01v8       0.42  0.15  1  [list $inverted $input    VSS  VSS]   {input inverter}
+    device MNSET$tag    nfet_g5v0d10v5  1     0.5   1  [list $ab       $input    VSS  VSS]   {DCVS pull-down, beats MPHOLD}
+    device MNRST$tag    nfet_g5v0d10v5  1     0.5   1  [list $a        $inverted VSS  VSS]   {DCVS pull-down}
+    device MPHOLDB$tag  pfet_g5v0d10v5  0.42  1     1  [list $ab       $a        VMAX VMAX]  {weak cross-coupled load}
+    device MPHOLD$tag   pfet_g5v0d10v5  0.42  1     1  [list $a        $ab       VMAX VMAX]  {weak cross-coupled load}
+    device MNCLAMP$tag  nfet_g5v0d10v5  0.42  0.5   1  [list $a        NOVDD     VSS  VSS]   {holds the switch open without VDD}
+    device MPOFF$tag    pfet_g5v0d10v5  4     0.5   1  [list $g        $a        VMAX VMAX]  {strong, fast turn-off}
+    device MNON$tag     nfet_g5v0d10v5  0.42  8     1  [list $g        $a        VSS  VSS]   {weak, slow turn-on, sets VSTK slew}
+}
+
+# ---- stack rail switch
+block railsw {stack rail switch with body switch} {
+    VDDH inout  VDD inout  VSS inout  VSTK inout  VMAX inout  MHON in  MLON in  VHOK out
+}
+device MH        pfet_g5v0d10v5  10    0.5  10  {VSTK   GH    VDDH   VMAX}  {100 um, 200 uA with little drop}
+device ML        pfet_g5v0d10v5  10    0.5  10  {VSTK   GL    VDD    VMAX}  {as MH, sleep supply}
+device MPMAXH    pfet_g5v0d10v5  2     0.5  1   {VMAX   VSTK  VDDH   VMAX}  {well from VDDH when highest}
+device MPMAXHON  pfet_g5v0d10v5  2     0.5  1   {VMAX   GH    VDDH   VMAX}  {ties well to VDDH while MH is on}
+device MPMAXS    pfet_g5v0d10v5  2     0.5  1   {VMAX   VDDH  VSTK   VMAX}  {well from VSTK when highest}
+device MPMAXD    pfet_g5v0d10v5  2     0.5  1   {MAXD   VDDH  VDD    VMAX}  {well from VDD at power-up}
+device MPMAXDS   pfet_g5v0d10v5  2     0.5  1   {VMAX   VSTK  MAXD   VMAX}  {series, off once VSTK is up}
+device MPNOVDD   pfet_g5v0d10v5  0.42  20   1   {NOVDDM VDD   VMAX   VMAX}  {weak pull-up, two in series}
+device MPNOVDDS  pfet_g5v0d10v5  0.42  20   1   {NOVDD  VDD   NOVDDM VMAX}  {series half, keeps VMAX load small}
+device MNNOVDD   nfet_g5v0d10v5  0.42  1    1   {NOVDD  VDD   VSS    VSS}   {VDD present pulls NOVDD low}
+device CMAX      cap_mim_m3_1    30    30   1   {VMAX   VSS}                {1.8 pF holds VMAX while both switches are off}
+shifter H MHON
+shifter L MLON
+device MPSENSE   pfet_g5v0d10v5  0.42  1    1   {SENSE  VDD   VDDH   VMAX}  {conducts above VDD plus Vtp}
+device MNSENSE   nfet_g5v0d10v5  0.42  20   1   {SENSE  VDD   VSS    VSS}   {weak sink sets the trip point}
+device MPOKB     pfet_g5v0d10v5  0.42  0.5  1   {OKB    SENSE VDD    VDD}   {thick gate takes SENSE up to VDDH}
+device MNOKB     nfet_g5v0d10v5  0.42  0.5  1   {OKB    SENSE VSS    VSS}   {thick gate}
+device MPOK      pfet_01v8       0.42  0.15 1   {VHOK   OKB   VDD    VDD}   {output inverter}
+device MNOK      nfet_01v8       0.42  0.15 1   {VHOK   OKB   VSS    VSS}   {output inverter}
