@@ -7,21 +7,21 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -60 -20 60 -20 {}
-L 4 -60 120 60 120 {}
-L 4 -60 -20 -60 120 {}
-L 4 60 -20 60 120 {}
-B 5 -62.5 -2.5 -57.5 2.5 {name=Q0 dir=in}
-T {Q0} -55 -5 0 0 0.15 0.15 {}
-B 5 -62.5 17.5 -57.5 22.5 {name=Q1 dir=in}
-T {Q1} -55 15 0 0 0.15 0.15 {}
-B 5 -62.5 37.5 -57.5 42.5 {name=SEL dir=in}
-T {SEL} -55 35 0 0 0.15 0.15 {}
-B 5 57.5 57.5 62.5 62.5 {name=Q dir=out}
-T {Q} 25 55 0 0 0.15 0.15 {}
-B 5 57.5 77.5 62.5 82.5 {name=VDD dir=inout}
-T {VDD} 25 75 0 0 0.15 0.15 {}
-B 5 57.5 97.5 62.5 102.5 {name=VSS dir=inout}
-T {VSS} 25 95 0 0 0.15 0.15 {}
-T {@symname} -30 140 0 0 0.25 0.25 {}
-T {@name} -30 -40 0 0 0.2 0.2 {}
+L 4 -80 0 80 0 {}
+L 4 -80 120 80 120 {}
+L 4 -80 0 -80 120 {}
+L 4 80 0 80 120 {}
+B 5 -82.5 17.5 -77.5 22.5 {name=Q0 dir=in}
+T {Q0} -72 14 0 0 0.2 0.2 {}
+B 5 -82.5 37.5 -77.5 42.5 {name=Q1 dir=in}
+T {Q1} -72 34 0 0 0.2 0.2 {}
+B 5 -82.5 57.5 -77.5 62.5 {name=SEL dir=in}
+T {SEL} -72 54 0 0 0.2 0.2 {}
+B 5 77.5 17.5 82.5 22.5 {name=Q dir=out}
+T {Q} 72 14 0 1 0.2 0.2 {}
+B 5 -82.5 77.5 -77.5 82.5 {name=VDD dir=inout}
+T {VDD} -72 74 0 0 0.2 0.2 {}
+B 5 -82.5 97.5 -77.5 102.5 {name=VSS dir=inout}
+T {VSS} -72 94 0 0 0.2 0.2 {}
+T {@symname} -40 124 0 0 0.25 0.25 {}
+T {@name} -40 -20 0 0 0.2 0.2 {}
