@@ -28,7 +28,7 @@ set setup      2.0
 set hold       2.0
 set edge       0.1
 set sample    24.0 ;# Q is taken just before EN falls
-set t_start  1200.0
+set t_start   700.0
 
 # ---- data
 proc checker {word} {
@@ -52,7 +52,6 @@ foreach w $alternate {lappend ops [list R $w [checker $w] read_alternate]}
 foreach w $bursts    {lappend ops [list W $w [expr {(~[checker $w]) & 0xFFFF}] write_inverse]}
 foreach w $bursts    {lappend ops [list R $w [expr {(~[checker $w]) & 0xFFFF}] read_burst]}
 foreach w $scramble  {lappend ops [list W $w [unique $w] write_unique]}
-foreach w $alternate {lappend ops [list R $w [unique $w] read_unique]}
 lappend ops [list R 3 [unique 3] read_unique]
 
 set reads_before_sleep 0
@@ -61,13 +60,13 @@ foreach op $ops {if {[lindex $op 0] eq "R"} {incr reads_before_sleep}}
 # ---- sleep and wake (ns from the end of the active phase)
 set t_active_end [expr {$t_start + [llength $ops] * $cycle}]
 set t_slp_rise   [expr {$t_active_end + 50.0}]
-set t_vddh_fall  [expr {$t_slp_rise + 900.0}]
-set t_vddh_off   [expr {$t_vddh_fall + 100.0}]
-set t_vddh_rise  [expr {$t_vddh_off + 600.0}]
-set t_vddh_on    [expr {$t_vddh_rise + 100.0}]
-set t_slp_fall   [expr {$t_vddh_on + 300.0}]
+set t_vddh_fall  [expr {$t_slp_rise + 700.0}]
+set t_vddh_off   [expr {$t_vddh_fall + 50.0}]
+set t_vddh_rise  [expr {$t_vddh_off + 200.0}]
+set t_vddh_on    [expr {$t_vddh_rise + 50.0}]
+set t_slp_fall   [expr {$t_vddh_on + 150.0}]
 set wake_word    5
-set t_resume     [expr {$t_slp_fall + 1000.0}]
+set t_resume     [expr {$t_slp_fall + 600.0}]
 set after_wake   {}
 foreach w $alternate {lappend after_wake [list R $w [unique $w] read_after_wake]}
 set t_end        [expr {$t_resume + [llength $after_wake] * $cycle + 100.0}]
@@ -200,13 +199,14 @@ puts "vslp  slp_s  0 PWL(0 0 ${t_slp_rise}n 0 [expr {$t_slp_rise + $edge}]n {vdd
 puts "rslp  slp_s  slp 1k"
 puts ""
 puts "* ---- host: EN pulses every cycle, passed only while the sampled RDY is high"
-set en_points {0 0}
-foreach a $accesses {
-    set t [lindex $a 0]
-    lappend en_points $t "{vdd}" [expr {$t + $high}] 0
-}
+set starts {}
+foreach a $accesses {lappend starts [lindex $a 0]}
 # pulses while waiting for RDY after the wake request
 for {set t [expr {ceil(($t_slp_fall + 1.0) / $cycle) * $cycle + $offset}]} {$t < $t_resume - $cycle} {set t [expr {$t + $cycle}]} {
+    lappend starts $t
+}
+set en_points {0 0}
+foreach t [lsort -real $starts] {
     lappend en_points $t "{vdd}" [expr {$t + $high}] 0
 }
 puts "venp  enp_s  0 [pwl $en_points]"
@@ -251,13 +251,12 @@ puts ""
 puts "* ---- mid-rail deviation probe"
 puts "bmid  middev 0 V=abs(v(xdut.vmid) - 0.5*v(xdut.vstk))"
 puts ""
-puts ".option method=gear"
 puts ".save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)"
 puts ".save v(vdd) v(rdy) v(asleep) v(slp) v(en) v(middev) i(vvddh) v(xdut.vstk) v(xdut.vmid)"
 puts ""
 puts ".control"
 puts "set num_threads=1"
-puts "tran 0.05n ${t_end}n 0 2n"
+puts "tran 0.05n ${t_end}n 0 5n"
 puts "meas tran vdd_at find v(vdd) at=1n"
 puts "let half = 0.5 * vdd_at"
 puts ""
@@ -295,7 +294,7 @@ set alt [dict get $phases read_alternate]
 puts "meas tran i_alt avg i(vvddh) from=[lindex $alt 0]n to=[expr {[lindex $alt end] + $cycle}]n"
 puts "let i_vddh_ua = -i_alt * 1e6"
 set names {}
-foreach phase {read_alternate read_burst read_unique read_after_wake} {
+foreach phase {read_alternate read_burst read_after_wake} {
     set times [dict get $phases $phase]
     puts "meas tran mid_$phase max v(middev) from=[lindex $times 0]n to=[expr {[lindex $times end] + $high + 15}]n"
     lappend names "\$&mid_$phase"

@@ -20,9 +20,9 @@ if {[llength $argv] >= 1 && [lindex $argv 0] eq "-fake"} {
 # ---- timing (ns)
 set cycle     50.0
 set edge       0.1
-set t_reset  200.0
-set t_slp   1000.0
-set t_end   3000.0
+set t_reset  100.0
+set t_slp    500.0
+set t_end   1500.0
 set settle   100.0 ;# currents are taken from this long after ASLEEP
 
 # ---- data that unbalances VMID: upper cells hold 0, lower cells hold 1
@@ -34,7 +34,7 @@ proc lower_value {slice row} { return 1 }
 
 # ---- stand-in macro for the tests of the checks
 # VMID follows the OFFSET steps, VDD feeds 1.8 MOhm (1 uA at 1.8 V), and
-# ASLEEP rises at 1500 ns.
+# ASLEEP rises at 1100 ns.
 proc stand_in {} {
     global steps lost
     puts ".subckt bitcell_stand_in vss value=0"
@@ -59,7 +59,7 @@ proc stand_in {} {
         append points " ${t}n [lindex $points end] [expr {$t + 0.1}]n [expr {0.9 + $mv / 1000.0}]"
     }
     puts "vmid vmid vss PWL($points)"
-    puts "vasl asleep vss PWL(0 0 1500n 0 1500.1n 1.8)"
+    puts "vasl asleep vss PWL(0 0 1100n 0 1100.1n 1.8)"
     for {set slice 0} {$slice < 16} {incr slice} {
         puts "xb$slice vss slice_stand_in"
     }

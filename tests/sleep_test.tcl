@@ -41,23 +41,23 @@ proc expect {case figures name low high} {
 }
 
 # ---- known answers; the larger offset wins whatever its sign and order
-set negative [figures [run_case negative "1600:-30 2000:50 2500:-60" ""]]
+set negative [figures [run_case negative "1150:-30 1300:50 1400:-60" ""]]
 expect sleep_current_1ua     $negative i_vdd_ua      0.99  1.01
 expect sleep_offset_negative $negative mid_offset_mv -60.5 -59.5
 expect sleep_cells_kept      $negative cells_lost    0     0
-set positive [figures [run_case positive "1600:-20 2000:70" ""]]
+set positive [figures [run_case positive "1150:-20 1300:70" ""]]
 expect sleep_offset_positive $positive mid_offset_mv 69.5  70.5
 
 # ---- offsets before ASLEEP do not count
-set early [figures [run_case early "1200:90 1450:20 2000:-10" ""]]
+set early [figures [run_case early "900:90 1050:20 1300:-10" ""]]
 expect sleep_offset_after_asleep $early mid_offset_mv 19.5 20.5
 
 # ---- a lost upper and a lost lower cell are both counted
-set lost [figures [run_case lost "1600:10" "0:3 0:12"]]
+set lost [figures [run_case lost "1150:10" "0:3 0:12"]]
 expect sleep_cells_lost $lost cells_lost 2 2
 
 # ---- a cell that cannot be read voids the data check
-set deck [run_case missing "1600:10" ""]
+set deck [run_case missing "1150:10" ""]
 set handle [open $deck]
 set text [read $handle]
 close $handle
