@@ -47,10 +47,15 @@ seq-check: $(SEQ_RTL) rtl/seq_check.sv
 	@mkdir -p $(BUILD)/seq
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -o $(BUILD)/seq/seq_check.vvp -s seq_check \
 	  rtl/seq_check.sv $(SEQ_RTL) $(KIT_HD)/primitives.v $(KIT_HD)/sky130_fd_sc_hd.v
-	vvp -n $(BUILD)/seq/seq_check.vvp
+	@mkdir -p doc/records
+	{ echo "# written by make seq-check (RTL in Icarus)"; vvp -n $(BUILD)/seq/seq_check.vvp; } | tee doc/records/seq-check.txt
 
 lsu-check: cells
-	cd $(BUILD) && ngspice -b $(CURDIR)/benches/lsu_check.sp
+	@mkdir -p doc/records
+	cd $(BUILD) && ngspice -b $(CURDIR)/benches/lsu_check.sp 2>&1 | tee $(CURDIR)/doc/records/lsu-check.log
+	{ echo "# written by make lsu-check (schematic lsu, ss, 0 C)"; \
+	  grep -E '^(---- [a-z]|power-up|delay|IN high|static current)' doc/records/lsu-check.log; } > doc/records/lsu-check.txt
+	rm -f doc/records/lsu-check.log
 
 # ---- pattern bench at typical
 sim: all

@@ -2,7 +2,7 @@
 # ============================================================================
 # sleep_gen.tcl  types out the sleep bench deck
 # ============================================================================
-# tclsh benches/sleep_gen.tcl                   > benches/sleep.sp
+# tclsh benches/sleep_gen.tcl                   > benches/sleep.sp   (after make synth)
 # tclsh benches/sleep_gen.tcl -fake OFFSET LOST > a deck whose macro is a stand-in
 # The stand-in holds VMID OFFSET mV from VSTK/2 after ASLEEP (a list of
 # time:mV steps), draws a known VDD current and loses the cells listed in
@@ -20,9 +20,9 @@ if {[llength $argv] >= 1 && [lindex $argv 0] eq "-fake"} {
 # ---- timing (ns)
 set cycle     50.0
 set edge       0.1
-set t_reset  100.0
-set t_slp    500.0
-set t_end   1500.0
+set t_reset   50.0
+set t_slp    650.0
+set t_end   1650.0
 set settle   100.0 ;# currents are taken from this long after ASLEEP
 
 # ---- data that unbalances VMID: upper cells hold 0, lower cells hold 1
@@ -33,8 +33,8 @@ proc upper_value {slice row} { return 0 }
 proc lower_value {slice row} { return 1 }
 
 # ---- stand-in macro for the tests of the checks
-# VMID follows the OFFSET steps, VDD feeds 1.8 MOhm (1 uA at 1.8 V), and
-# ASLEEP rises at 1100 ns.
+# VMID follows the OFFSET steps, VDD feeds 1.8 MOhm (1 uA at 1.8 V), RDY
+# rises at 300 ns and ASLEEP at 1100 ns.
 proc stand_in {} {
     global steps lost
     puts ".subckt bitcell_stand_in vss value=0"
@@ -59,6 +59,7 @@ proc stand_in {} {
         append points " ${t}n [lindex $points end] [expr {$t + 0.1}]n [expr {0.9 + $mv / 1000.0}]"
     }
     puts "vmid vmid vss PWL($points)"
+    puts "vrdy rdy vss PWL(0 0 300n 0 300.1n 1.8)"
     puts "vasl asleep vss PWL(0 0 1100n 0 1100.1n 1.8)"
     for {set slice 0} {$slice < 16} {incr slice} {
         puts "xb$slice vss slice_stand_in"
@@ -133,15 +134,36 @@ if {!$fake} {
         lassign $cell slice index name value
         set base [expr {$index < 8 ? 0.5 : 0.0}]
         set high [expr {$base + 0.5}]
-        set q  [expr {$value ? "$high*{vdd}" : "$base*{vdd}"}]
-        set qb [expr {$value ? "$base*{vdd}" : "$high*{vdd}"}]
+        set q  [expr {$value ? "$high*vdd" : "$base*vdd"}]
+        set qb [expr {$value ? "$base*vdd" : "$high*vdd"}]
         puts ".nodeset v(xdut.xb$slice.xcol.$name.q)=\{$q\} v(xdut.xb$slice.xcol.$name.qb)=\{$qb\}"
+    }
+    puts ""
+}
+if {!$fake} {
+    # The three flip-flops without reset hold the break-before-make state. Left
+    # free, the operating point finds both rail switches open and VSTK floating,
+    # and the cells lose their data before the first clock edge.
+    puts "* ---- reset state of the rails and of the flip-flops without reset"
+    puts ".nodeset v(xdut.vstk)=\{vdd\} v(xdut.vmid)=\{vdd/2\} v(xdut.vref)=\{vdd/2\} v(xdut.vmax)=\{vddh\}"
+    set handle [open [file join [file dirname [file dirname [file normalize [info script]]]] build seq seq_cells.spice]]
+    set netlist [read $handle]
+    close $handle
+    foreach {net q} {n_mh_off 1 n_mh_off_d 1 n_ml_off 0} {
+        if {![regexp -line "^X(\\S+) .* $net sky130_fd_sc_hd__dfxtp_1\$" $netlist -> flop]} {
+            puts stderr "sleep_gen: no dfxtp drives $net in build/seq/seq_cells.spice"
+            exit 1
+        }
+        set flop [string tolower x$flop]
+        set high [expr {$q ? "\{vdd\}" : "0"}]
+        set low  [expr {$q ? "0" : "\{vdd\}"}]
+        puts ".nodeset v(xdut.xseq.$flop.a_891_413#)=$high v(xdut.xseq.$flop.a_1059_315#)=$low"
     }
     puts ""
 }
 puts ".option gmin=1e-15"
 puts "bmid  middev 0 V=v(xdut.vmid) - 0.5*v(xdut.vstk)"
-set saves "v(vdd) v(asleep) v(middev) i(vvdd)"
+set saves "v(vdd) v(rdy) v(asleep) v(middev) i(vvdd)"
 foreach cell $cells {
     lassign $cell slice index name value
     if {$fake && $slice > 0} continue
@@ -154,7 +176,8 @@ puts "set num_threads=1"
 puts "tran 0.1n ${t_end}n 0 2n"
 puts "meas tran vdd_at find v(vdd) at=1n"
 puts ""
-puts "* ---- sleep reached"
+puts "* ---- active before the sleep request, then sleep reached"
+puts "meas tran t_rdy when v(rdy)=0.5*vdd_at rise=1"
 puts "meas tran t_asleep when v(asleep)=0.5*vdd_at rise=1"
 puts "let t_from = t_asleep + ${settle}e-9"
 puts ""
@@ -184,12 +207,19 @@ foreach cell $cells {
     incr count
 }
 puts ""
-puts "echo \"i_vdd_ua = \$&i_vdd_ua\""
-puts "echo \"mid_offset_mv = \$&mid_offset_mv\""
+puts "* ---- figures only from a sleep entered from the active state with every cell kept"
 puts "if checked = $count"
 puts "  echo \"cells_lost = \$&lost\""
 puts "else"
 puts "  echo \"cell checks incomplete: \$&checked of $count\""
+puts "end"
+puts "if t_rdy ge ${t_slp}e-9"
+puts "  echo \"no active state before the sleep request: RDY rose at \$&t_rdy s\""
+puts "else"
+puts "  if checked = $count and lost = 0"
+puts "    echo \"i_vdd_ua = \$&i_vdd_ua\""
+puts "    echo \"mid_offset_mv = \$&mid_offset_mv\""
+puts "  end"
 puts "end"
 puts ".endc"
 puts ".end"

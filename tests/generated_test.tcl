@@ -5,7 +5,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 
-foreach {generator deck} {pattern_gen.tcl pattern.sp sleep_gen.tcl sleep.sp} {
+foreach {generator deck} {pattern_gen.tcl pattern.sp sleep_gen.tcl sleep.sp leakage_gen.tcl leakage.sp} {
     set fresh [exec tclsh $root/benches/$generator]
     set handle [open $root/benches/$deck]
     set committed [string trimright [read $handle] \n]
@@ -14,5 +14,32 @@ foreach {generator deck} {pattern_gen.tcl pattern.sp sleep_gen.tcl sleep.sp} {
         puts "PASS generated_[file rootname $deck]"
     } else {
         puts "FAIL generated_[file rootname $deck] (benches/$deck differs from benches/$generator)"
+    }
+}
+
+# ---- leaf schematics and symbols, regenerated in a scratch folder
+proc read_text {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+set scratch [file join $root build tests schgen]
+file delete -force $scratch
+file mkdir $scratch
+file copy $root/cells/schgen.tcl $root/cells/blocks.tcl $scratch
+exec tclsh $scratch/schgen.tcl
+set written [lsort [glob -nocomplain -directory $scratch -tails *.sch *.sym]]
+if {![llength $written]} {
+    puts "FAIL generated_schematics (schgen.tcl wrote nothing)"
+}
+foreach name $written {
+    if {![file exists $root/cells/$name]} {
+        puts "FAIL generated_$name (cells/$name is not committed)"
+    } elseif {[read_text $scratch/$name] eq [read_text $root/cells/$name]} {
+        puts "PASS generated_$name"
+    } else {
+        puts "FAIL generated_$name (cells/$name differs from cells/schgen.tcl)"
     }
 }

@@ -52,20 +52,42 @@ expect sleep_offset_positive $positive mid_offset_mv 69.5  70.5
 set early [figures [run_case early "900:90 1050:20 1300:-10" ""]]
 expect sleep_offset_after_asleep $early mid_offset_mv 19.5 20.5
 
-# ---- a lost upper and a lost lower cell are both counted
+# ---- a lost upper and a lost lower cell are both counted, and void the figures
 set lost [figures [run_case lost "1150:10" "0:3 0:12"]]
 expect sleep_cells_lost $lost cells_lost 2 2
+if {[dict exists $lost i_vdd_ua] || [dict exists $lost mid_offset_mv]} {
+    puts "FAIL sleep_lost_cells_void_figures"
+} else {
+    puts "PASS sleep_lost_cells_void_figures"
+}
+
+proc edit_deck {deck pattern replacement} {
+    set handle [open $deck]
+    set text [read $handle]
+    close $handle
+    if {![regsub $pattern $text $replacement text]} {
+        error "edit_deck: no match for $pattern"
+    }
+    set handle [open $deck w]
+    puts $handle $text
+    close $handle
+}
+
+# ---- a sleep request before RDY rose gives no figures
+set deck [run_case late_rdy "1150:10" ""]
+edit_deck $deck {PWL\(0 0 300n 0 300.1n 1.8\)} {PWL(0 0 700n 0 700.1n 1.8)}
+set late [figures $deck]
+if {[dict exists $late i_vdd_ua] || [dict exists $late mid_offset_mv]} {
+    puts "FAIL sleep_late_rdy_voids_figures"
+} else {
+    puts "PASS sleep_late_rdy_voids_figures"
+}
 
 # ---- a cell that cannot be read voids the data check
 set deck [run_case missing "1150:10" ""]
-set handle [open $deck]
-set text [read $handle]
-close $handle
-regsub { v\(xdut\.xb0\.xcol\.xupper5\.q\)} $text {} text
-set handle [open $deck w]
-puts $handle $text
-close $handle
-if {[dict exists [figures $deck] cells_lost]} {
+edit_deck $deck { v\(xdut\.xb0\.xcol\.xupper5\.q\)} {}
+set missing [figures $deck]
+if {[dict exists $missing cells_lost] || [dict exists $missing mid_offset_mv]} {
     puts "FAIL sleep_missing_cell_fails"
 } else {
     puts "PASS sleep_missing_cell_fails"
