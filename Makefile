@@ -62,9 +62,12 @@ sim: all
 	signoff sim signoff/khastack.toml pattern --corner tt
 
 # ---- what CI runs
+# A whole-macro run holds about 3.1 GB, so six at once fit in 24 GB.
+JOBS       ?= 6
+
 test: all
 	tclsh tests/run.tcl
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	@status=0; for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || status=1; done; \
 	echo "---- signoff/pending"; cat signoff/pending; exit $$status
 
 clean:

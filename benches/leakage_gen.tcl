@@ -90,6 +90,10 @@ puts "let plain_na = -1e9 * iplain"
 puts {echo "i_stack_na = $&stack_na"}
 puts {echo "i_plain_na = $&plain_na"}
 puts {echo "cells_held = $&held"}
-puts {echo "ratio = $&ratio"}
+puts "if held = [expr {2 * $pairs + $plain}]"
+puts {  echo "ratio = $&ratio"}
+puts "else"
+puts {  echo "a cell lost its data, so no ratio"}
+puts "end"
 puts ".endc"
 puts ".end"

@@ -305,6 +305,20 @@ foreach phase {read_alternate read_burst read_after_wake} {
 puts "compose mids values [join $names]"
 puts "let mid_read_mv = 1000 * vecmax(mids)"
 puts ""
+puts "* ---- words read back"
+set readno 0
+foreach a $accesses {
+    lassign $a t op word data phase
+    if {$op ne "R"} continue
+    set terms {}
+    for {set b 0} {$b < 16} {incr b} {
+        lappend terms "(s_${readno}_$b gt half) * [expr {1 << $b}]"
+    }
+    puts "let word_$readno = [join $terms { + }]"
+    puts "echo \"read $readno, $phase, word $word: \$&word_$readno, written $data\""
+    incr readno
+}
+puts ""
 puts "if checked = [expr {$readno * 16}]"
 puts "  echo \"errors = \$&errors\""
 puts "else"

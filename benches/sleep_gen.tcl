@@ -20,10 +20,11 @@ if {[llength $argv] >= 1 && [lindex $argv 0] eq "-fake"} {
 # ---- timing (ns)
 set cycle     50.0
 set edge       0.1
-set t_reset   50.0
-set t_slp    650.0
-set t_end   1650.0
+set t_reset   20.0
+set t_slp    600.0
+set t_end   1400.0
 set settle   100.0 ;# currents are taken from this long after ASLEEP
+set t_init     2.0 ;# the starting state is released here
 
 # ---- data that unbalances VMID: upper cells hold 0, lower cells hold 1
 # An upper 0 puts its storage node at VMID next to a bit line at VSTK, and a
@@ -129,23 +130,38 @@ for {set slice 0} {$slice < 16} {incr slice} {
     }
 }
 if {!$fake} {
-    puts "* ---- stored data"
+    # The bench sets its starting state through switches to the rails that
+    # open at ${t_init} ns. .ic on the 512 cell nodes made the operating point
+    # take over 15 minutes, and .nodeset hints were lost in gmin stepping.
+    puts "* ---- starting state, set through switches that open at ${t_init} ns"
+    puts "vinit init 0 PWL(0 \{vdd\} ${t_init}n \{vdd\} [expr {$t_init + $edge}]n 0)"
+    puts ".model init_switch sw vt=0.8 vh=0 ron=100 roff=1e18"
+    set count 0
+    proc force {node rail} {
+        upvar count count
+        puts "sinit$count $node $rail init 0 init_switch"
+        incr count
+    }
+
+    # stored data
     foreach cell $cells {
         lassign $cell slice index name value
-        set base [expr {$index < 8 ? 0.5 : 0.0}]
-        set high [expr {$base + 0.5}]
-        set q  [expr {$value ? "$high*vdd" : "$base*vdd"}]
-        set qb [expr {$value ? "$base*vdd" : "$high*vdd"}]
-        puts ".nodeset v(xdut.xb$slice.xcol.$name.q)=\{$q\} v(xdut.xb$slice.xcol.$name.qb)=\{$qb\}"
+        set node xdut.xb$slice.xcol.$name
+        if {$index < 8} {
+            set low xdut.vmid
+            set high xdut.vstk
+        } else {
+            set low 0
+            set high xdut.vmid
+        }
+        force $node.q  [expr {$value ? $high : $low}]
+        force $node.qb [expr {$value ? $low : $high}]
     }
-    puts ""
-}
-if {!$fake} {
+
     # The three flip-flops without reset hold the break-before-make state. Left
     # free, the operating point finds both rail switches open and VSTK floating,
     # and the cells lose their data before the first clock edge.
-    puts "* ---- reset state of the rails and of the flip-flops without reset"
-    puts ".nodeset v(xdut.vstk)=\{vdd\} v(xdut.vmid)=\{vdd/2\} v(xdut.vref)=\{vdd/2\} v(xdut.vmax)=\{vddh\}"
+    force xdut.vstk vdd
     set handle [open [file join [file dirname [file dirname [file normalize [info script]]]] build seq seq_cells.spice]]
     set netlist [read $handle]
     close $handle
@@ -154,14 +170,15 @@ if {!$fake} {
             puts stderr "sleep_gen: no dfxtp drives $net in build/seq/seq_cells.spice"
             exit 1
         }
-        set flop [string tolower x$flop]
-        set high [expr {$q ? "\{vdd\}" : "0"}]
-        set low  [expr {$q ? "0" : "\{vdd\}"}]
-        puts ".nodeset v(xdut.xseq.$flop.a_891_413#)=$high v(xdut.xseq.$flop.a_1059_315#)=$low"
+        set flop xdut.xseq.[string tolower x$flop]
+        force $flop.a_891_413#  [expr {$q ? "vdd" : "0"}]
+        force $flop.a_1059_315# [expr {$q ? "0" : "vdd"}]
     }
+    puts ".nodeset v(xdut.vmid)=\{vdd/2\} v(xdut.vref)=\{vdd/2\}"
     puts ""
 }
-puts ".option gmin=1e-15"
+# Direct Newton on the whole macro fails after minutes; gmin stepping converges.
+puts ".option gmin=1e-15 noopiter"
 puts "bmid  middev 0 V=v(xdut.vmid) - 0.5*v(xdut.vstk)"
 set saves "v(vdd) v(rdy) v(asleep) v(middev) i(vvdd)"
 foreach cell $cells {

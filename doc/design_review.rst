@@ -62,7 +62,8 @@ no bench or run in the project so far, and its finding stays open in
      - high
      - A thick-oxide DCVS stage swings 0..VSTK and thick inverters between
        VMID and VSTK restore the level.
-     - ``make lsu-check`` at slow_cold and with VSTK at VDD (recorded run).
+     - ``make lsu-check`` at slow_cold and with VSTK at VDD, recorded in
+       ``doc/records/lsu-check.txt``.
    * - R6
      - Sleep entry could cut off an access that the host started just after
        RDY was seen high, and an unsynchronised EN sample could go
@@ -70,16 +71,17 @@ no bench or run in the project so far, and its finding stays open in
      - high
      - RDY falls first, and ACC falls only after EN, sampled through two
        flip-flops, has been low for a full cycle.
-     - ``make seq-check`` sweeps EN's phase around CLK as SLP rises
-       (recorded run).
+     - ``make seq-check`` sweeps EN's phase around CLK as SLP rises,
+       recorded in ``doc/records/seq-check.txt``.
    * - R7
      - A wake without VDDH closes MH into the dead VDDH pin and every cell
        collapses.
      - medium
      - vhok gates MH and RDY, VMAX is the highest rail, and a VDD-absent
        clamp holds both switches open.
-     - ``pattern`` bench removes VDDH in sleep; wake with VDDH late is
-       *not yet* run on transistors (``make seq-check`` covers the logic).
+     - ``pattern`` bench removes VDDH in sleep; ``make seq-check`` wakes
+       the RTL with VHOK low. A wake with VDDH late is *not yet* run on
+       transistors (``wake-without-vddh-transistors`` in the pending list).
    * - R8
      - A resistor-based 100 pA bias needs about a gigaohm and settles in
        about 5 ms.
@@ -92,15 +94,17 @@ no bench or run in the project so far, and its finding stays open in
        and the first read came at 510 ns.
      - medium
      - A wake request aborts the entry from its current step.
-     - ``make seq-check`` with a one-cycle SLP pulse; the transistor run
-       is *not yet* recorded.
+     - ``make seq-check`` with SLP pulses that end at each step of the
+       entry; the transistor run is *not yet* recorded
+       (``aborted-entry-transistors``).
    * - R10
      - The CI budget did not close, and a sleep transient waiting for the
        holder's time constant would take hours.
      - medium
-     - Sleep and leakage benches use an operating point with ``.nodeset``
-       cells and a short transient.
-     - CI wall time recorded in the README.
+     - Sleep and leakage benches start from an operating point with the
+       cells set and take a short transient. The whole-macro benches use
+       KLU. The pattern and sleep benches still miss their CPU budgets.
+     - CPU time of each bench and CI wall time recorded in the README.
    * - R11
      - The U-domain periphery leaks about 1.1 nA into VMID at fast_hot with
        no lower counterpart.
@@ -108,7 +112,7 @@ no bench or run in the project so far, and its finding stays open in
      - U-domain leakers are stacked or balanced to a third of the holder's
        sleep current.
      - ``sleep`` bench ``mid_offset_mv`` at fast_hot and fs_hot; the net
-       periphery current is *not yet* printed.
+       periphery current is *not yet* printed (``periphery-vmid-current``).
    * - R12
      - With standard-Vt PMOS pull-ups the cell's trip point at 0.735 V is
        near 0.14 V and the hold SNM is below 90 mV before mismatch.
@@ -139,22 +143,25 @@ Each was entered against the design as built.
      - VREF drives gates only. The shifters meet at a node of their own,
        held at VREF by a differential pair biased by nbias and HBA.
      - ``sleep`` bench in mismatch at typical (``mid_sleep_mismatch``);
-       mismatch at the other corners is *not yet* run.
+       mismatch at the other corners and in the active state is *not yet*
+       run (``mid-mismatch-corners``).
    * - S2
      - VREF cannot follow the VSTK step into sleep, because its divider
        carries well under 1 pA and its parasitics load it to VSS only.
      - high
      - Equal MIM capacitors from VREF to VSTK and to VSS divide the step.
-     - ``sleep`` bench enters sleep from VDDH and reports the worst offset
-       from ASLEEP on.
+     - ``sleep`` bench enters sleep from VDDH, gives no figure unless RDY
+       rose before SLP, and reports the worst offset from ASLEEP on
+       (``mid_sleep``, ``mid_sleep_mismatch``).
    * - S3
      - A wake request while VDDH is absent opens ML before vhok is checked,
        and VSTK floats.
      - high
      - The synchronised vhok is tested before HBA rises or ML opens, and
        the sequencer stays asleep while it is low.
-     - ``make seq-check`` wakes with VHOK low; the transistor run is
-       *not yet* recorded.
+     - ``make seq-check`` wakes with VHOK low and checks that ML stays on,
+       HBA low and ASLEEP high; the transistor run is *not yet* recorded
+       (``wake-without-vddh-transistors``).
    * - S4
      - With no setup or hold rule on A, WE and D, a write can land in a
        neighbouring word when A changes with EN.

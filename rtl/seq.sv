@@ -29,7 +29,7 @@ module seq (
 
   state_t     state;
   logic [1:0] count;
-  logic       gclk, run, asleep;
+  logic       gated, gclk, run, asleep;
   logic [1:0] rst_sync, slp_sync, en_sync, vhok_sync;
   logic       rst_n, slp_s, en_s, vhok_s;
   logic       mh, ml, mh_off, mh_off_d, ml_off;
@@ -40,9 +40,17 @@ module seq (
   assign run = ~asleep | ~SLP;
 
   sky130_fd_sc_hd__dlclkp_1 clock_gate (
-    .GCLK (gclk),
+    .GCLK (gated),
     .GATE (run),
     .CLK  (CLK)
+  );
+
+  // Driven by the gate alone, the state register once took the new count on
+  // the same edge in a whole-macro run (a hold race). A clock buffer stands
+  // for the tree that the flow builds.
+  sky130_fd_sc_hd__clkbuf_4 clock_buffer (
+    .A (gated),
+    .X (gclk)
   );
 
   // ---- reset, asserted at once and released on gclk

@@ -41,7 +41,7 @@ proc expect {case figures name low high} {
 }
 
 # ---- known answers; the larger offset wins whatever its sign and order
-set negative [figures [run_case negative "1150:-30 1300:50 1400:-60" ""]]
+set negative [figures [run_case negative "1150:-30 1250:50 1350:-60" ""]]
 expect sleep_current_1ua     $negative i_vdd_ua      0.99  1.01
 expect sleep_offset_negative $negative mid_offset_mv -60.5 -59.5
 expect sleep_cells_kept      $negative cells_lost    0     0
