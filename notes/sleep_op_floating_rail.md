@@ -16,7 +16,11 @@ A second try set those flip-flops and VSTK and kept `.nodeset` on the cells. VST
 VDD, but 131 of the 256 cells still ended with the wrong data, because the cell hints do not
 survive gmin stepping.
 
-Fix: the bench sets the cells, VSTK and the slave latches of the three flip-flops with `.ic`
-(the flip-flops found in the synthesised netlist by the generator), skips direct Newton
-(`noopiter`), raises SLP at 600 ns, and prints its figures only when RDY rose before SLP and every
-cell kept its data.
+A third try set the cells with `.ic`. Their data then held, but the operating point took more
+than 15 minutes with the 512 constrained nodes.
+
+Fix: the bench sets its starting state through switches from each cell node, VSTK and the slave
+latches of the three flip-flops to the rail that the state needs. They open at 2 ns, with an off
+resistance of 1e18 ohm, and the operating point takes about 4 minutes with gmin stepping alone
+(`noopiter`). SLP rises at 600 ns, and the bench prints its figures only when RDY rose before SLP
+and every cell kept its data.
