@@ -33,7 +33,49 @@ in `signoff/pending`.
 
 ## 2 Results
 
-RESULTS_TABLE
+The figures below come from `signoff run signoff/khastack.toml` on this commit's sources, run
+on one machine with 7 jobs (`-v`, 08:20 to 09:50 UTC on 2026-12-24). Every block is simulated
+from its schematic, with the estimated wire loads of `spice/wires.spice`; no block is drawn or
+extracted yet, so no row is signed off, and `signoff/pending` lists each row and part that is
+not met or not built. The corner is the one that gives the worst figure.
+
+| Row | Limit | Figure | Corner | Status |
+|---|---|---|---|---|
+| function_tt | 0 bit errors | 0 | tt | met |
+| function | 0 bit errors, every corner | COLD_FUNCTION | every corner | COLD_FUNCTION_STATUS |
+| access | at most 6 ns | 5.19 ns | slow_cold | met on the schematic |
+| access_stretch | at most 4 ns | 5.19 ns | slow_cold | missed (stretch) |
+| read_mismatch | 0 errors, 20 samples | 0 | tt | met |
+| hold_snm | at least 90 mV, mean - 3 sigma | 143 mV | fs_hot, 70 C | met |
+| mid_reads | at most 75 mV | MID_READS | MID_READS_CORNER | missed, pending |
+| mid_sleep | within 75 mV | 73.9 mV | slow_cold | met |
+| mid_sleep_mismatch | within 75 mV, mean +/- 3 sigma | 151 mV (mean 47 mV, sigma 35 mV, 19 of 20 samples) | tt | missed, pending |
+| leakage_ratio | at most 0.5 | 0.483 | tt, 27 C | met |
+| sleep_current | at most 2 uA | 2.80 uA | tt, 70 C | missed, pending |
+| sleep_current_stretch | at most 1 uA | 2.80 uA | tt, 70 C | missed (stretch) |
+| wake | at most 500 ns | WAKE | WAKE_CORNER | WAKE_STATUS |
+| active_current | at most 200 uA | 188 uA | tt | met |
+| holder_stability_active | at most 10 % | 5.74 % | fast_hot | met |
+| holder_stability_sleep | at most 10 % | 9.09 % | fs_hot | met |
+| bias_startup | at most 1000 us | 942 us | slow_cold | met |
+| model_access | within 15 % | not built | | pending |
+| logic_bench, logic_reset | 0 | not built | | pending |
+| flow rows | no violation, no negative slack | not built | | pending |
+
+The sleep current is taken 100 ns to 250 ns after ASLEEP, with CLK running at 20 MHz; at 0 C
+the sf_cold and fast_hot corners give 12 uA and 11 uA there, which points at settling after
+entry rather than leakage (the leakage bench gives 0.45 nA for the stacked array at 27 C). The
+mid-rail excursion during reads is large because the bit lines still swing fully before the
+sense strobe, so an upper read leaves about 3.8 pC in VMID (`access` bench, `q_read_pc`).
+
+The stability and start-up figures moved when Gear's method replaced the trapezoidal rule for
+every bench (with the trapezoidal rule, 0.05 % sleep overshoot at worst and start-up within
+299 us); the cause is not yet understood, and both rows stand close to their limits.
+
+The pattern bench takes about 36 CPU minutes at tt and fast_hot and COLD_MINUTES at the cold
+corners, and the sleep bench about 4 to 5 minutes a run, against budgets of 10 and 3. The whole
+run took WALL minutes of wall time on 8 cores.
+
 
 ## 3 Pins
 
