@@ -62,8 +62,8 @@ sim: all
 	signoff sim signoff/khastack.toml pattern --corner tt
 
 # ---- what CI runs
-# A whole-macro run holds about 3.1 GB, so six at once fit in 24 GB.
-JOBS       ?= 6
+# A whole-macro run holds about 3 GB, so seven at once fit in 24 GB.
+JOBS       ?= 7
 
 test: all
 	tclsh tests/run.tcl

@@ -42,18 +42,18 @@ not met or not built. The corner is the one that gives the worst figure.
 | Row | Limit | Figure | Corner | Status |
 |---|---|---|---|---|
 | function_tt | 0 bit errors | 0 | tt | met |
-| function | 0 bit errors, every corner | COLD_FUNCTION | every corner | COLD_FUNCTION_STATUS |
+| function | 0 bit errors, every corner | 0 at tt and fast_hot; no value at the cold corners | slow_cold, sf_cold, fs_hot | pending (bench past its 90-minute limit) |
 | access | at most 6 ns | 5.19 ns | slow_cold | met on the schematic |
 | access_stretch | at most 4 ns | 5.19 ns | slow_cold | missed (stretch) |
 | read_mismatch | 0 errors, 20 samples | 0 | tt | met |
 | hold_snm | at least 90 mV, mean - 3 sigma | 143 mV | fs_hot, 70 C | met |
-| mid_reads | at most 75 mV | MID_READS | MID_READS_CORNER | missed, pending |
+| mid_reads | at most 75 mV | 112.6 mV | fast_hot | missed, pending |
 | mid_sleep | within 75 mV | 73.9 mV | slow_cold | met |
-| mid_sleep_mismatch | within 75 mV, mean +/- 3 sigma | 151 mV (mean 47 mV, sigma 35 mV, 19 of 20 samples) | tt | missed, pending |
+| mid_sleep_mismatch | within 75 mV, mean +/- 3 sigma | 154.8 mV | tt | missed, pending |
 | leakage_ratio | at most 0.5 | 0.483 | tt, 27 C | met |
 | sleep_current | at most 2 uA | 2.80 uA | tt, 70 C | missed, pending |
 | sleep_current_stretch | at most 1 uA | 2.80 uA | tt, 70 C | missed (stretch) |
-| wake | at most 500 ns | WAKE | WAKE_CORNER | WAKE_STATUS |
+| wake | at most 500 ns | 362 ns at tt and fast_hot; no value at the cold corners | tt | pending (bench past its 90-minute limit) |
 | active_current | at most 200 uA | 188 uA | tt | met |
 | holder_stability_active | at most 10 % | 5.74 % | fast_hot | met |
 | holder_stability_sleep | at most 10 % | 9.09 % | fs_hot | met |
@@ -72,9 +72,9 @@ The stability and start-up figures moved when Gear's method replaced the trapezo
 every bench (with the trapezoidal rule, 0.05 % sleep overshoot at worst and start-up within
 299 us); the cause is not yet understood, and both rows stand close to their limits.
 
-The pattern bench takes about 36 CPU minutes at tt and fast_hot and COLD_MINUTES at the cold
+The pattern bench takes about 36 CPU minutes at tt and fast_hot and more than 90 (no value) at the cold
 corners, and the sleep bench about 4 to 5 minutes a run, against budgets of 10 and 3. The whole
-run took WALL minutes of wall time on 8 cores.
+run took 90 minutes of wall time on 8 cores, set by the cold pattern runs reaching their limit, against an aim of 30 minutes.
 
 
 ## 3 Pins
