@@ -27,18 +27,7 @@ proc figures {deck} {
     return $figures
 }
 
-proc expect {case figures name low high} {
-    if {![dict exists $figures $name]} {
-        puts "FAIL $case ($name missing)"
-        return
-    }
-    set value [dict get $figures $name]
-    if {[string is double -strict $value] && $value >= $low && $value <= $high} {
-        puts "PASS $case"
-    } else {
-        puts "FAIL $case ($name = $value, expected $low..$high)"
-    }
-}
+source [file join [file dirname [file normalize [info script]]] expect.tcl]
 
 # ---- known answers
 set clean [figures [run_case clean]]
