@@ -35,8 +35,11 @@ cfar   FAR  VSS 6f
 * Upper domain: isolated p-well on VMID inside one deep n-well on VSTK.
 * About 128 cells of 3 um2 each plus U-domain periphery: 600 um2 of p-well,
 * 700 um2 of deep n-well. Lower domain: PMOS n-wells on VMID, 250 um2.
+* The kit's combined models have no p-substrate to n-well diode, so the
+* lower n-well uses the substrate to deep n-well junction, the nearest
+* well-to-substrate model of the same type.
 .subckt wells VSTK VMID VSS
 xpwdn  VMID VSTK sky130_fd_pr__model__parasitic__diode_pw2dn area=600 perim=140
 xdnsub VSS  VSTK sky130_fd_pr__model__parasitic__diode_ps2dn area=700 perim=150
-xnwsub VSS  VMID sky130_fd_pr__diode_pw2nd_05v5 area=250 perim=200
+xnwsub VSS  VMID sky130_fd_pr__model__parasitic__diode_ps2dn area=250 perim=200
 .ends wells
