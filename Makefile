@@ -13,7 +13,7 @@ CONFIGS    := $(filter-out %.limits.toml,$(CONFIGS))
 LEAVES     := $(basename $(notdir $(wildcard cells/*.sch)))
 LEAF_NETS  := $(addprefix $(BUILD)/cells/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: all cells vvp synth seq-check lsu-check sim test clean
+.PHONY: all cells vvp synth layout seq-check lsu-check sim test clean
 
 all: cells vvp synth
 
@@ -24,6 +24,17 @@ $(BUILD)/cells/%.spice: cells/%.sch cells/%.sym
 	@mkdir -p $(BUILD)/cells $(HOME)/.xschem
 	cd $(BUILD)/cells && $(XSCHEM) -o $(CURDIR)/$(BUILD)/cells --netlist_filename $*.spice $(CURDIR)/$<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt"; rm -f $@; exit 1; }
+
+# ---- column layout from its Magic script
+MAGIC      := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(BUILD)/layout/column.gds
+
+$(BUILD)/layout/column.gds: layout/column.tcl
+	@mkdir -p $(BUILD)/layout
+	$(MAGIC) layout/column.tcl > $(BUILD)/layout/magic.log 2>&1
+	@! grep -B2 -A2 'Error parsing' $(BUILD)/layout/magic.log
+	@test -s $@ || { echo "layout/column.tcl wrote no GDS"; exit 1; }
 
 # ---- sequencer: RTL for d_cosim, kit cells for the sleep bench
 SEQ_RTL    := rtl/seq.sv
