@@ -13,9 +13,9 @@ CONFIGS    := $(filter-out %.limits.toml,$(CONFIGS))
 LEAVES     := $(basename $(notdir $(wildcard cells/*.sch)))
 LEAF_NETS  := $(addprefix $(BUILD)/cells/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: all cells vvp synth layout seq-check lsu-check sim test clean
+.PHONY: all cells vvp synth layout picture seq-check lsu-check sim test clean
 
-all: cells vvp synth
+all: cells vvp synth layout
 
 # ---- leaf netlists from xschem
 cells: $(LEAF_NETS)
@@ -35,6 +35,14 @@ $(BUILD)/layout/column.gds: layout/column.tcl
 	$(MAGIC) layout/column.tcl > $(BUILD)/layout/magic.log 2>&1
 	@! grep -B2 -A2 'Error parsing' $(BUILD)/layout/magic.log
 	@test -s $@ || { echo "layout/column.tcl wrote no GDS"; exit 1; }
+
+# ---- picture of the built layout for the datasheet (committed)
+picture: doc/column_layout.png
+
+doc/column_layout.png: $(BUILD)/layout/column.gds layout/picture.py
+	klayout -zz -rd gds=$< -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp \
+	  -rd png=$@ -r layout/picture.py
+	@test $$(stat -c %s $@) -lt 200000 || { echo "$@ is over 200 kB"; exit 1; }
 
 # ---- sequencer: RTL for d_cosim, kit cells for the sleep bench
 SEQ_RTL    := rtl/seq.sv
