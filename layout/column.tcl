@@ -2,48 +2,56 @@
 # column.tcl  Magic layout of one stacked-pair column
 # ============================================================================
 
+set root    [pwd]
 set out_dir build/layout
 file mkdir $out_dir
 file delete -force $out_dir/column.mag $out_dir/column.gds
 drc off
 cd $out_dir
 load column
-cd [file dirname [file dirname [pwd]]]
+cd $root
 
 # ---- device sizes (um), equal to the schematic
-set pd_w   1.0  ;# bitcell pull-down
-set pd_l   0.15
-set ax_w   0.42 ;# bitcell access
-set ax_l   0.15
-set pu_w   0.42 ;# bitcell pull-up, lvt
-set pu_l   1.5
+# Rows are placed for these sizes, so a wider device needs its row moved.
+set pd_w      1.0   ;# bitcell pull-down
+set pd_l      0.15
+set ax_w      0.42  ;# bitcell access
+set ax_l      0.15
+set pu_w      0.42  ;# bitcell pull-up, lvt
+set pu_l      1.5
 
-set sa_shp_w 1.0  ;# sa_hi thick PMOS MPHS, MPHR
-set sa_shp_l 0.5
-set sa_shn_w 0.42 ;# sa_hi thick NMOS MNRS, MNRR
-set sa_shn_l 0.5
-set sa_inp_w 0.42 ;# sa_hi thick inverter PMOS MPIS, MPIR
-set sa_inp_l 0.5
-set sa_inn_w 0.42 ;# sa_hi thick inverter NMOS MNIS, MNIR2
-set sa_inn_l 0.5
-set sa_idp_w 0.84 ;# sa_hi SAED inverter MPID
-set sa_idn_w 0.42 ;# sa_hi SAED inverter MNID
-set sa_hi_t_w 4.0 ;# sa_hi tail stack MNT and MNTS, two fingers each
+set pre_w     1.0   ;# precharge
+set pre_l     0.15
+set eq_w      0.5   ;# equaliser
+set eq_l      0.15
+
+set sa_in_w   1.0   ;# StrongARM input finger, two per side
+set sa_in_l   0.3
+set sa_x_w    1.0   ;# cross-coupled NMOS
+set sa_x_l    0.15
+set sa_px_w   1.0   ;# cross-coupled PMOS
+set sa_px_l   0.15
+set sa_pr_w   0.5   ;# reset PMOS
+set sa_pr_l   0.15
+set sa_lo_w   2.0   ;# sa_lo tail, two fingers
+set sa_lo_l   0.15
+set sa_hi_t_w 4.0   ;# sa_hi tail MNT and MNTS, two fingers each
 set sa_hi_t_l 0.15
-set sa_lo_w 2.0  ;# sa_lo tail, drawn as two fingers
-set sa_lo_l 0.15
-set sa_in_w 1.0  ;# sa_lo input finger, two per side
-set sa_in_l 0.3
-set sa_x_w  1.0  ;# sa_lo cross-coupled NMOS
-set sa_px_w 1.0  ;# sa_lo cross-coupled PMOS
-set sa_pr_w 0.5  ;# sa_lo reset PMOS
-set sa_ls_w 1.0  ;# sa_lo latch, Q side
-set sa_lr_w 0.5  ;# sa_lo latch, QB side
+set sa_ls_w   1.0   ;# output latch, Q side
+set sa_lr_w   0.5   ;# output latch, QB side
+set sa_lt_l   0.15
 
-set pre_w  1.0  ;# precharge
-set pre_l  0.15
-set eq_w   0.5  ;# equaliser
-set eq_l   0.15
+set sa_shp_w  1.0   ;# sa_hi thick PMOS MPHS, MPHR
+set sa_shp_l  0.5
+set sa_shn_w  0.42  ;# sa_hi thick NMOS MNRS, MNRR
+set sa_shn_l  0.5
+set sa_inp_w  0.42  ;# sa_hi thick inverter PMOS MPIS, MPIR
+set sa_inp_l  0.5
+set sa_inn_w  0.42  ;# sa_hi thick inverter NMOS MNIS, MNIR2
+set sa_inn_l  0.5
+set sa_idp_w  0.84  ;# sa_hi SAED inverter MPID
+set sa_idn_w  0.42  ;# sa_hi SAED inverter MNID
+set sa_id_l   0.15
 
 # ---- column frame
 set cell_w 5.6
@@ -238,9 +246,9 @@ proc riser {x y0 y1} {
 # Cross-coupling is all on li, so met1 carries only the bit lines, the VHI
 # straps and the word-line pad.
 
-set gate_y    0.14
-set q_y       [expr {$gate_y + $pd_l + 0.14}]
-set qp_y      [expr {$gate_y + $pu_l + 0.14}]
+set pd_y      0.14
+set q_y       [expr {$pd_y + $pd_l + 0.14}]
+set qp_y      [expr {$pd_y + $pu_l + 0.14}]
 set pdiff_top [expr {$qp_y + 0.145}]
 set wl_y      [expr {$pdiff_top + 0.075}]
 set wlc_y     [expr {$wl_y + 0.135}]
@@ -256,31 +264,31 @@ set mid_x     [expr {$cell_w / 2.0}]
 set qbc_x     [expr {$mid_x - 0.1}]
 set qc_x      [expr {$mid_x + 0.05}]
 set qbc_y     $q_y
-set qc_y      [expr {$gate_y + $pu_l - 0.135}]
+set qc_y      [expr {$pd_y + $pu_l - 0.135}]
 
 # one half: N strip, P strip and the node that they drive
 proc half_cell {} {
-    global n_x pd_w ax_w pd_l pu_w pu_l p_x gate_y q_y qp_y pdiff_top \
+    global n_x pd_w ax_w pd_l pu_w pu_l p_x pd_y q_y qp_y pdiff_top \
         wl_y ax_l cell_h vlo_x vhi_x bl_x
 
     # pull-down and access strip
-    rect ndiff $n_x -0.145 [expr {$n_x + $pd_w}] $gate_y
-    rect nfet  $n_x $gate_y [expr {$n_x + $pd_w}] [expr {$gate_y + $pd_l}]
-    rect ndiff $n_x [expr {$gate_y + $pd_l}] [expr {$n_x + $pd_w}] [expr {$q_y + 0.145}]
+    rect ndiff $n_x -0.145 [expr {$n_x + $pd_w}] $pd_y
+    rect nfet  $n_x $pd_y [expr {$n_x + $pd_w}] [expr {$pd_y + $pd_l}]
+    rect ndiff $n_x [expr {$pd_y + $pd_l}] [expr {$n_x + $pd_w}] [expr {$q_y + 0.145}]
     rect ndiff $n_x [expr {$q_y + 0.145}] [expr {$n_x + $ax_w}] $wl_y
     rect nfet  $n_x $wl_y [expr {$n_x + $ax_w}] [expr {$wl_y + $ax_l}]
     rect ndiff $n_x [expr {$wl_y + $ax_l}] [expr {$n_x + $ax_w}] [expr {$cell_h + 0.145}]
 
     # pull-up strip
-    rect pdiff   $p_x -0.145 [expr {$p_x + $pu_w}] $gate_y
-    rect pfetlvt $p_x $gate_y [expr {$p_x + $pu_w}] [expr {$gate_y + $pu_l}]
-    rect pdiff   $p_x [expr {$gate_y + $pu_l}] [expr {$p_x + $pu_w}] $pdiff_top
+    rect pdiff   $p_x -0.145 [expr {$p_x + $pu_w}] $pd_y
+    rect pfetlvt $p_x $pd_y [expr {$p_x + $pu_w}] [expr {$pd_y + $pu_l}]
+    rect pdiff   $p_x [expr {$pd_y + $pu_l}] [expr {$p_x + $pu_w}] $pdiff_top
 
     # inverter gate: end caps and the bar between the strips
-    rect poly [expr {$n_x - 0.13}] $gate_y $n_x [expr {$gate_y + $pd_l}]
-    rect poly [expr {$n_x + $pd_w}] $gate_y $p_x [expr {$gate_y + $pd_l}]
-    rect poly [expr {$p_x - 0.13}] $gate_y $p_x [expr {$gate_y + $pu_l}]
-    rect poly [expr {$p_x + $pu_w}] $gate_y [expr {$p_x + $pu_w + 0.13}] [expr {$gate_y + $pu_l}]
+    rect poly [expr {$n_x - 0.13}] $pd_y $n_x [expr {$pd_y + $pd_l}]
+    rect poly [expr {$n_x + $pd_w}] $pd_y $p_x [expr {$pd_y + $pd_l}]
+    rect poly [expr {$p_x - 0.13}] $pd_y $p_x [expr {$pd_y + $pu_l}]
+    rect poly [expr {$p_x + $pu_w}] $pd_y [expr {$p_x + $pu_w + 0.13}] [expr {$pd_y + $pu_l}]
 
     # source, storage and bit-line contacts
     licon ndc $vlo_x 0 x
@@ -302,7 +310,7 @@ proc half_cell {} {
 
 proc bitcell {} {
     global cell_w n_x ax_w wl_y ax_l wlc_y mid_x qbc_x qbc_y qc_x qc_y \
-        vhi_x q_y qp_y p_x pu_w gate_y pu_l vlo_x
+        vhi_x q_y qp_y p_x pu_w pd_y pu_l vlo_x
 
     half_cell
     in_frame $cell_w 0 -1 1 half_cell
@@ -311,7 +319,6 @@ proc bitcell {} {
     rect poly [expr {$n_x - 0.13}] $wl_y $n_x [expr {$wl_y + $ax_l}]
     rect poly [expr {$n_x + $ax_w}] $wl_y [expr {$cell_w - $n_x - $ax_w}] [expr {$wl_y + $ax_l}]
     rect poly [expr {$cell_w - $n_x}] $wl_y [expr {$cell_w - $n_x + 0.13}] [expr {$wl_y + $ax_l}]
-    crect poly $mid_x [expr {$wl_y + 0.135}] 0.33 0.27
     licon pc $mid_x $wlc_y x
     mcon $mid_x $wlc_y x
     via1 $mid_x $wlc_y x
@@ -336,7 +343,6 @@ proc bitcell {} {
 
 set strap_a {0.7 1.6}   ;# met3, VLO of the window
 set strap_b {4.0 4.9}   ;# met3, VHI of the window
-set strap_c {2.4 3.2}   ;# met3, VDD
 set link_y  1.05
 
 proc end_taps {} {
@@ -431,14 +437,14 @@ proc precharge {pre_name well_x0 well_x1} {
 
     # precharge devices: BL | PRE_N | VHI, one per bit line
     set bl_row [expr {$eq_y + $eq_w + 0.5}]
-    set gate_y [expr {$bl_row + 0.14}]
-    set vhi_row [expr {$gate_y + $pre_l + 0.14}]
+    set gate_row [expr {$bl_row + 0.14}]
+    set vhi_row [expr {$gate_row + $pre_l + 0.14}]
     foreach flip {0 1} {
         in_frame [expr {$flip ? $cell_w : 0}] 0 [expr {$flip ? -1 : 1}] 1 {
             set x1 [expr {$n_x + $pre_w}]
-            rect pdiff $n_x [expr {$bl_row - 0.145}] $x1 $gate_y
-            rect pfet  $n_x $gate_y $x1 [expr {$gate_y + $pre_l}]
-            rect pdiff $n_x [expr {$gate_y + $pre_l}] $x1 [expr {$vhi_row + 0.145}]
+            rect pdiff $n_x [expr {$bl_row - 0.145}] $x1 $gate_row
+            rect pfet  $n_x $gate_row $x1 [expr {$gate_row + $pre_l}]
+            rect pdiff $n_x [expr {$gate_row + $pre_l}] $x1 [expr {$vhi_row + 0.145}]
             rect li [expr {$n_x - 0.02}] [expr {$bl_row - 0.085}] [expr {$x1 + 0.02}] [expr {$bl_row + 0.085}]
             rect li [expr {$n_x - 0.02}] [expr {$vhi_row - 0.085}] [expr {$x1 + 0.02}] [expr {$vhi_row + 0.085}]
             rect pdc [expr {$n_x + 0.06}] [expr {$bl_row - 0.085}] [expr {$x1 - 0.06}] [expr {$bl_row + 0.085}]
@@ -450,12 +456,12 @@ proc precharge {pre_name well_x0 well_x1} {
     }
 
     # one gate poly for all three devices
-    rect poly [expr {$n_x - 0.13}] $gate_y [expr {$cell_w - $n_x + 0.13}] [expr {$gate_y + $pre_l}]
+    rect poly [expr {$n_x - 0.13}] $gate_row [expr {$cell_w - $n_x + 0.13}] [expr {$gate_row + $pre_l}]
     rect poly $g0 [expr {$eq_y - 0.13}] $g1 $eq_y
-    rect poly $g0 [expr {$eq_y + $eq_w}] $g1 $gate_y
-    set pc_y [expr {$gate_y + $pre_l + 0.135}]
+    rect poly $g0 [expr {$eq_y + $eq_w}] $g1 $gate_row
+    set pc_y [expr {$gate_row + $pre_l + 0.135}]
     licon pc $mid_x $pc_y x
-    rect poly [expr {$mid_x - 0.165}] [expr {$gate_y + $pre_l}] [expr {$mid_x + 0.165}] $pc_y
+    rect poly [expr {$mid_x - 0.165}] [expr {$gate_row + $pre_l}] [expr {$mid_x + 0.165}] $pc_y
 
     # VHI bar on met2 to strap B, PRE_N line above it
     rect m2 0.84 [expr {$vhi_row - 0.13}] [expr {$cell_w - 0.84}] [expr {$vhi_row + 0.13}]
@@ -496,8 +502,8 @@ proc core_shift {stacked} {
 # The upper core has a two-device tail stack (MNT over MNTS) on a taller
 # strip, which moves every later row up by the extra height.
 proc sense_core {stacked well_x1} {
-    global bl_x cell_w sa_in_w sa_in_l sa_x_w sa_px_w sa_pr_w riser_x \
-        sa_lo_w sa_lo_l sa_hi_t_w sa_hi_t_l
+    global bl_x cell_w sa_in_w sa_in_l sa_x_w sa_x_l sa_px_w sa_px_l sa_pr_w sa_pr_l \
+        riser_x sa_lo_w sa_lo_l sa_hi_t_w sa_hi_t_l
     set r $riser_x
     set blb_x [expr {$cell_w - $bl_x}]
 
@@ -554,8 +560,8 @@ proc sense_core {stacked well_x1} {
 
     # ---- cross-coupled NMOS, gates shared with the PMOS row above
     set y [expr {5.0 + $d}]
-    fet_row mnxr n 2.655 $y $sa_x_w 0.15 {XR OUTN OUTP} 1 {}
-    fet_row mnxl n 4.025 $y $sa_x_w 0.15 {OUTN OUTP XL} 1 {}
+    fet_row mnxr n 2.655 $y $sa_x_w $sa_x_l {XR OUTN OUTP} 1 {}
+    fet_row mnxl n 4.025 $y $sa_x_w $sa_x_l {OUTN OUTP XL} 1 {}
     sd_to mnxr 0 [expr {$y + 0.25}] 1
     sd_to mnxl 2 [expr {$y + 0.25}] 1
     riser [dict get $r XR] 2.96 [expr {$y + 0.25}]
@@ -567,7 +573,7 @@ proc sense_core {stacked well_x1} {
 
     # ---- cross-coupled PMOS
     set y [expr {7.1 + $d}]
-    fet_row mpx p 2.655 $y $sa_px_w 0.15 {OUTP OUTN HIGH OUTP OUTN} -1 {} 1.22
+    fet_row mpx p 2.655 $y $sa_px_w $sa_px_l {OUTP OUTN HIGH OUTP OUTN} -1 {} 1.22
     set gc [expr {6.37 + $d}]
     foreach k {1 3} {
         set x [pin_x mpx $k]
@@ -592,8 +598,8 @@ proc sense_core {stacked well_x1} {
     # ---- reset PMOS, all gates on SAE
     set y [expr {8.97 + $d}]
     set bar [expr {8.6 + $d}]
-    fet_row mprr p 1.735 $y $sa_pr_w 0.15 {OUTP SAE HIGH SAE XR} -1 {}
-    fet_row mprl p 3.535 $y $sa_pr_w 0.15 {OUTN SAE HIGH SAE XL} -1 {}
+    fet_row mprr p 1.735 $y $sa_pr_w $sa_pr_l {OUTP SAE HIGH SAE XR} -1 {}
+    fet_row mprl p 3.535 $y $sa_pr_w $sa_pr_l {OUTN SAE HIGH SAE XL} -1 {}
     foreach row {mprr mprl} {
         foreach k {1 3} {
             set x [pin_x $row $k]
@@ -638,12 +644,12 @@ proc sense_core {stacked well_x1} {
 # strips; the set input lands at (OUTN riser, 1.37), the reset input at
 # (OUTP riser, 1.37). Q side on the right, QB side on the left.
 proc nand_latch {q_name} {
-    global sa_ls_w sa_lr_w riser_x
+    global sa_ls_w sa_lr_w sa_lt_l riser_x
     set r $riser_x
-    fet_row mps p 3.32 0 $sa_ls_w 0.15 {Q SET VDD QB Q} 1 {}
-    fet_row mpr p 1.52 [expr {1.0 - $sa_lr_w}] $sa_lr_w 0.15 {QB RESET VDD Q QB} 1 {}
-    fet_row mns n 3.32 1.74 $sa_ls_w 0.15 {Q SET NS QB VSS} 1 {}
-    fet_row mnr n 1.52 1.74 $sa_lr_w 0.15 {QB RESET NR Q VSS} 1 {}
+    fet_row mps p 3.32 0 $sa_ls_w $sa_lt_l {Q SET VDD QB Q} 1 {}
+    fet_row mpr p 1.52 [expr {1.0 - $sa_lr_w}] $sa_lr_w $sa_lt_l {QB RESET VDD Q QB} 1 {}
+    fet_row mns n 3.32 1.74 $sa_ls_w $sa_lt_l {Q SET NS QB VSS} 1 {}
+    fet_row mnr n 1.52 1.74 $sa_lr_w $sa_lt_l {QB RESET NR Q VSS} 1 {}
     foreach {row k} {mps 1 mps 3 mpr 1 mpr 3} {
         set x [pin_x $row $k]
         rect poly [expr {$x - 0.075}] 1.0 [expr {$x + 0.075}] 1.74
@@ -673,7 +679,7 @@ proc nand_latch {q_name} {
     mcon $q_gate 3.11 x
     sd_to mns 0 3.11
     track 3.11 $q_gate [pin_x mns 0]
-    text $q_name m1 $q_gate 3.11
+    text $q_name m1 [expr {$q_gate + 0.3}] 3.11
     rect li [expr {$qb_gate - 0.085}] 3.11 [expr {$qb_gate + 0.085}] 3.53
     mcon $qb_gate 3.53 x
     sd_to mnr 0 3.53
@@ -702,7 +708,7 @@ proc sense_lo {} {
     riser [dict get $r OUTP] 9.22 11.57
     riser [dict get $r OUTN] 9.22 11.57
     in_frame 0 10.2 1 1 {nand_latch Q1}
-    text SAE1 m1 [pin_x tail 1] 4.67
+    text SAE1 m1 [expr {[pin_x tail 1] + 0.25}] 4.67
 
     # supplies up to the straps: VSS on met3 A and met4, VDD on met4
     rect m1 0.3 14.18 1.6 14.42
@@ -727,10 +733,10 @@ proc sense_lo {} {
 # 2 um from each other and from the thin VDD n-well.
 proc sense_hi {} {
     global strap_a strap_b riser_x dnw_x1 sa_shp_w sa_shp_l sa_shn_w sa_shn_l \
-        sa_inp_w sa_inp_l sa_inn_w sa_inn_l sa_idp_w sa_idn_w
+        sa_inp_w sa_inp_l sa_inn_w sa_inn_l sa_idp_w sa_idn_w sa_id_l
     set r $riser_x
     set d [sense_core 1 $dnw_x1]
-    text SAE0 m1 [pin_x tail 1] [gate_y tail]
+    text SAE0 m1 [expr {[pin_x tail 1] + 0.25}] [gate_y tail]
 
     # everything past the core is drawn as if the core shift were 1 um
     in_frame 0 [expr {$d - 1.0}] 1 1 {
@@ -800,8 +806,8 @@ proc sense_hi {} {
         rect nwell 0.68 20.96 5.58 22.32
 
         # ---- thin inverter SAED to SAEDB
-        fet_row mnid n 2.575 22.85 $sa_idn_w 0.15 {SAEDB SAED VSS} 1 {}
-        fet_row mpid p 2.575 24.6 $sa_idp_w 0.15 {SAEDB SAED VDD} -1 {}
+        fet_row mnid n 2.575 22.85 $sa_idn_w $sa_id_l {SAEDB SAED VSS} 1 {}
+        fet_row mpid p 2.575 24.6 $sa_idp_w $sa_id_l {SAEDB SAED VDD} -1 {}
         set x [pin_x mnid 1]
         rect poly [expr {$x - 0.075}] 23.27 [expr {$x + 0.075}] 24.6
         licon pc $x 23.72 y
@@ -856,7 +862,7 @@ proc sense_hi {} {
 # Output
 # ============================================================================
 
-proc finish {name} {
+proc finish {} {
     set order {dnwell pwell nwell ndiff pdiff mvndiff mvpdiff psd nsd mvpsd mvnsd
         nfet pfet pfetlvt mvnfet mvpfet poly li m1 m2 m3 m4
         ndc pdc psc nsc mvndc mvpdc mvpsc mvnsc pc viali via1 via2 via3}
@@ -882,6 +888,8 @@ proc finish {name} {
 # Column
 # ============================================================================
 
+# The lower window's n-well stripe ends 1.015 um past its last row and must
+# stay 4.5 um from the deep n-well.
 set lo_y   0.0
 set lo_top [expr {$lo_y + $rows * $cell_h}]
 set dnw_y0 [expr {$lo_top + 1.015 + 4.6}]
@@ -936,13 +944,13 @@ rect m3 [lindex $strap_a 0] [expr {$lo_top + 2.4}] [lindex $strap_b 1] [expr {$l
 rect m3 [lindex $strap_a 0] [expr {$lo_top + 2.4}] [lindex $strap_a 1] [expr {$dnw_y1 - 1.03}]
 text VMID m3 [expr {$cell_w / 2.0}] [expr {$lo_top + 2.7}]
 rect m3 [lindex $strap_b 0] [expr {$dnw_y0}] [lindex $strap_b 1] [expr {$dnw_y1 - 12.03 + 17.8}]
-text VSTK m3 [centre $strap_b] [expr {$hi_y + 1.0}]
+text VSTK m3 [centre $strap_b] [expr {$hi_y + 1.6}]
 
 # ============================================================================
 # Write
 # ============================================================================
 
-finish column
+finish
 select top cell
 cd $out_dir
 save column
