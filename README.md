@@ -107,6 +107,7 @@ held until Q has been taken.
 | Folder | Contents |
 |---|---|
 | `cells/` | Leaf blocks as xschem schematics with symbols |
+| `layout/` | Magic Tcl script of the drawn column and the KLayout script of its picture |
 | `spice/` | Hand-written levels above the leaves (`column.spice`, `macro.spice`), the wire and well estimates (`wires.spice`) and the d_cosim wrapper of the sequencer |
 | `rtl/` | Sequencer (`seq.sv`), its testbench, synthesis and SPICE writer |
 | `benches/` | ngspice decks of the sign-off benches, and the Tcl generators of the long ones |
@@ -121,7 +122,8 @@ held until Q has been taken.
 kit cells. `make sim` runs the pattern bench at the typical corner and prints what was read back
 and the figures. `make test` is what CI runs (`.ci/run` installs what it needs and calls it): the
 project's own tests, then `signoff run` on each configuration in `signoff/`, then the pending list.
-`make seq-check` and `make lsu-check` are recorded runs outside CI.
+`make layout` draws the column into `build/layout/column.gds`, and `make picture` renders
+`doc/column_layout.png` from it. `make seq-check` and `make lsu-check` are recorded runs outside CI.
 
 The project needs `signoff`, the sign-off tool installed on the build machine, together with
 ngspice 45 (with d_cosim and Icarus), xschem, Icarus Verilog, Yosys and the SKY130 kit under
