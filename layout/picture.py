@@ -1,7 +1,6 @@
 # ============================================================================
 # picture.py  KLayout render of the built column GDS to PNG
 # ============================================================================
-# klayout -zz -rd gds=... -rd lyp=... -rd png=... -r layout/picture.py
 
 import pya
 
