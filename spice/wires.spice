@@ -35,11 +35,14 @@ cfar   FAR  VSS 6f
 * Upper domain: isolated p-well on VMID inside one deep n-well on VSTK.
 * About 128 cells of 3 um2 each plus U-domain periphery: 600 um2 of p-well,
 * 700 um2 of deep n-well. Lower domain: PMOS n-wells on VMID, 250 um2.
-* The kit's combined models have no p-substrate to n-well diode, so the
-* lower n-well uses the substrate to deep n-well junction, the nearest
-* well-to-substrate model of the same type.
+* The p-well junction uses the kit's p-well card with its series resistance
+* at zero, as the kit's own ESD wrappers set it. The p-well to deep n-well
+* card (pw2dn) keeps a series resistance of about 1e-12 ohm, which injects
+* microamps into a floating anode in a transient. The combined models have
+* no n-well to substrate card, so the lower n-well uses the substrate to
+* deep n-well card.
 .subckt wells VSTK VMID VSS
-xpwdn  VMID VSTK sky130_fd_pr__model__parasitic__diode_pw2dn area=600 perim=140
+xpwdn  VMID VSTK sky130_fd_pr__diode_pw2nd_05v5 area=600 perim=140 rs_int=0
 xdnsub VSS  VSTK sky130_fd_pr__model__parasitic__diode_ps2dn area=700 perim=150
 xnwsub VSS  VMID sky130_fd_pr__model__parasitic__diode_ps2dn area=250 perim=200
 .ends wells
