@@ -1,82 +1,212 @@
-* stability.sp  mid-rail holder load-step response
+* stability.sp  mid-rail holder loop gain and load-step response
 * ============================================================================
 
 * ---- active copy, VSTK at VDDH, HBA high
 vstka    vstka  0  {vddh}
+vqa      vstka  hsta  0
 vdda     vdda   0  {vdd}
 rhbaa    vdda   hbaa  1k
-chbaa    hbaa   0     2f
 vtib0a   tib0a  0  {vdd}
 vtib1a   tib1a  0  0
-xnbiasa  vdda 0 ibta ibba iboa nbias
+xnbiasa  vdda 0 iba nbias
 xrefa    vstka 0 vrefa midref
-xholda   vstka vmida 0 vdda vrefa hbaa tib0a tib1a ibta ibba iboa holder
+xholda   hsta vmida 0 vdda vrefa sensea hbaa tib0a tib1a iba holder
+vtiana   vmida  sensea  dc 0 ac 0
+itiana   0      sensea  dc 0 ac 0
 xcmidla  vmida 0     sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=8 m=8
 xcmidha  vstka vmida sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=8 m=8
 xpa1     vstka vmida 0 vstka vstka vmida vmida vmida 0 pair
 xpa2     vstka vmida 0 vstka vstka vmida vmida vmida 0 pair
 xpa3     vstka vmida 0 vstka vstka vmida vmida vmida 0 pair
 xpa4     vstka vmida 0 vstka vstka vmida vmida vmida 0 pair
-istepa   0 vmida pwl(0 0 1u 0 1.001u 2u)
+istepa   0 vmida dc 0 pulse(0 0 1e6 1 1 1e6 2e6)
 
 * ---- sleep copy, VSTK at VDD, HBA low
 vstks    vstks  0  {vdd}
+vqs      vstks  hsts  0
 rhbas    0      hbas  1k
-chbas    hbas   0     2f
 vtib0s   tib0s  0  {vdd}
 vtib1s   tib1s  0  0
-xnbiass  vstks 0 ibts ibbs ibos nbias
+xnbiass  vstks 0 ibs nbias
 xrefs    vstks 0 vrefs midref
-xholds   vstks vmids 0 vstks vrefs hbas tib0s tib1s ibts ibbs ibos holder
+xholds   hsts vmids 0 vstks vrefs senses hbas tib0s tib1s ibs holder
+vtians   vmids  senses  dc 0 ac 0
+itians   0      senses  dc 0 ac 0
 xcmidls  vmids 0     sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=8 m=8
 xcmidhs  vstks vmids sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=8 m=8
 xps1     vstks vmids 0 vstks vstks vmids vmids vmids 0 pair
 xps2     vstks vmids 0 vstks vstks vmids vmids vmids 0 pair
 xps3     vstks vmids 0 vstks vstks vmids vmids vmids 0 pair
 xps4     vstks vmids 0 vstks vstks vmids vmids vmids 0 pair
-isteps   0 vmids pwl(0 0 1m 0 1.001m 10p)
+isteps   0 vmids dc 0 pulse(0 0 1e6 1 1 1e6 2e6)
 
-* ---- cell data, so that no cell sits at its metastable point
-.nodeset v(xpa1.xu.q)={vddh} v(xpa1.xu.qb)={vddh/2}
-.nodeset v(xpa1.xl.q)={vddh/2} v(xpa1.xl.qb)=0
-.nodeset v(xpa2.xu.q)={vddh/2} v(xpa2.xu.qb)={vddh}
-.nodeset v(xpa2.xl.q)=0 v(xpa2.xl.qb)={vddh/2}
-.nodeset v(xpa3.xu.q)={vddh} v(xpa3.xu.qb)={vddh/2}
-.nodeset v(xpa3.xl.q)={vddh/2} v(xpa3.xl.qb)=0
-.nodeset v(xpa4.xu.q)={vddh/2} v(xpa4.xu.qb)={vddh}
-.nodeset v(xpa4.xl.q)=0 v(xpa4.xl.qb)={vddh/2}
-.nodeset v(xps1.xu.q)={vdd} v(xps1.xu.qb)={vdd/2}
-.nodeset v(xps1.xl.q)={vdd/2} v(xps1.xl.qb)=0
-.nodeset v(xps2.xu.q)={vdd/2} v(xps2.xu.qb)={vdd}
-.nodeset v(xps2.xl.q)=0 v(xps2.xl.qb)={vdd/2}
-.nodeset v(xps3.xu.q)={vdd} v(xps3.xu.qb)={vdd/2}
-.nodeset v(xps3.xl.q)={vdd/2} v(xps3.xl.qb)=0
-.nodeset v(xps4.xu.q)={vdd/2} v(xps4.xu.qb)={vdd}
-.nodeset v(xps4.xl.q)=0 v(xps4.xl.qb)={vdd/2}
+* ---- cell data
+* Each cell has its rail-side storage node tied to that rail through 1 kOhm,
+* so the operating point cannot settle on a metastable cell. A held cell
+* has that node at the rail already, so the resistor carries no current.
+rkua1   xpa1.xu.q   vstka  1k
+rkla1   xpa1.xl.qb  0      1k
+rkua2   xpa2.xu.qb  vstka  1k
+rkla2   xpa2.xl.q   0      1k
+rkua3   xpa3.xu.q   vstka  1k
+rkla3   xpa3.xl.qb  0      1k
+rkua4   xpa4.xu.qb  vstka  1k
+rkla4   xpa4.xl.q   0      1k
+rkus1   xps1.xu.q   vstks  1k
+rkls1   xps1.xl.qb  0      1k
+rkus2   xps2.xu.qb  vstks  1k
+rkls2   xps2.xl.q   0      1k
+rkus3   xps3.xu.q   vstks  1k
+rkls3   xps3.xl.qb  0      1k
+rkus4   xps4.xu.qb  vstks  1k
+rkls4   xps4.xl.q   0      1k
+
+* ---- holder nodes, so that Newton finds the loop without gmin stepping
+.nodeset v(vmida)={vddh/2} v(vrefa)={vddh/2} v(xholda.gn)={vddh/2+0.2} v(xholda.gp)={vddh/2-0.45}
+.nodeset v(vmids)={vdd/2} v(vrefs)={vdd/2} v(xholds.gn)={vdd/2+0.2} v(xholds.gp)={vdd/2-0.45}
 
 .include $ROOT/spice/pair.spice
-.option gmin=1e-15 abstol=1e-16
+.option gmin=1e-15 abstol=1e-16 itl1=1000
 
-* The sleep step waits for a follower whose time constant is milliseconds,
-* so each state gets its own transient.
+* Loop gain by Tian's method at the servo input: run 1 injects a voltage
+* (vtian), run 2 a current (itian) into SENSE. With v = V(VMID) and i the
+* current from VMID towards SENSE, T = 1/D - 1 where
+* D = 2 (i1 v2 - v1 i2) + v1 + i2. Code 4 is the sleep copy, codes 0 to 3
+* are TIB[1:0] on the active copy.
 .control
-save v(vmida) v(vmids)
-tran 2n 6u
-meas tran a0 find v(vmida) at=0.99u
-meas tran af find v(vmida) at=6u
-meas tran amax max v(vmida) from=1u to=6u
-let overshoot_active_pct = 100 * (amax - af) / (af - a0)
-echo "overshoot_active_pct = $&overshoot_active_pct"
-let step_active_mv = 1e3 * (af - a0)
-echo "step_active_mv = $&step_active_mv"
+op
+let held = (v(xpa1.xu.q) gt v(xpa1.xu.qb)) + (v(xpa2.xu.q) lt v(xpa2.xu.qb)) + (v(xpa3.xu.q) gt v(xpa3.xu.qb)) + (v(xpa4.xu.q) lt v(xpa4.xu.qb))
+let held = held + (v(xpa1.xl.q) gt v(xpa1.xl.qb)) + (v(xpa2.xl.q) lt v(xpa2.xl.qb)) + (v(xpa3.xl.q) gt v(xpa3.xl.qb)) + (v(xpa4.xl.q) lt v(xpa4.xl.qb))
+let held = held + (v(xps1.xu.q) gt v(xps1.xu.qb)) + (v(xps2.xu.q) lt v(xps2.xu.qb)) + (v(xps3.xu.q) gt v(xps3.xu.qb)) + (v(xps4.xu.q) lt v(xps4.xu.qb))
+let held = held + (v(xps1.xl.q) gt v(xps1.xl.qb)) + (v(xps2.xl.q) lt v(xps2.xl.qb)) + (v(xps3.xl.q) gt v(xps3.xl.qb)) + (v(xps4.xl.q) lt v(xps4.xl.qb))
+echo "cells_held = $&held"
+if held < 16
+  echo "a cell lost its data, so no figures"
+  quit 1
+end
+let iq_active_ua = 1e6 * i(vqa)
+let iq_sleep_pa = 1e12 * i(vqs)
+echo "iq_active_ua = $&iq_active_ua"
+echo "iq_sleep_pa = $&iq_sleep_pa"
+set iqactive = "$&iq_active_ua"
+set iqsleep = "$&iq_sleep_pa"
+let vsup = v(vdda)
+set supply = "$&vsup"
 
-tran 20u 100m
-meas tran s0 find v(vmids) at=0.99m
-meas tran sf find v(vmids) at=100m
-meas tran smax max v(vmids) from=1m to=100m
-let overshoot_sleep_pct = 100 * (smax - sf) / (sf - s0)
-echo "overshoot_sleep_pct = $&overshoot_sleep_pct"
-let step_sleep_mv = 1e3 * (sf - s0)
-echo "step_sleep_mv = $&step_sleep_mv"
+* ---- loop gain, sleep first, then TIB 00 01 10 11
+set pmworst = 1000
+set fusleep = 0
+set fuactive = 0
+foreach code 4 0 1 2 3
+  let bit1 = floor($code / 2) - 2 * floor($code / 4)
+  let bit0 = $code - 2 * floor($code / 2)
+  let level0 = bit0 * $supply
+  let level1 = bit1 * $supply
+  let sleeping = floor($code / 4)
+  set sleep = "$&sleeping"
+  set tib = "$&bit1$&bit0"
+  alter vtib0a dc = level0
+  alter vtib1a dc = level1
+  if $sleep > 0
+    set copy = s
+  else
+    set copy = a
+  end
+  alter vtian$copy acmag = 1
+  alter itian$copy acmag = 0
+  ac dec 20 1e-4 1e9
+  let vprobe = v(vmid$copy)
+  let iprobe = -i(vtian$copy)
+  set first = "$curplot"
+  alter vtian$copy acmag = 0
+  alter itian$copy acmag = 1
+  ac dec 20 1e-4 1e9
+  let vprobe = v(vmid$copy)
+  let iprobe = -i(vtian$copy)
+  alter itian$copy acmag = 0
+  let d = 2 * ({$first}.iprobe * vprobe - {$first}.vprobe * iprobe) + {$first}.vprobe + iprobe
+  let loop = 1 / d - 1
+  let loopmag = mag(loop)
+  let loopphase = 180 / pi * cph(loop)
+  let fu = -1
+  meas ac fu when loopmag=1 fall=1
+  if fu < 0
+    echo "no unity-gain crossing, so no phase margin"
+    quit 1
+  end
+  meas ac phase find loopphase at=fu
+  let pm = 180 + phase
+  let gain0 = loopmag[0]
+  if $sleep > 0
+    echo "pm_sleep_deg = $&pm"
+    echo "fu_sleep_hz = $&fu"
+    echo "dc_gain_sleep = $&gain0"
+    set fusleep = "$&fu"
+  else
+    echo "pm_active_deg_tib$tib = $&pm"
+    echo "fu_active_hz_tib$tib = $&fu"
+    if $code = 1
+      set fuactive = "$&fu"
+    end
+  end
+  if pm < $pmworst
+    set pmworst = "$&pm"
+  end
+end
+echo "pm_min_deg = $pmworst"
+
+* ---- load steps from the operating point, default trim
+* The step is a quarter of the holder's own supply current, so that it is
+* small-signal yet far above drift, and each run lasts ten loop time
+* constants. The overshoot is the excursion past the settled value that
+* follows the first peak, as a share of that peak.
+alter vtib0a dc = $supply
+alter vtib1a dc = 0
+foreach which 0 1
+  if $which = 0
+    set copy = s
+    let amplitude = 0.25 * $iqsleep * 1e-12
+    let fu = $fusleep
+  else
+    set copy = a
+    let amplitude = 0.25 * $iqactive * 1e-6
+    let fu = $fuactive
+  end
+  let delay = 0.5 / fu
+  let stop = delay + 10 / fu
+  let maxstep = 0.01 / fu
+  let rise = 0.001 / fu
+  set tdelay = "$&delay"
+  set tstop = "$&stop"
+  set tmax = "$&maxstep"
+  set trise = "$&rise"
+  set istep = "$&amplitude"
+  if $which = 0
+    alter @isteps[pulse] = [ 0 $istep $tdelay $trise $trise $tstop $tstop ]
+  else
+    alter @istepa[pulse] = [ 0 $istep $tdelay $trise $trise $tstop $tstop ]
+  end
+  tran $tmax $tstop 0 $tmax
+  let before = v(vmid$copy)[0]
+  let settled = v(vmid$copy)[length(time) - 1]
+  let deviation = v(vmid$copy) - settled
+  meas tran peak max deviation from=$tdelay to=$tstop
+  meas tran trough min deviation from=$tdelay to=$tstop
+  let past = -trough * (trough lt 0)
+  let overshoot = 100 * past / peak
+  let step_mv = 1e3 * peak
+  let settled_mv = 1e3 * (settled - before)
+  if $which = 0
+    echo "overshoot_sleep_pct = $&overshoot"
+    echo "step_sleep_mv = $&step_mv"
+    echo "settled_sleep_mv = $&settled_mv"
+  else
+    echo "overshoot_active_pct = $&overshoot"
+    echo "step_active_mv = $&step_mv"
+    echo "settled_active_mv = $&settled_mv"
+  end
+  alter @isteps[pulse] = [ 0 0 1e6 1 1 1e6 2e6 ]
+  alter @istepa[pulse] = [ 0 0 1e6 1 1 1e6 2e6 ]
+end
 .endc
 .end

@@ -9,9 +9,9 @@ vtib0    tib0   0  0
 vtib1    tib1   0  0
 
 * ---- bias, reference and holder
-xnbias   vbias 0 ibt ibb ibo nbias
+xnbias   vbias 0 ibias nbias
 xmidref  vdd 0 vref midref
-xholder  vdd vmid 0 vdd vref hba tib0 tib1 ibt ibb ibo holder
+xholder  vdd vmid 0 vdd vref vmid hba tib0 tib1 ibias holder
 xcmidl   vmid 0   sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=8 m=8
 xcmidh   vdd vmid sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=8 m=8
 

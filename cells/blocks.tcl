@@ -173,61 +173,14 @@ device CBOT  cap_mim_m3_1  16  16  1  {VREF VSS}   {equal to CTOP, VREF tracks r
 
 # ---- sleep bias
 block nbias {leakage-tracking sleep bias without resistors} {
-    VDD inout  VSS inout  IBT out  IBB out  IBO out
+    VDD inout  VSS inout  IBIAS out
 }
-device MPSUM   pfet_01v8       0.42  2     5   {PSUM PSUM VDD VDD}  {sums floor and replica, 5:1 to copy}
+device MPSUM   pfet_01v8       0.42  2     5   {PSUM PSUM VDD VDD}  {sums floor and replica, 15:1 to the copy}
 stack MNFLOOR 24 nfet_05v0_nvt 1 8 VSS VSS PSUM VSS FLOOR \
     {native at zero Vgs, 24 in series set the floor} {floor stack}
 device MNREP   nfet_01v8       0.63  0.15  64  {PSUM VSS  VSS VSS}  {cell pull-down replicas, off}
-device MPCOPY  pfet_01v8       0.42  2     1   {NSUM PSUM VDD VDD}  {one fifth of the sum}
-device MNSUM   nfet_g5v0d10v5  0.42  4     1   {NSUM NSUM VSS VSS}  {mirror master, outputs 1:1}
-device MNIBT   nfet_g5v0d10v5  0.42  4     1   {IBT  NSUM VSS VSS}  {sink, drain up to VSTK}
-device MNIBB   nfet_g5v0d10v5  0.42  4     1   {IBB  NSUM VSS VSS}  {sink, holder lower shifter}
-device MNIBO   nfet_g5v0d10v5  0.42  4     1   {IBO  NSUM VSS VSS}  {sink, holder servo tail}
-
-# ---- mid-rail holder
-block holder {class-AB mid-rail follower with servoed shifters} {
-    VSTK inout  VMID inout  VSS inout  VDD inout  VREF in  HBA in  TIB0 in  TIB1 in
-    IBT inout  IBB inout  IBO inout
-}
-device MNOUT       nfet_01v8       5     0.5   5   {VSTK   GN     VMID  VMID}  {5x MNSHIFT, sleep quiescent near 30 pA}
-device MNSHIFT     nfet_01v8       5     0.5   1   {GN     GN     MEET  MEET}  {NMOS diode matched to MNOUT}
-device MPSHIFT     pfet_01v8_lvt   1     4     1   {IBB    IBB    MEET  MEET}  {long lvt diode, density above its own leakage}
-device MPOUT       pfet_01v8_lvt   1     4     5   {VSS    IBB    VMID  VMID}  {5x MPSHIFT, sleep output}
-device MPSHIFTA    pfet_01v8_lvt   5     0.5   2   {GPA    IBB    MEET  MEET}  {active lvt diode, drain switched}
-device MPOUTA      pfet_01v8_lvt   5     0.5   10  {OUTA   IBB    VMID  VMID}  {5x MPSHIFTA, active output}
-device MNSWSHIFT   nfet_01v8       1     0.15  1   {GPA    HBA    IBB   VSS}   {opens MPSHIFTA in sleep}
-device MPSWSHIFT   pfet_01v8       1     0.5   1   {IBB    HBAB   GPA   VDD}   {other half of the gate}
-device MNSWOUT     nfet_01v8       5     0.15  2   {OUTA   HBA    VSS   VSS}   {opens MPOUTA in sleep, 50 ohm}
-device MPINVH      pfet_01v8       0.42  0.5   1   {HBAB   HBA    VDD   VDD}   {HBA inverter}
-device MNINVH      nfet_01v8       0.42  0.5   1   {HBAB   HBA    VSS   VSS}   {HBA inverter}
-device MPTOPREF    pfet_01v8       1     1     1   {IBT    IBT    VSTK  VSTK}  {takes IBT, top shifter mirror}
-device MPTOP       pfet_01v8       1     1     1   {GN     IBT    VSTK  VSTK}  {upper shifter source, 1:1}
-device MNSERVOREF  nfet_g5v0d10v5  1     1     1   {SERVOA VREF   IBO   VSS}   {servo pair, VREF sees a gate only}
-device MNSERVO     nfet_g5v0d10v5  1     1     1   {MEET   MEET   IBO   VSS}   {servo pair, holds MEET at VREF}
-device MPSERVOA    pfet_01v8       1     1     1   {SERVOA SERVOA VSTK  VSTK}  {servo mirror load}
-device MPSERVO     pfet_01v8       1     1     1   {MEET   SERVOA VSTK  VSTK}  {servo mirror output}
-device MNTOPA      nfet_g5v0d10v5  0.42  12    1   {IBT    HBA    VSS   VSS}   {active leg, about 1 uA at 1.8 V}
-device MNTOPB      nfet_g5v0d10v5  0.42  12    1   {IBT    EN0    VSS   VSS}   {TIB0 leg, 1 uA}
-device MNTOPC      nfet_g5v0d10v5  0.42  12    2   {IBT    EN1    VSS   VSS}   {TIB1 leg, 2 uA}
-device MNBOTA      nfet_g5v0d10v5  0.42  12    1   {IBB    HBA    VSS   VSS}   {matches MNTOPA}
-device MNBOTB      nfet_g5v0d10v5  0.42  12    1   {IBB    EN0    VSS   VSS}   {matches MNTOPB}
-device MNBOTC      nfet_g5v0d10v5  0.42  12    2   {IBB    EN1    VSS   VSS}   {matches MNTOPC}
-device MNTAILA     nfet_g5v0d10v5  0.42  12    1   {IBO    HBA    VSS   VSS}   {servo tail follows shifter trim}
-device MNTAILB     nfet_g5v0d10v5  0.42  12    1   {IBO    EN0    VSS   VSS}   {servo tail, TIB0}
-device MNTAILC     nfet_g5v0d10v5  0.42  12    2   {IBO    EN1    VSS   VSS}   {servo tail, TIB1}
-device MPNAND0A    pfet_01v8       0.42  0.5   1   {EN0B   HBA    VDD   VDD}   {trim gate, long for low leakage}
-device MPNAND0B    pfet_01v8       0.42  0.5   1   {EN0B   TIB0   VDD   VDD}   {trim gate}
-device MNNAND0A    nfet_01v8       0.42  0.5   1   {EN0B   HBA    NAND0 VSS}   {trim gate}
-device MNNAND0B    nfet_01v8       0.42  0.5   1   {NAND0  TIB0   VSS   VSS}   {trim gate}
-device MPINV0      pfet_01v8       0.42  0.5   1   {EN0    EN0B   VDD   VDD}   {EN0 = HBA and TIB0}
-device MNINV0      nfet_01v8       0.42  0.5   1   {EN0    EN0B   VSS   VSS}   {trim gate}
-device MPNAND1A    pfet_01v8       0.42  0.5   1   {EN1B   HBA    VDD   VDD}   {trim gate}
-device MPNAND1B    pfet_01v8       0.42  0.5   1   {EN1B   TIB1   VDD   VDD}   {trim gate}
-device MNNAND1A    nfet_01v8       0.42  0.5   1   {EN1B   HBA    NAND1 VSS}   {trim gate}
-device MNNAND1B    nfet_01v8       0.42  0.5   1   {NAND1  TIB1   VSS   VSS}   {trim gate}
-device MPINV1      pfet_01v8       0.42  0.5   1   {EN1    EN1B   VDD   VDD}   {EN1 = HBA and TIB1}
-device MNINV1      nfet_01v8       0.42  0.5   1   {EN1    EN1B   VSS   VSS}   {trim gate}
+stack MPCOPY 3 pfet_01v8 0.42 2 PSUM VDD VDD IBIAS C \
+    {three in series, one fifteenth of the sum} {copy stack}
 
 # ---- level shifter driving one rail switch gate
 proc shifter {tag input} {

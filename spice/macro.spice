@@ -49,8 +49,8 @@ xrsw  VDDH VDD VSS vstk vmax mhon mlon vhok railsw
 
 * ---- mid rail: reference, sleep bias and holder
 xref  vstk VSS vref midref
-xbias VDD VSS ibt ibb ibo nbias
-xhold vstk vmid VSS VDD vref hba TIB0 TIB1 ibt ibb ibo holder
+xbias VDD VSS ibias nbias
+xhold vstk vmid VSS VDD vref vmid hba TIB0 TIB1 ibias holder
 
 * ---- CMID, split evenly so VMID follows VSTK/2 through a rail step
 * MOS gate capacitance under MIM: about 13 pF of gate and 1.6 pF of MIM

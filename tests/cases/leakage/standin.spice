@@ -18,9 +18,9 @@ rtop vstk vref 1.8e9
 rbot vref vss  1.8e9
 .ends midref
 
-.subckt holder vstk vmid vss vmax vref hba tib0 tib1 ibt ibb ibo
+.subckt holder vstk vmid vss vdd vref sense hba tib0 tib1 ibias
 ehold vmid vss vref vss 1
 .ends holder
 
-.subckt nbias vdd vss ibt ibb ibo
+.subckt nbias vdd vss ibias
 .ends nbias
