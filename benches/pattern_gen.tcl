@@ -3,13 +3,15 @@
 # pattern_gen.tcl  types out the pattern bench deck
 # ============================================================================
 # tclsh benches/pattern_gen.tcl             > benches/pattern.sp
-# tclsh benches/pattern_gen.tcl -fake [-peak PHASE] FLIPS > a stand-in deck
+# tclsh benches/pattern_gen.tcl -fake [-peak PHASE] [-sleep MV] FLIPS > a stand-in deck
 # The stand-in replays the expected data with FLIPS bits inverted (a list of
-# read:bit pairs) and VMID 60 mV high in the reads of PHASE, so the checks
+# read:bit pairs), VMID 60 mV high in the reads of PHASE and MV off while
+# asleep, so the checks
 # below can be tested without transistors.
 
 set fake  0
 set peak  none
+set sleep_mv 0
 set flips {}
 if {[llength $argv] >= 1 && [lindex $argv 0] eq "-fake"} {
     set fake 1
@@ -17,6 +19,10 @@ if {[llength $argv] >= 1 && [lindex $argv 0] eq "-fake"} {
     if {[lindex $flips 0] eq "-peak"} {
         set peak  [lindex $flips 1]
         set flips [lrange $flips 2 end]
+    }
+    if {[lindex $flips 0] eq "-sleep"} {
+        set sleep_mv [lindex $flips 1]
+        set flips    [lrange $flips 2 end]
     }
 }
 
@@ -129,7 +135,7 @@ proc bus_points {accesses field bit} {
 # the wake request, VMID sits 40 mV high during reads (60 mV in the peak
 # phase) and 100 mV high during writes, and VDDH feeds 33 kOhm (100 uA).
 proc stand_in {} {
-    global accesses flips peak reads_before_sleep t_slp_rise t_slp_fall wake_word wake_bit edge t_vddh_fall t_vddh_on
+    global accesses flips peak reads_before_sleep t_slp_rise t_slp_fall wake_word wake_bit edge t_vddh_fall t_vddh_on sleep_mv
     puts ".subckt host clk enp rdy en vdd vss"
     puts "ben en vss V=(v(enp) > 0.9 && v(rdy) > 0.9) ? 1.8 : 0"
     puts ".ends host"
@@ -142,7 +148,8 @@ proc stand_in {} {
         set v [expr {$op eq "R" ? ($phase eq $peak ? 1.71 : 1.69) : 1.75}]
         lappend mid [expr {$t - 1}] $v [expr {$t + 30}] 1.65
     }
-    puts "vmid vmid vss [pwl $mid]"
+    lappend mid [expr {$t_slp_rise + 600}] [expr {1.65 + $sleep_mv / 1000.0}] [expr {$t_slp_fall + 30}] 1.65
+    puts "vmid vmid vss [pwl [lsort -real -stride 2 -index 0 $mid]]"
     puts "vrdy rdy vss PWL(0 0 500n 0 [expr {500 + $edge}]n 1.8 ${t_slp_rise}n 1.8 [expr {$t_slp_rise + 20}]n 0 [expr {$t_slp_fall + 380}]n 0 [expr {$t_slp_fall + 381}]n 1.8)"
     puts "vasl asleep vss PWL(0 0 [expr {$t_slp_rise + 500}]n 0 [expr {$t_slp_rise + 501}]n 1.8 [expr {$t_slp_fall + 20}]n 1.8 [expr {$t_slp_fall + 21}]n 0)"
     set readno 0
@@ -250,9 +257,10 @@ for {set b 0} {$b < 16} {incr b} {
 puts ""
 puts "* ---- mid-rail deviation probe"
 puts "bmid  middev 0 V=abs(v(xdut.vmid) - 0.5*v(xdut.vstk))"
+puts "bmids midsign 0 V=v(xdut.vmid) - 0.5*v(xdut.vstk)"
 puts ""
 puts ".save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)"
-puts ".save v(vdd) v(rdy) v(asleep) v(slp) v(en) v(middev) i(vvddh) v(xdut.vstk) v(xdut.vmid)"
+puts ".save v(vdd) v(rdy) v(asleep) v(slp) v(en) v(middev) v(midsign) i(vvddh) v(xdut.vstk) v(xdut.vmid)"
 puts ""
 puts "* ---- d_cosim makes ngspice cut trtol to 1, which doubles the time points; keep the analog default"
 puts ".option xtrtol=7"
@@ -303,6 +311,16 @@ foreach phase {read_alternate read_burst read_after_wake} {
     lappend names "\$&mid_$phase"
 }
 puts "compose mids values [join $names]"
+puts ""
+puts "* ---- VMID while asleep, from ASLEEP to the wake request, worst with its sign"
+puts "meas tran t_asleep when v(asleep)=half rise=1 from=${t_slp_rise}n"
+puts "meas tran sleep_high max v(midsign) from=\$&t_asleep to=${t_slp_fall}n"
+puts "meas tran sleep_low min v(midsign) from=\$&t_asleep to=${t_slp_fall}n"
+puts "if abs(sleep_high) ge abs(sleep_low)"
+puts "  let mid_sleep_mv = 1000 * sleep_high"
+puts "else"
+puts "  let mid_sleep_mv = 1000 * sleep_low"
+puts "end"
 puts "let mid_read_mv = 1000 * vecmax(mids)"
 puts ""
 puts "* ---- words read back"
@@ -327,5 +345,6 @@ puts "end"
 puts "echo \"t_wake_ns = \$&t_wake_ns\""
 puts "echo \"i_vddh_ua = \$&i_vddh_ua\""
 puts "echo \"mid_read_mv = \$&mid_read_mv\""
+puts "echo \"mid_sleep_mv = \$&mid_sleep_mv\""
 puts ".endc"
 puts ".end"

@@ -20,7 +20,7 @@ proc figures {deck} {
     set figures {}
     catch {exec ngspice -b $deck 2>@1} log
     foreach line [split $log \n] {
-        if {[regexp {^(errors|t_wake_ns|i_vddh_ua|mid_read_mv) = (\S+)$} $line -> name value]} {
+        if {[regexp {^(errors|t_wake_ns|i_vddh_ua|mid_read_mv|mid_sleep_mv) = (\S+)$} $line -> name value]} {
             dict set figures $name $value
         }
     }
@@ -35,6 +35,15 @@ expect pattern_clean_errors  $clean errors      0     0
 expect pattern_wake_400ns    $clean t_wake_ns   399   401
 expect pattern_vddh_100ua    $clean i_vddh_ua   99    101
 expect pattern_mid_40mv      $clean mid_read_mv 39.5  40.5
+
+expect pattern_sleep_centred $clean mid_sleep_mv -0.5 0.5
+
+# ---- VMID while asleep keeps its sign and stays out of the read figure
+set low [figures [run_case sleep_low -sleep -45]]
+expect pattern_sleep_low      $low mid_sleep_mv -45.5 -44.5
+expect pattern_sleep_not_read $low mid_read_mv  39.5  40.5
+set high [figures [run_case sleep_high -sleep 30]]
+expect pattern_sleep_high     $high mid_sleep_mv 29.5 30.5
 
 # ---- flipped bits of both polarities are counted once each
 set flipped [figures [run_case flipped 3:5 10:0 48:15]]

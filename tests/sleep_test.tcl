@@ -20,7 +20,7 @@ proc figures {deck} {
     set figures {}
     catch {exec ngspice -b $deck 2>@1} log
     foreach line [split $log \n] {
-        if {[regexp {^(i_vdd_ua|mid_offset_mv|cells_lost) = (\S+)$} $line -> name value]} {
+        if {[regexp {^([a-z_]+) = (\S+)$} $line -> name value]} {
             dict set figures $name $value
         }
     }
@@ -34,6 +34,7 @@ set negative [figures [run_case negative "1150:-30 1250:50 1350:-60" ""]]
 expect sleep_current_1ua     $negative i_vdd_ua      0.99  1.01
 expect sleep_offset_negative $negative mid_offset_mv -60.5 -59.5
 expect sleep_cells_kept      $negative cells_lost    0     0
+expect sleep_current_late_1ua $negative i_vdd_late_ua 0.99  1.01
 set positive [figures [run_case positive "1150:-20 1300:70" ""]]
 expect sleep_offset_positive $positive mid_offset_mv 69.5  70.5
 
@@ -80,4 +81,14 @@ if {[dict exists $missing cells_lost] || [dict exists $missing mid_offset_mv]} {
     puts "FAIL sleep_missing_cell_fails"
 } else {
     puts "PASS sleep_missing_cell_fails"
+}
+
+# ---- VDDH removed before ASLEEP gives no figures
+set deck [run_case late_asleep "1150:10" ""]
+edit_deck $deck {PWL\(0 0 1100n 0 1100.1n 1.8\)} {PWL(0 0 1400n 0 1400.1n 1.8)}
+set late [figures $deck]
+if {[dict exists $late i_vdd_ua] || [dict exists $late mid_offset_mv]} {
+    puts "FAIL sleep_vddh_before_asleep_voids_figures"
+} else {
+    puts "PASS sleep_vddh_before_asleep_voids_figures"
 }
