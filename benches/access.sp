@@ -50,7 +50,7 @@ xwl   wll wllf 0 wlwire
 
 * ---- the column (rows 1..7 idle) and its write drivers
 xcol vstk vmid 0 vdd wlu vmid vmid vmid vmid vmid vmid vmid wll 0 0 0 0 0 0 0
-+ pre0u pre1_n sae0u sae1 bl0 blb0 bl1 blb1 q0 q1 column
++ pre0u pre1_n sae0u sae1 sae0 bl0 blb0 bl1 blb1 q0 q1 column
 xbw  bl0 blb0 bl1 blb1 0 colwire
 xwdh bl0 blb0 du dub den0u vmid wd_hi
 xwdl bl1 blb1 d db den1 0 wd_lo

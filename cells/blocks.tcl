@@ -136,26 +136,6 @@ device MPRB   pfet_01v8  0.5  0.15  1  {QB   Q    VDD VDD}  {reset NAND, interna
 device MNRA   nfet_01v8  0.5  0.15  1  {QB   OUTP NR  VSS}  {reset NAND, internal}
 device MNRB   nfet_01v8  0.5  0.15  1  {NR   Q    VSS VSS}  {reset NAND, internal}
 
-# ---- sense amplifier, high half
-block sa_hi {StrongARM sense amplifier with shift down to VDD} {
-    BL in  BLB in  SAE in  Q out  VSTK inout  VMID inout  VDD inout  VSS inout
-}
-device MNT    nfet_01v8       4     0.15  1  {TAIL SAE TS   VMID}  {tail, stacked for sleep leakage into VMID}
-device MNTS   nfet_01v8       4     0.15  1  {TS   SAE VMID VMID}  {tail, stacked for sleep leakage into VMID}
-strongarm VSTK VMID
-device MPHS   pfet_g5v0d10v5  8     0.5   1  {YS   OUTN VSTK VSTK}  {5 V, sees VSTK when off}
-device MPHR   pfet_g5v0d10v5  8     0.5   1  {YR   OUTP VSTK VSTK}  {5 V, sees VSTK when off}
-device MNCS   nfet_05v0_nvt   8     0.9   1  {YS   VDD  ZS   VSS}   {native clamp, passes to 1.2 V, keeps VSTK off the latch}
-device MNCR   nfet_05v0_nvt   8     0.9   1  {YR   VDD  ZR   VSS}   {native clamp, passes to 1.2 V, keeps VSTK off the latch}
-device MNLS   nfet_01v8       0.42  1     1  {ZS   ZR   VSS  VSS}   {long L, the shifter overpowers it}
-device MNLR   nfet_01v8       0.42  1     1  {ZR   ZS   VSS  VSS}   {long L, the shifter overpowers it}
-device MPLS   pfet_01v8       0.42  0.15  1  {ZS   ZR   VDD  VDD}   {holds Q while the StrongARM resets}
-device MPLR   pfet_01v8       0.42  0.15  1  {ZR   ZS   VDD  VDD}   {holds Q while the StrongARM resets}
-device MPO    pfet_01v8       1     0.15  1  {Q    ZR   VDD  VDD}   {output, drives the output mux}
-device MNO    nfet_01v8       0.5   0.15  1  {Q    ZR   VSS  VSS}   {output, drives the output mux}
-device MPOD   pfet_01v8       1     0.15  1  {QD   ZS   VDD  VDD}   {dummy, balances the latch load}
-device MNOD   nfet_01v8       0.5   0.15  1  {QD   ZS   VSS  VSS}   {dummy, balances the latch load}
-
 # ============================================================================
 # Mid-rail power
 # ============================================================================

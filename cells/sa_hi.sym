@@ -7,25 +7,36 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -80 0 80 0 {}
-L 4 -80 160 80 160 {}
-L 4 -80 0 -80 160 {}
-L 4 80 0 80 160 {}
-B 5 -82.5 17.5 -77.5 22.5 {name=BL dir=in}
-T {BL} -72 14 0 0 0.2 0.2 {}
-B 5 -82.5 37.5 -77.5 42.5 {name=BLB dir=in}
-T {BLB} -72 34 0 0 0.2 0.2 {}
-B 5 -82.5 57.5 -77.5 62.5 {name=SAE dir=in}
-T {SAE} -72 54 0 0 0.2 0.2 {}
-B 5 77.5 17.5 82.5 22.5 {name=Q dir=out}
-T {Q} 72 14 0 1 0.2 0.2 {}
-B 5 -82.5 77.5 -77.5 82.5 {name=VSTK dir=inout}
-T {VSTK} -72 74 0 0 0.2 0.2 {}
-B 5 -82.5 97.5 -77.5 102.5 {name=VMID dir=inout}
-T {VMID} -72 94 0 0 0.2 0.2 {}
-B 5 -82.5 117.5 -77.5 122.5 {name=VDD dir=inout}
-T {VDD} -72 114 0 0 0.2 0.2 {}
-B 5 -82.5 137.5 -77.5 142.5 {name=VSS dir=inout}
-T {VSS} -72 134 0 0 0.2 0.2 {}
-T {@symname} -40 164 0 0 0.25 0.25 {}
-T {@name} -40 -20 0 0 0.2 0.2 {}
+L 4 -100 -100 100 -100 {}
+L 4 -100 100 100 100 {}
+L 4 -100 -100 -100 100 {}
+L 4 100 -100 100 100 {}
+L 4 -120 -60 -100 -60 {}
+L 4 -120 -20 -100 -20 {}
+L 4 -120 20 -100 20 {}
+L 4 -120 60 -100 60 {}
+L 4 100 0 120 0 {}
+L 7 -40 -120 -40 -100 {}
+L 7 40 -120 40 -100 {}
+L 7 -40 100 -40 120 {}
+L 7 40 100 40 120 {}
+B 5 -122.5 -62.5 -117.5 -57.5 {name=BL dir=in}
+B 5 -122.5 -22.5 -117.5 -17.5 {name=BLB dir=in}
+B 5 -122.5 17.5 -117.5 22.5 {name=SAE dir=in}
+B 5 -122.5 57.5 -117.5 62.5 {name=SAED dir=in}
+B 5 117.5 -2.5 122.5 2.5 {name=Q dir=out}
+B 5 -42.5 -122.5 -37.5 -117.5 {name=VSTK dir=inout}
+B 5 -42.5 117.5 -37.5 122.5 {name=VMID dir=inout}
+B 5 37.5 -122.5 42.5 -117.5 {name=VDD dir=inout}
+B 5 37.5 117.5 42.5 122.5 {name=VSS dir=inout}
+T {BL} -94 -66 0 0 0.2 0.2 {}
+T {BLB} -94 -26 0 0 0.2 0.2 {}
+T {SAE} -94 14 0 0 0.2 0.2 {}
+T {SAED} -94 54 0 0 0.2 0.2 {}
+T {Q} 94 -6 0 1 0.2 0.2 {}
+T {VSTK} -40 -94 0 0 0.2 0.2 {}
+T {VDD} 40 -94 0 0 0.2 0.2 {}
+T {VMID} -40 82 0 0 0.2 0.2 {}
+T {VSS} 40 82 0 0 0.2 0.2 {}
+T {@symname} -30 -10 0 0 0.3 0.3 {}
+T {@name} -100 -124 0 0 0.2 0.2 {}

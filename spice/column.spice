@@ -8,7 +8,7 @@
 .subckt column VSTK VMID VSS VDD
 + WL0_0 WL0_1 WL0_2 WL0_3 WL0_4 WL0_5 WL0_6 WL0_7
 + WL1_0 WL1_1 WL1_2 WL1_3 WL1_4 WL1_5 WL1_6 WL1_7
-+ PRE0_N PRE1_N SAE0 SAE1 BL0 BLB0 BL1 BLB1 Q0 Q1
++ PRE0_N PRE1_N SAE0 SAE1 SAED0 BL0 BLB0 BL1 BLB1 Q0 Q1
 
 * ---- stacked pairs
 * pair 0, upper cell (word 8)
@@ -51,8 +51,8 @@ xpre0  BL0 BLB0  PRE0_N  VSTK  pre_hi
 xpre1  BL1 BLB1  PRE1_N  VMID  pre_lo
 
 * ---- sense amplifiers
-* upper window, shifted down to Q0
-xsa0   BL0 BLB0  SAE0  Q0  VSTK VMID VDD VSS  sa_hi
+* upper window, shifted down to Q0 (SAED0 is SAE0 before its shift up)
+xsa0   BL0 BLB0  SAE0 SAED0  Q0  VSTK VMID VDD VSS  sa_hi
 * lower window, VDD supply
 xsa1   BL1 BLB1  SAE1  Q1  VDD VSS  sa_lo
 .ends column

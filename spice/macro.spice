@@ -13,13 +13,13 @@
 .subckt slice VSTK VMID VSS VDD
 + W0_0 W0_1 W0_2 W0_3 W0_4 W0_5 W0_6 W0_7
 + W1_0 W1_1 W1_2 W1_3 W1_4 W1_5 W1_6 W1_7
-+ PRE0_N PRE1_N SAE0 SAE1 DEN0 DEN1 SEL D Q
++ PRE0_N PRE1_N SAE0 SAE1 SAED0 DEN0 DEN1 SEL D Q
 
 * ---- stacked column and its bit-line wires
 xcol VSTK VMID VSS VDD
 + W0_0 W0_1 W0_2 W0_3 W0_4 W0_5 W0_6 W0_7
 + W1_0 W1_1 W1_2 W1_3 W1_4 W1_5 W1_6 W1_7
-+ PRE0_N PRE1_N SAE0 SAE1 bl0 blb0 bl1 blb1 q0 q1 column
++ PRE0_N PRE1_N SAE0 SAE1 SAED0 bl0 blb0 bl1 blb1 q0 q1 column
 xwire bl0 blb0 bl1 blb1 VSS colwire
 
 * ---- upper write path, shifted to VMID..VSTK
@@ -126,43 +126,44 @@ xwp0  pre0u  pre0f  VSS ctlwire
 xwp1  pre1_n pre1f  VSS ctlwire
 xws0  sae0u  sae0f  VSS ctlwire
 xws1  sae1   sae1f  VSS ctlwire
+xwsd  sae0   sae0df VSS ctlwire
 xwd0  den0u  den0f  VSS ctlwire
 xwd1  den1   den1f  VSS ctlwire
 xwsel a3     a3f    VSS ctlwire
 
 * ---- sixteen bit slices
 xb0  vstk vmid VSS VDD wh0 wh1 wh2 wh3 wh4 wh5 wh6 wh7 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7
-+ pre0u pre1_n sae0u sae1 den0u den1 a3 D0 Q0 slice
++ pre0u pre1_n sae0u sae1 sae0 den0u den1 a3 D0 Q0 slice
 xb1  vstk vmid VSS VDD wh0 wh1 wh2 wh3 wh4 wh5 wh6 wh7 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7
-+ pre0u pre1_n sae0u sae1 den0u den1 a3 D1 Q1 slice
++ pre0u pre1_n sae0u sae1 sae0 den0u den1 a3 D1 Q1 slice
 xb2  vstk vmid VSS VDD wh0 wh1 wh2 wh3 wh4 wh5 wh6 wh7 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7
-+ pre0u pre1_n sae0u sae1 den0u den1 a3 D2 Q2 slice
++ pre0u pre1_n sae0u sae1 sae0 den0u den1 a3 D2 Q2 slice
 xb3  vstk vmid VSS VDD wh0 wh1 wh2 wh3 wh4 wh5 wh6 wh7 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7
-+ pre0u pre1_n sae0u sae1 den0u den1 a3 D3 Q3 slice
++ pre0u pre1_n sae0u sae1 sae0 den0u den1 a3 D3 Q3 slice
 xb4  vstk vmid VSS VDD wh0 wh1 wh2 wh3 wh4 wh5 wh6 wh7 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7
-+ pre0u pre1_n sae0u sae1 den0u den1 a3 D4 Q4 slice
++ pre0u pre1_n sae0u sae1 sae0 den0u den1 a3 D4 Q4 slice
 xb5  vstk vmid VSS VDD wh0 wh1 wh2 wh3 wh4 wh5 wh6 wh7 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7
-+ pre0u pre1_n sae0u sae1 den0u den1 a3 D5 Q5 slice
++ pre0u pre1_n sae0u sae1 sae0 den0u den1 a3 D5 Q5 slice
 xb6  vstk vmid VSS VDD wh0 wh1 wh2 wh3 wh4 wh5 wh6 wh7 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7
-+ pre0u pre1_n sae0u sae1 den0u den1 a3 D6 Q6 slice
++ pre0u pre1_n sae0u sae1 sae0 den0u den1 a3 D6 Q6 slice
 xb7  vstk vmid VSS VDD wh0 wh1 wh2 wh3 wh4 wh5 wh6 wh7 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7
-+ pre0u pre1_n sae0u sae1 den0u den1 a3 D7 Q7 slice
++ pre0u pre1_n sae0u sae1 sae0 den0u den1 a3 D7 Q7 slice
 xb8  vstk vmid VSS VDD whf0 whf1 whf2 whf3 whf4 whf5 whf6 whf7 wlf0 wlf1 wlf2 wlf3 wlf4 wlf5 wlf6 wlf7
-+ pre0f pre1f sae0f sae1f den0f den1f a3f D8 Q8 slice
++ pre0f pre1f sae0f sae1f sae0df den0f den1f a3f D8 Q8 slice
 xb9  vstk vmid VSS VDD whf0 whf1 whf2 whf3 whf4 whf5 whf6 whf7 wlf0 wlf1 wlf2 wlf3 wlf4 wlf5 wlf6 wlf7
-+ pre0f pre1f sae0f sae1f den0f den1f a3f D9 Q9 slice
++ pre0f pre1f sae0f sae1f sae0df den0f den1f a3f D9 Q9 slice
 xb10 vstk vmid VSS VDD whf0 whf1 whf2 whf3 whf4 whf5 whf6 whf7 wlf0 wlf1 wlf2 wlf3 wlf4 wlf5 wlf6 wlf7
-+ pre0f pre1f sae0f sae1f den0f den1f a3f D10 Q10 slice
++ pre0f pre1f sae0f sae1f sae0df den0f den1f a3f D10 Q10 slice
 xb11 vstk vmid VSS VDD whf0 whf1 whf2 whf3 whf4 whf5 whf6 whf7 wlf0 wlf1 wlf2 wlf3 wlf4 wlf5 wlf6 wlf7
-+ pre0f pre1f sae0f sae1f den0f den1f a3f D11 Q11 slice
++ pre0f pre1f sae0f sae1f sae0df den0f den1f a3f D11 Q11 slice
 xb12 vstk vmid VSS VDD whf0 whf1 whf2 whf3 whf4 whf5 whf6 whf7 wlf0 wlf1 wlf2 wlf3 wlf4 wlf5 wlf6 wlf7
-+ pre0f pre1f sae0f sae1f den0f den1f a3f D12 Q12 slice
++ pre0f pre1f sae0f sae1f sae0df den0f den1f a3f D12 Q12 slice
 xb13 vstk vmid VSS VDD whf0 whf1 whf2 whf3 whf4 whf5 whf6 whf7 wlf0 wlf1 wlf2 wlf3 wlf4 wlf5 wlf6 wlf7
-+ pre0f pre1f sae0f sae1f den0f den1f a3f D13 Q13 slice
++ pre0f pre1f sae0f sae1f sae0df den0f den1f a3f D13 Q13 slice
 xb14 vstk vmid VSS VDD whf0 whf1 whf2 whf3 whf4 whf5 whf6 whf7 wlf0 wlf1 wlf2 wlf3 wlf4 wlf5 wlf6 wlf7
-+ pre0f pre1f sae0f sae1f den0f den1f a3f D14 Q14 slice
++ pre0f pre1f sae0f sae1f sae0df den0f den1f a3f D14 Q14 slice
 xb15 vstk vmid VSS VDD whf0 whf1 whf2 whf3 whf4 whf5 whf6 whf7 wlf0 wlf1 wlf2 wlf3 wlf4 wlf5 wlf6 wlf7
-+ pre0f pre1f sae0f sae1f den0f den1f a3f D15 Q15 slice
++ pre0f pre1f sae0f sae1f sae0df den0f den1f a3f D15 Q15 slice
 
 * ---- wells of both windows
 xwells vstk vmid VSS wells

@@ -9,5 +9,5 @@ below the VDD latch's trip point. Widening it and weakening the latch did not he
 Fix: a native nfet_05v0_nvt clamp, which passes up to about 1.2 V, with the latch NMOS at 1.0 um
 length so the shifter can overpower it. A pull-down gated from the clamp's drain was also
 removed, because that node follows the latch through the clamp and never switched it on. The
-specification names g5v0d10v5 devices for level shifting; the native device departs from that
-and stays open in `signoff/pending`.
+specification names g5v0d10v5 devices for level shifting, and the native device departs from
+that. The clamp shift was later replaced (`sa_hi_ratioed_shift.md`).
