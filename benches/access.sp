@@ -1,12 +1,16 @@
-* access bench: one column, its drivers, 16-column word-line load, both windows and data
+* access bench: one column, its drivers and 15 load columns, both windows and data
 
 * ============================================================================
 * Column with its write drivers and row 0 of each window
 * ============================================================================
-* Supplies are ideal at the bench boundary. The other 15 columns appear as
-* cells on the same word lines. TSAE is at its default 01.
+* Supplies are ideal at the bench boundary. TSAE is at its default 01.
 
 .include $ROOT/spice/wires.spice
+
+* ---- solver
+* KLU stopped this deck at its first time step (timestep too small in a sense
+* amplifier's latch) where Sparse 1.3 runs it in about the same time.
+.option sparse
 
 * ---- supplies
 vvdd  vdd  0 {vdd}
@@ -33,64 +37,118 @@ rts1 tsae1 0   1k
 rsel sel   vstk 1k
 rsll sell  vdd  1k
 
+* ---- VMID through one 0 V sense source per block
+* Positive current is charge into VMID.
+vqcol  vmid_col  vmid 0
+vqcell vmid_cell vmid 0
+vqpre  vmid_pre  vmid 0
+vqsa   vmid_sa   vmid 0
+vqwd   vmid_wd   vmid 0
+vqrow  vmid_row  vmid 0
+vqlsae vmid_lsae vmid 0
+vqlpre vmid_lpre vmid 0
+vqlwle vmid_lwle vmid 0
+vqlden vmid_lden vmid 0
+vqldat vmid_ldat vmid 0
+
 * ---- access timer and shifts to the upper window
 xctl  en we a3 acc tsae0 tsae1 wle0 wle1 pre0_n pre1_n den0 den1 sae0 sae1 vdd 0 ctl
-xswle wle0   wle0u wle0ub vdd 0 vstk vmid lsu
-xspre pre0_n pre0u pre0ub vdd 0 vstk vmid lsu
-xssae sae0   sae0u sae0ub vdd 0 vstk vmid lsu
-xsden den0   den0u den0ub vdd 0 vstk vmid lsu
-xsd   d      du    dub    vdd 0 vstk vmid lsu
+xswle wle0   wle0u wle0ub vdd 0 vstk vmid_lwle lsu
+xspre pre0_n pre0u pre0ub vdd 0 vstk vmid_lpre lsu
+xssae sae0   sae0u sae0ub vdd 0 vstk vmid_lsae lsu
+xsden den0   den0u den0ub vdd 0 vstk vmid_lden lsu
+xsd   d      du    dub    vdd 0 vstk vmid_ldat lsu
 xinv  d 0 0 vdd vdd db sky130_fd_sc_hd__inv_1
 
 * ---- row 0 drivers and their 16-column word lines
-xrh   sel sel sel wle0u wlu vstk vmid wld_hi
-xrl   sell sell sell wle1 wll vmid 0 wld_lo
+xrh   sel sel sel wle0u wlu vstk vmid_row wld_hi
+xrl   sell sell sell wle1 wll vmid_row 0 wld_lo
+
+* ---- rows 1..7, unselected, as load on the word-line enables
+xrh1  vmid_row sel sel wle0u wlu1 vstk vmid_row wld_hi
+xrh2  vmid_row sel sel wle0u wlu2 vstk vmid_row wld_hi
+xrh3  vmid_row sel sel wle0u wlu3 vstk vmid_row wld_hi
+xrh4  vmid_row sel sel wle0u wlu4 vstk vmid_row wld_hi
+xrh5  vmid_row sel sel wle0u wlu5 vstk vmid_row wld_hi
+xrh6  vmid_row sel sel wle0u wlu6 vstk vmid_row wld_hi
+xrh7  vmid_row sel sel wle0u wlu7 vstk vmid_row wld_hi
+xrl1  0 sell sell wle1 wll1 vmid_row 0 wld_lo
+xrl2  0 sell sell wle1 wll2 vmid_row 0 wld_lo
+xrl3  0 sell sell wle1 wll3 vmid_row 0 wld_lo
+xrl4  0 sell sell wle1 wll4 vmid_row 0 wld_lo
+xrl5  0 sell sell wle1 wll5 vmid_row 0 wld_lo
+xrl6  0 sell sell wle1 wll6 vmid_row 0 wld_lo
+xrl7  0 sell sell wle1 wll7 vmid_row 0 wld_lo
 xwu   wlu wluf 0 wlwire
 xwl   wll wllf 0 wlwire
 
+* ---- control lines along the 16 columns, columns 0..7 near
+xwp0  pre0u  pre0f  0 ctlwire
+xwp1  pre1_n pre1f  0 ctlwire
+xws0  sae0u  sae0f  0 ctlwire
+xws1  sae1   sae1f  0 ctlwire
+xwsd  sae0   sae0df 0 ctlwire
+xwd0  den0u  den0f  0 ctlwire
+xwd1  den1   den1f  0 ctlwire
+
 * ---- the column (rows 1..7 idle) and its write drivers
-xcol vstk vmid 0 vdd wlu vmid vmid vmid vmid vmid vmid vmid wll 0 0 0 0 0 0 0
+xcol vstk vmid_col 0 vdd wlu vmid_row vmid_row vmid_row vmid_row vmid_row vmid_row vmid_row wll 0 0 0 0 0 0 0
 + pre0u pre1_n sae0u sae1 sae0 bl0 blb0 bl1 blb1 q0 q1 column
 xbw  bl0 blb0 bl1 blb1 0 colwire
-xwdh bl0 blb0 du dub den0u vmid wd_hi
+xwdh bl0 blb0 du dub den0u vmid_wd wd_hi
 xwdl bl1 blb1 d db den1 0 wd_lo
 xmux q0 q1 a3 q vdd 0 omux
 xff  en q 0 0 vdd vdd qff sky130_fd_sc_hd__dfxtp_1
 cq   q 0 10f
 
-* ---- word-line load of the other 15 columns
-xlu1  vstk vmid vmid vstk vstk vstk wluf bitcell
-xlu2  vstk vmid vmid vstk vstk vstk wluf bitcell
-xlu3  vstk vmid vmid vstk vstk vstk wluf bitcell
-xlu4  vstk vmid vmid vstk vstk vstk wluf bitcell
-xlu5  vstk vmid vmid vstk vstk vstk wluf bitcell
-xlu6  vstk vmid vmid vstk vstk vstk wluf bitcell
-xlu7  vstk vmid vmid vstk vstk vstk wluf bitcell
-xlu8  vstk vmid vmid vstk vstk vstk wluf bitcell
-xlu9  vstk vmid vmid vstk vstk vstk wluf bitcell
-xlu10 vstk vmid vmid vstk vstk vstk wluf bitcell
-xlu11 vstk vmid vmid vstk vstk vstk wluf bitcell
-xlu12 vstk vmid vmid vstk vstk vstk wluf bitcell
-xlu13 vstk vmid vmid vstk vstk vstk wluf bitcell
-xlu14 vstk vmid vmid vstk vstk vstk wluf bitcell
-xlu15 vstk vmid vmid vstk vstk vstk wluf bitcell
-xll1  vmid 0 0 vmid vmid vmid wllf bitcell
-xll2  vmid 0 0 vmid vmid vmid wllf bitcell
-xll3  vmid 0 0 vmid vmid vmid wllf bitcell
-xll4  vmid 0 0 vmid vmid vmid wllf bitcell
-xll5  vmid 0 0 vmid vmid vmid wllf bitcell
-xll6  vmid 0 0 vmid vmid vmid wllf bitcell
-xll7  vmid 0 0 vmid vmid vmid wllf bitcell
-xll8  vmid 0 0 vmid vmid vmid wllf bitcell
-xll9  vmid 0 0 vmid vmid vmid wllf bitcell
-xll10 vmid 0 0 vmid vmid vmid wllf bitcell
-xll11 vmid 0 0 vmid vmid vmid wllf bitcell
-xll12 vmid 0 0 vmid vmid vmid wllf bitcell
-xll13 vmid 0 0 vmid vmid vmid wllf bitcell
-xll14 vmid 0 0 vmid vmid vmid wllf bitcell
-xll15 vmid 0 0 vmid vmid vmid wllf bitcell
+* ============================================================================
+* The other 15 columns
+* ============================================================================
+* Each has the cell of row 0 in both windows on bit lines of its own, with
+* the bit-line wire, precharge, sense amplifiers and write drivers of a column.
+* One off access device per bit line stands for the drain junctions and gate
+* overlap of the seven idle cells.
+
+.subckt loadcol VSTK VDD VSS WLU WLL PRE0_N PRE1_N SAE0 SAE1 SAED0 DEN0 DEN1 DU DUB D DB
++ MCELL MPRE MSA MWD MROW
+
+* ---- cells of row 0
+xupper VSTK MCELL MCELL VSTK bl0 blb0 WLU bitcell
+xlower MCELL VSS VSS MCELL bl1 blb1 WLL bitcell
+xidlu  bl0  MROW bl0  MCELL sky130_fd_pr__nfet_01v8 L=0.15 W=2.94 nf=1 ad=0.8526 as=0 pd=9.94 ps=0 nrd=0.099 nrs=0.099 sa=0 sb=0 sd=0 mult=1 m=1
+xidlub blb0 MROW blb0 MCELL sky130_fd_pr__nfet_01v8 L=0.15 W=2.94 nf=1 ad=0.8526 as=0 pd=9.94 ps=0 nrd=0.099 nrs=0.099 sa=0 sb=0 sd=0 mult=1 m=1
+xidll  bl1  VSS  bl1  VSS   sky130_fd_pr__nfet_01v8 L=0.15 W=2.94 nf=1 ad=0.8526 as=0 pd=9.94 ps=0 nrd=0.099 nrs=0.099 sa=0 sb=0 sd=0 mult=1 m=1
+xidllb blb1 VSS  blb1 VSS   sky130_fd_pr__nfet_01v8 L=0.15 W=2.94 nf=1 ad=0.8526 as=0 pd=9.94 ps=0 nrd=0.099 nrs=0.099 sa=0 sb=0 sd=0 mult=1 m=1
+xwire  bl0 blb0 bl1 blb1 VSS colwire
+
+* ---- precharge, sensing and write drivers
+xpre0  bl0 blb0 PRE0_N VSTK pre_hi
+xpre1  bl1 blb1 PRE1_N MPRE pre_lo
+xsa0   bl0 blb0 SAE0 SAED0 q0 VSTK MSA VDD VSS sa_hi
+xsa1   bl1 blb1 SAE1 q1 VDD VSS sa_lo
+xwdh   bl0 blb0 DU DUB DEN0 MWD wd_hi
+xwdl   bl1 blb1 D DB DEN1 VSS wd_lo
+.ends loadcol
+
+* ---- columns 1..7 near, 8..15 far
+xl1  vstk vdd 0 wlu  wll  pre0u pre1_n sae0u sae1  sae0   den0u den1  du dub d db vmid_cell vmid_pre vmid_sa vmid_wd vmid_row loadcol
+xl2  vstk vdd 0 wlu  wll  pre0u pre1_n sae0u sae1  sae0   den0u den1  du dub d db vmid_cell vmid_pre vmid_sa vmid_wd vmid_row loadcol
+xl3  vstk vdd 0 wlu  wll  pre0u pre1_n sae0u sae1  sae0   den0u den1  du dub d db vmid_cell vmid_pre vmid_sa vmid_wd vmid_row loadcol
+xl4  vstk vdd 0 wlu  wll  pre0u pre1_n sae0u sae1  sae0   den0u den1  du dub d db vmid_cell vmid_pre vmid_sa vmid_wd vmid_row loadcol
+xl5  vstk vdd 0 wlu  wll  pre0u pre1_n sae0u sae1  sae0   den0u den1  du dub d db vmid_cell vmid_pre vmid_sa vmid_wd vmid_row loadcol
+xl6  vstk vdd 0 wlu  wll  pre0u pre1_n sae0u sae1  sae0   den0u den1  du dub d db vmid_cell vmid_pre vmid_sa vmid_wd vmid_row loadcol
+xl7  vstk vdd 0 wlu  wll  pre0u pre1_n sae0u sae1  sae0   den0u den1  du dub d db vmid_cell vmid_pre vmid_sa vmid_wd vmid_row loadcol
+xl8  vstk vdd 0 wluf wllf pre0f pre1f  sae0f sae1f sae0df den0f den1f du dub d db vmid_cell vmid_pre vmid_sa vmid_wd vmid_row loadcol
+xl9  vstk vdd 0 wluf wllf pre0f pre1f  sae0f sae1f sae0df den0f den1f du dub d db vmid_cell vmid_pre vmid_sa vmid_wd vmid_row loadcol
+xl10 vstk vdd 0 wluf wllf pre0f pre1f  sae0f sae1f sae0df den0f den1f du dub d db vmid_cell vmid_pre vmid_sa vmid_wd vmid_row loadcol
+xl11 vstk vdd 0 wluf wllf pre0f pre1f  sae0f sae1f sae0df den0f den1f du dub d db vmid_cell vmid_pre vmid_sa vmid_wd vmid_row loadcol
+xl12 vstk vdd 0 wluf wllf pre0f pre1f  sae0f sae1f sae0df den0f den1f du dub d db vmid_cell vmid_pre vmid_sa vmid_wd vmid_row loadcol
+xl13 vstk vdd 0 wluf wllf pre0f pre1f  sae0f sae1f sae0df den0f den1f du dub d db vmid_cell vmid_pre vmid_sa vmid_wd vmid_row loadcol
+xl14 vstk vdd 0 wluf wllf pre0f pre1f  sae0f sae1f sae0df den0f den1f du dub d db vmid_cell vmid_pre vmid_sa vmid_wd vmid_row loadcol
+xl15 vstk vdd 0 wluf wllf pre0f pre1f  sae0f sae1f sae0df den0f den1f du dub d db vmid_cell vmid_pre vmid_sa vmid_wd vmid_row loadcol
 
 .save v(vdd) v(vstk) v(vmid) v(wlu) v(wll) v(q) i(vmid)
++ i(vqcol) i(vqcell) i(vqpre) i(vqsa) i(vqwd) i(vqrow) i(vqlsae) i(vqlpre) i(vqlwle) i(vqlden) i(vqldat)
 
 .control
 set num_threads=1

@@ -4,6 +4,8 @@
 * Reads at 150, 250, 350 ns (upper window) and 450, 550, 650 ns (lower)
 * expect 1, 0, 1. Access time is word line 50 % to Q 50 %, on the reads
 * whose Q must move: 250 (fall) and 350 (rise) ns upper, 550 and 650 ns lower.
+* Charges into VMID are taken over the read cycles at 250 and 550 ns, from
+* 1 ns before EN rises until 3 ns before the next cycle's data changes.
 
 .control
 meas tran vdd_at  find v(vdd)  at=1n
@@ -41,9 +43,94 @@ let timed = (a3 gt -1) + (a5 gt -1) + (a9 gt -1) + (a11 gt -1)
 compose access values $&a3 $&a5 $&a9 $&a11
 let t_access_ns = 1e9 * vecmax(access)
 
-* ---- charge the upper read leaves in VMID
-meas tran q_mid integ i(vmid) from=250n to=300n
-let q_read_pc = 1e12 * q_mid
+* ---- charge into VMID over one read cycle of each window
+* Each block reaches VMID through its own sense source, so the blocks add up
+* to the total and q_read_rest_pc shows any connection that bypasses them.
+* A failed meas keeps its old value, so each starts at 1 C and counts only
+* once it has moved.
+let q_up = 1
+let q_lo = 1
+let qu_col = 1
+let qu_cell = 1
+let qu_pre = 1
+let qu_sa = 1
+let qu_wd = 1
+let qu_row = 1
+let qu_lsae = 1
+let qu_lpre = 1
+let qu_lwle = 1
+let qu_lden = 1
+let qu_ldat = 1
+let ql_col = 1
+let ql_cell = 1
+let ql_pre = 1
+let ql_sa = 1
+let ql_wd = 1
+let ql_row = 1
+let ql_lsae = 1
+let ql_lpre = 1
+let ql_lwle = 1
+let ql_lden = 1
+let ql_ldat = 1
+meas tran q_up integ i(vmid) from=249n to=297n
+meas tran q_lo integ i(vmid) from=549n to=597n
+meas tran qu_col integ i(vqcol) from=249n to=297n
+meas tran qu_cell integ i(vqcell) from=249n to=297n
+meas tran qu_pre integ i(vqpre) from=249n to=297n
+meas tran qu_sa integ i(vqsa) from=249n to=297n
+meas tran qu_wd integ i(vqwd) from=249n to=297n
+meas tran qu_row integ i(vqrow) from=249n to=297n
+meas tran qu_lsae integ i(vqlsae) from=249n to=297n
+meas tran qu_lpre integ i(vqlpre) from=249n to=297n
+meas tran qu_lwle integ i(vqlwle) from=249n to=297n
+meas tran qu_lden integ i(vqlden) from=249n to=297n
+meas tran qu_ldat integ i(vqldat) from=249n to=297n
+meas tran ql_col integ i(vqcol) from=549n to=597n
+meas tran ql_cell integ i(vqcell) from=549n to=597n
+meas tran ql_pre integ i(vqpre) from=549n to=597n
+meas tran ql_sa integ i(vqsa) from=549n to=597n
+meas tran ql_wd integ i(vqwd) from=549n to=597n
+meas tran ql_row integ i(vqrow) from=549n to=597n
+meas tran ql_lsae integ i(vqlsae) from=549n to=597n
+meas tran ql_lpre integ i(vqlpre) from=549n to=597n
+meas tran ql_lwle integ i(vqlwle) from=549n to=597n
+meas tran ql_lden integ i(vqlden) from=549n to=597n
+meas tran ql_ldat integ i(vqldat) from=549n to=597n
+let charged = 0
+let charged = charged + (abs(q_up) lt 0.5) + (abs(q_lo) lt 0.5) + (abs(qu_col) lt 0.5) + (abs(qu_cell) lt 0.5)
+let charged = charged + (abs(qu_pre) lt 0.5) + (abs(qu_sa) lt 0.5) + (abs(qu_wd) lt 0.5) + (abs(qu_row) lt 0.5)
+let charged = charged + (abs(qu_lsae) lt 0.5) + (abs(qu_lpre) lt 0.5) + (abs(qu_lwle) lt 0.5) + (abs(qu_lden) lt 0.5)
+let charged = charged + (abs(qu_ldat) lt 0.5) + (abs(ql_col) lt 0.5) + (abs(ql_cell) lt 0.5) + (abs(ql_pre) lt 0.5)
+let charged = charged + (abs(ql_sa) lt 0.5) + (abs(ql_wd) lt 0.5) + (abs(ql_row) lt 0.5) + (abs(ql_lsae) lt 0.5)
+let charged = charged + (abs(ql_lpre) lt 0.5) + (abs(ql_lwle) lt 0.5) + (abs(ql_lden) lt 0.5) + (abs(ql_ldat) lt 0.5)
+let q_read_pc = 1e12 * q_up
+let q_read_lo_pc = 1e12 * q_lo
+let q_read_column_pc = 1e12 * qu_col
+let q_read_cells_pc = 1e12 * qu_cell
+let q_read_precharge_pc = 1e12 * qu_pre
+let q_read_sense_pc = 1e12 * qu_sa
+let q_read_write_pc = 1e12 * qu_wd
+let q_read_rows_pc = 1e12 * qu_row
+let q_read_lsu_sae_pc = 1e12 * qu_lsae
+let q_read_lsu_pre_pc = 1e12 * qu_lpre
+let q_read_lsu_wle_pc = 1e12 * qu_lwle
+let q_read_lsu_den_pc = 1e12 * qu_lden
+let q_read_lsu_data_pc = 1e12 * qu_ldat
+let q_read_lo_column_pc = 1e12 * ql_col
+let q_read_lo_cells_pc = 1e12 * ql_cell
+let q_read_lo_precharge_pc = 1e12 * ql_pre
+let q_read_lo_sense_pc = 1e12 * ql_sa
+let q_read_lo_write_pc = 1e12 * ql_wd
+let q_read_lo_rows_pc = 1e12 * ql_row
+let q_read_lo_lsu_sae_pc = 1e12 * ql_lsae
+let q_read_lo_lsu_pre_pc = 1e12 * ql_lpre
+let q_read_lo_lsu_wle_pc = 1e12 * ql_lwle
+let q_read_lo_lsu_den_pc = 1e12 * ql_lden
+let q_read_lo_lsu_data_pc = 1e12 * ql_ldat
+let q_read_rest_pc = q_read_pc - q_read_column_pc - q_read_cells_pc - q_read_precharge_pc - q_read_sense_pc - q_read_write_pc - q_read_rows_pc
+let q_read_rest_pc = q_read_rest_pc - q_read_lsu_sae_pc - q_read_lsu_pre_pc - q_read_lsu_wle_pc - q_read_lsu_den_pc - q_read_lsu_data_pc
+let q_read_lo_rest_pc = q_read_lo_pc - q_read_lo_column_pc - q_read_lo_cells_pc - q_read_lo_precharge_pc - q_read_lo_sense_pc - q_read_lo_write_pc - q_read_lo_rows_pc
+let q_read_lo_rest_pc = q_read_lo_rest_pc - q_read_lo_lsu_sae_pc - q_read_lo_lsu_pre_pc - q_read_lo_lsu_wle_pc - q_read_lo_lsu_den_pc - q_read_lo_lsu_data_pc
 
 if errors ge 0
   echo "errors = $&errors"
@@ -53,5 +140,34 @@ if timed = 4
 else
   echo "access times incomplete"
 end
-echo "q_read_pc = $&q_read_pc"
+if charged = 24
+  echo "q_read_pc = $&q_read_pc"
+  echo "q_read_column_pc = $&q_read_column_pc"
+  echo "q_read_cells_pc = $&q_read_cells_pc"
+  echo "q_read_precharge_pc = $&q_read_precharge_pc"
+  echo "q_read_sense_pc = $&q_read_sense_pc"
+  echo "q_read_write_pc = $&q_read_write_pc"
+  echo "q_read_rows_pc = $&q_read_rows_pc"
+  echo "q_read_lsu_sae_pc = $&q_read_lsu_sae_pc"
+  echo "q_read_lsu_pre_pc = $&q_read_lsu_pre_pc"
+  echo "q_read_lsu_wle_pc = $&q_read_lsu_wle_pc"
+  echo "q_read_lsu_den_pc = $&q_read_lsu_den_pc"
+  echo "q_read_lsu_data_pc = $&q_read_lsu_data_pc"
+  echo "q_read_rest_pc = $&q_read_rest_pc"
+  echo "q_read_lo_pc = $&q_read_lo_pc"
+  echo "q_read_lo_column_pc = $&q_read_lo_column_pc"
+  echo "q_read_lo_cells_pc = $&q_read_lo_cells_pc"
+  echo "q_read_lo_precharge_pc = $&q_read_lo_precharge_pc"
+  echo "q_read_lo_sense_pc = $&q_read_lo_sense_pc"
+  echo "q_read_lo_write_pc = $&q_read_lo_write_pc"
+  echo "q_read_lo_rows_pc = $&q_read_lo_rows_pc"
+  echo "q_read_lo_lsu_sae_pc = $&q_read_lo_lsu_sae_pc"
+  echo "q_read_lo_lsu_pre_pc = $&q_read_lo_lsu_pre_pc"
+  echo "q_read_lo_lsu_wle_pc = $&q_read_lo_lsu_wle_pc"
+  echo "q_read_lo_lsu_den_pc = $&q_read_lo_lsu_den_pc"
+  echo "q_read_lo_lsu_data_pc = $&q_read_lo_lsu_data_pc"
+  echo "q_read_lo_rest_pc = $&q_read_lo_rest_pc"
+else
+  echo "charges into VMID incomplete"
+end
 .endc

@@ -9,17 +9,36 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 set work $root/build/tests/access
 file mkdir $work
 
-# reads at 150..650 ns; Q settles DELAY ns after the word line of each read
-proc stand_in {name delays values {drop {}}} {
-    global root work
+# Reads at 150..650 ns, and Q settles DELAY ns after the word line of each
+# read. Block k of the VMID sense sources takes (k + 1) x 0.1 pC during the
+# upper read at 250 ns and -(k + 1) x 0.05 pC during the lower read at 550 ns
+# (each pulse is 10.1 ns long, so 1 % more).
+set blocks {col cell pre sa wd row lsae lpre lwle lden ldat}
+
+proc stand_in {name delays values {drop {}} {bypass 0}} {
+    global root work blocks
     set deck $work/$name.sp
     set handle [open $deck w]
     puts $handle "* access measurement stand-in"
     puts $handle "vvdd vdd 0 1.8"
     puts $handle "vstk vstk 0 3.3"
     puts $handle "vmid vmid 0 1.65"
-    # 50 uA for 10 ns into VMID during the second upper read: 0.5 pC
-    puts $handle "imid 0 vmid PULSE(0 50u 260n 0.1n 0.1n 10n 1)"
+    set k 0
+    foreach block $blocks {
+        incr k
+        if {$block in $drop} continue
+        puts $handle "vq$block vmid_$block vmid 0"
+        puts $handle "iu$block 0 vmid_$block PULSE(0 [expr {10 * $k}]u 260n 0.1n 0.1n 10n 1)"
+        puts $handle "il$block 0 vmid_$block PULSE(0 [expr {-5 * $k}]u 560n 0.1n 0.1n 10n 1)"
+    }
+    # charge outside both read cycles, which must not count
+    puts $handle "iwrite 0 vmid_col PULSE(0 100u 205n 0.1n 0.1n 10n 1)"
+    puts $handle "ilate 0 vmid_cell PULSE(0 100u 298n 0.1n 0.1n 1n 1)"
+    puts $handle "iearly 0 vmid_sa PULSE(0 100u 547n 0.1n 0.1n 1n 1)"
+    # charge straight into VMID, past every sense source
+    if {$bypass} {
+        puts $handle "ibypass 0 vmid PULSE(0 ${bypass}u 270n 0.1n 0.1n 10n 1)"
+    }
     set wlu "PWL(0 1.65"
     set wll "PWL(0 0"
     set q "PWL(0 0"
@@ -54,7 +73,7 @@ proc figures {deck} {
     set figures {}
     catch {exec ngspice -b $deck 2>@1} log
     foreach line [split $log \n] {
-        if {[regexp {^(errors|t_access_ns|q_read_pc) = (\S+)$} $line -> name value]} {
+        if {[regexp {^(errors|t_access_ns|q_read\w*_pc) = (\S+)$} $line -> name value]} {
             dict set figures $name $value
         }
     }
@@ -69,7 +88,6 @@ set good {1 0 1 1 0 1}
 set even [figures [stand_in even {3 3 3 3 3 3} $good]]
 expect access_clean_errors $even errors      0    0
 expect access_time_3ns     $even t_access_ns 2.95 3.05
-expect access_charge_0p5pc $even q_read_pc   0.49 0.51
 set upper [figures [stand_in upper {3 5 3 3 3 3} $good]]
 expect access_worst_upper  $upper t_access_ns 4.95 5.05
 set lower [figures [stand_in lower {3 3 3 3 3 5} $good]]
@@ -78,6 +96,32 @@ expect access_worst_lower  $lower t_access_ns 4.95 5.05
 # ---- a wrong read of each value is counted
 set wrong [figures [stand_in wrong {3 3 3 3 3 3} {1 1 0 1 0 1}]]
 expect access_wrong_reads $wrong errors 2 2
+
+# ---- charge per block and window, signs kept apart
+expect access_charge_upper_total  $even q_read_pc              6.62  6.71
+expect access_charge_upper_first  $even q_read_column_pc       0.100 0.102
+expect access_charge_upper_sense  $even q_read_sense_pc        0.400 0.408
+expect access_charge_upper_last   $even q_read_lsu_data_pc     1.10  1.12
+expect access_charge_upper_rest   $even q_read_rest_pc         -0.01 0.01
+expect access_charge_lower_total  $even q_read_lo_pc           -3.37 -3.30
+expect access_charge_lower_sense  $even q_read_lo_sense_pc     -0.206 -0.198
+expect access_charge_lower_rows   $even q_read_lo_rows_pc      -0.307 -0.299
+expect access_charge_lower_rest   $even q_read_lo_rest_pc      -0.01 0.01
+
+# ---- charge that bypasses the sense sources shows up as the rest
+set bypass [figures [stand_in bypass {3 3 3 3 3 3} $good {} 30]]
+expect access_charge_bypass_total $bypass q_read_pc      6.92 7.01
+expect access_charge_bypass_rest  $bypass q_read_rest_pc 0.29 0.31
+
+# ---- a block without its sense source leaves no charge figures
+set unsensed [figures [stand_in unsensed {3 3 3 3 3 3} $good sa]]
+foreach name {q_read_pc q_read_sense_pc q_read_lo_pc} {
+    if {[dict exists $unsensed $name]} {
+        puts "FAIL access_charge_unsensed_$name ($name = [dict get $unsensed $name])"
+    } else {
+        puts "PASS access_charge_unsensed_$name"
+    }
+}
 
 # ---- a missing word line leaves no access time
 set missing [figures [stand_in missing {3 3 3 3 3 3} $good wll]]
