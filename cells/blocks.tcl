@@ -350,14 +350,17 @@ nor2      O2   {E C4}   O2B  {VDD VSS}  0.42  1.68
 inverter  O2   O2B      O2   {VDD VSS}  1.0   2.0
 
 # ---- drivers for each half
+# The word line and precharge of the addressed pair row fire in both windows on
+# every cycle, so the lower window takes back the bit-line and word-line charge
+# that the upper one leaves in VMID. Sensing and write enables follow A3.
 foreach {half address} {0 A3 1 A3B} {
-    nand           WL$half  [list E E1 K $address]  WLB$half  {VDD VSS}  4.0  1.5
+    nand           WL$half  {E E1 K}                WLB$half  {VDD VSS}  4.0  1.5
     window_driver  WL$half  WLB$half  WLE$half
     nand           SA$half  [list S RD $address]    SAB$half  {VDD VSS}  3.0  2.0
     window_driver  SA$half  SAB$half  SAE$half
     nand           DE$half  [list O1 WE $address]   DEB$half  {VDD VSS}  3.0  2.0
     window_driver  DE$half  DEB$half  DEN$half
-    nand           PR$half  [list O2 $address]      PRB$half  {VDD VSS}  3.0  3.0
+    inverter       PB$half  O2  PRB$half  {VDD VSS}  3.0  6.0
     inverter       PR$half  PRB$half  PRE${half}_N  {VDD VSS}  8.0  16.0  -pmos pfet_01v8_hvt \
         -reason {16 precharge pairs, off before the word line}
 }

@@ -8,21 +8,24 @@ T {sa_hi  upper-window StrongARM with its shift down to VDD} -120 -680 0 0 0.6 0
 T {StrongARM, thin devices between VMID and VSTK} -120 -580 0 0 0.35 0.35 {}
 T {shift down, g5v0d10v5 only} 1200 -580 0 0 0.35 0.35 {}
 T {SAED inverter and set/reset latch on VDD} 1640 -580 0 0 0.35 0.35 {}
-T {MPRXL, MPRXR 0.5/0.15 reset
+T {MPRXL, MPRXR 0.42/0.15 reset
 XL and XR while SAE is low} -50 -322 0 0 0.2 0.2 {}
-T {MPRL, MPRR 0.5/0.15 reset OUTN
-and OUTP; small, because the
+T {MPRL, MPRR 0.42/0.15 reset OUTN
+and OUTP, minimum because the
 shifted SAE drives 16 columns} 720 -322 0 0 0.2 0.2 {}
 T {latch 1/0.15, light
 load on OUTN, OUTP} 400 -322 0 0 0.2 0.2 {}
 T {input pair 2/0.3,
 L 0.3 for offset} 440 -146 0 0 0.2 0.2 {}
-T {tail of two in series for low
-sleep leakage into VMID} 600 -30 0 0 0.2 0.2 {}
-T {MPHS, MPHR 1/0.5, small:
-their gate charge on
-OUTN and OUTP goes
-into VMID on each read} 1300 -345 0 0 0.2 0.2 {}
+T {tail 1/0.15, two in series for low
+sleep leakage into VMID, small
+because the shifted SAE drives
+16 columns} 600 -30 0 0 0.2 0.2 {}
+T {MPHS, MPHR 0.42/0.5,
+minimum: their gate
+charge on OUTN and
+OUTP goes into VMID
+on each read} 1300 -345 0 0 0.2 0.2 {}
 T {MNRS, MNRR 0.42/0.5
 clear YS and YR
 while SAED is low} 1300 -30 0 0 0.2 0.2 {}
@@ -49,9 +52,9 @@ N -120 -480 1520 -480 {lab=VSTK}
 N -120 160 580 160 {lab=VMID}
 N 1720 -480 3100 -480 {lab=VDD}
 N 1280 240 3100 240 {lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} -80 -400 0 0 {name=MPRXL W=0.5 L=0.15 nf=1 mult=1
-ad="'0.5*0.29'" pd="'2*(0.5+0.29)'" as="'0.5*0.29'" ps="'2*(0.5+0.29)'"
-nrd="'0.29/0.5'" nrs="'0.29/0.5'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -80 -400 0 0 {name=MPRXL W=0.42 L=0.15 nf=1 mult=1
+ad="'0.42*0.29'" pd="'2*(0.42+0.29)'" as="'0.42*0.29'" ps="'2*(0.42+0.29)'"
+nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N -60 -430 -60 -480 {lab=VSTK}
 N -60 -400 40 -400 {lab=VSTK}
 N 40 -400 40 -480 {lab=VSTK}
@@ -59,9 +62,9 @@ N -100 -400 -120 -400 {lab=SAE}
 C {lab_pin.sym} -120 -400 0 0 {name=l1 sig_type=std_logic lab=SAE}
 N -60 -370 -60 -210 {lab=XL}
 N -60 -210 340 -210 {lab=XL}
-C {sky130_fd_pr/pfet_01v8.sym} 140 -400 0 0 {name=MPRL W=0.5 L=0.15 nf=1 mult=1
-ad="'0.5*0.29'" pd="'2*(0.5+0.29)'" as="'0.5*0.29'" ps="'2*(0.5+0.29)'"
-nrd="'0.29/0.5'" nrs="'0.29/0.5'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 140 -400 0 0 {name=MPRL W=0.42 L=0.15 nf=1 mult=1
+ad="'0.42*0.29'" pd="'2*(0.42+0.29)'" as="'0.42*0.29'" ps="'2*(0.42+0.29)'"
+nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 160 -430 160 -480 {lab=VSTK}
 N 160 -400 250 -400 {lab=VSTK}
 N 250 -400 250 -480 {lab=VSTK}
@@ -81,9 +84,9 @@ nrd="'0.29/1'" nrs="'0.29/1'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 620 -430 620 -480 {lab=VSTK}
 N 620 -400 710 -400 {lab=VSTK}
 N 710 -400 710 -480 {lab=VSTK}
-C {sky130_fd_pr/pfet_01v8.sym} 820 -400 0 1 {name=MPRR W=0.5 L=0.15 nf=1 mult=1
-ad="'0.5*0.29'" pd="'2*(0.5+0.29)'" as="'0.5*0.29'" ps="'2*(0.5+0.29)'"
-nrd="'0.29/0.5'" nrs="'0.29/0.5'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 820 -400 0 1 {name=MPRR W=0.42 L=0.15 nf=1 mult=1
+ad="'0.42*0.29'" pd="'2*(0.42+0.29)'" as="'0.42*0.29'" ps="'2*(0.42+0.29)'"
+nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 800 -430 800 -480 {lab=VSTK}
 N 800 -400 710 -400 {lab=VSTK}
 N 840 -400 860 -400 {lab=SAE}
@@ -91,9 +94,9 @@ C {lab_pin.sym} 860 -400 0 1 {name=l4 sig_type=std_logic lab=SAE}
 N 800 -370 800 -340 {lab=OUTP}
 N 800 -340 620 -340 {lab=OUTP}
 C {lab_pin.sym} 800 -340 0 1 {name=l5 sig_type=std_logic lab=OUTP}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 -400 0 1 {name=MPRXR W=0.5 L=0.15 nf=1 mult=1
-ad="'0.5*0.29'" pd="'2*(0.5+0.29)'" as="'0.5*0.29'" ps="'2*(0.5+0.29)'"
-nrd="'0.29/0.5'" nrs="'0.29/0.5'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 -400 0 1 {name=MPRXR W=0.42 L=0.15 nf=1 mult=1
+ad="'0.42*0.29'" pd="'2*(0.42+0.29)'" as="'0.42*0.29'" ps="'2*(0.42+0.29)'"
+nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 1020 -430 1020 -480 {lab=VSTK}
 N 1020 -400 920 -400 {lab=VSTK}
 N 920 -400 920 -480 {lab=VSTK}
@@ -139,14 +142,14 @@ N 340 -130 340 -90 {lab=TAIL}
 N 340 -90 620 -90 {lab=TAIL}
 N 620 -90 620 -130 {lab=TAIL}
 N 480 -90 480 -70 {lab=TAIL}
-C {sky130_fd_pr/nfet_01v8.sym} 460 -40 0 0 {name=MNT W=4 L=0.15 nf=1 mult=1
-ad="'4*0.29'" pd="'2*(4+0.29)'" as="'4*0.29'" ps="'2*(4+0.29)'"
-nrd="'0.29/4'" nrs="'0.29/4'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 460 -40 0 0 {name=MNT W=1 L=0.15 nf=1 mult=1
+ad="'1*0.29'" pd="'2*(1+0.29)'" as="'1*0.29'" ps="'2*(1+0.29)'"
+nrd="'0.29/1'" nrs="'0.29/1'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 480 -40 580 -40 {lab=VMID}
 N 580 -40 580 160 {lab=VMID}
-C {sky130_fd_pr/nfet_01v8.sym} 460 60 0 0 {name=MNTS W=4 L=0.15 nf=1 mult=1
-ad="'4*0.29'" pd="'2*(4+0.29)'" as="'4*0.29'" ps="'2*(4+0.29)'"
-nrd="'0.29/4'" nrs="'0.29/4'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 460 60 0 0 {name=MNTS W=1 L=0.15 nf=1 mult=1
+ad="'1*0.29'" pd="'2*(1+0.29)'" as="'1*0.29'" ps="'2*(1+0.29)'"
+nrd="'0.29/1'" nrs="'0.29/1'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 480 60 580 60 {lab=VMID}
 N 480 -10 480 30 {lab=TS}
 N 480 90 480 160 {lab=VMID}
@@ -154,17 +157,17 @@ N 440 -40 420 -40 {lab=SAE}
 N 420 -40 420 60 {lab=SAE}
 N 420 60 440 60 {lab=SAE}
 N -120 10 420 10 {lab=SAE}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1260 -400 0 0 {name=MPHS W=1 L=0.5 nf=1 mult=1
-ad="'1*0.29'" pd="'2*(1+0.29)'" as="'1*0.29'" ps="'2*(1+0.29)'"
-nrd="'0.29/1'" nrs="'0.29/1'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1260 -400 0 0 {name=MPHS W=0.42 L=0.5 nf=1 mult=1
+ad="'0.42*0.29'" pd="'2*(0.42+0.29)'" as="'0.42*0.29'" ps="'2*(0.42+0.29)'"
+nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 N 1280 -430 1280 -480 {lab=VSTK}
 N 1280 -400 1300 -400 {lab=VSTK}
 N 1300 -400 1300 -480 {lab=VSTK}
 N 1240 -400 1220 -400 {lab=OUTN}
 C {lab_pin.sym} 1220 -400 0 0 {name=l11 sig_type=std_logic lab=OUTN}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1480 -400 0 0 {name=MPHR W=1 L=0.5 nf=1 mult=1
-ad="'1*0.29'" pd="'2*(1+0.29)'" as="'1*0.29'" ps="'2*(1+0.29)'"
-nrd="'0.29/1'" nrs="'0.29/1'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1480 -400 0 0 {name=MPHR W=0.42 L=0.5 nf=1 mult=1
+ad="'0.42*0.29'" pd="'2*(0.42+0.29)'" as="'0.42*0.29'" ps="'2*(0.42+0.29)'"
+nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 N 1500 -430 1500 -480 {lab=VSTK}
 N 1500 -400 1520 -400 {lab=VSTK}
 N 1520 -400 1520 -480 {lab=VSTK}
