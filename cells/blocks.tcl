@@ -107,35 +107,6 @@ foreach {name description} {
     device MNDR   nfet_01v8  1  0.15  1  {NR  D   VLO VLO}  {stacked, so off-state leakage stays low}
 }
 
-# ---- StrongARM core below the tail
-proc strongarm {top bottom} {
-    device MNIL   nfet_01v8  2    0.3   1  [list XL   BL   TAIL $bottom]  {input pair, L 0.3 for offset}
-    device MNIR   nfet_01v8  2    0.3   1  [list XR   BLB  TAIL $bottom]  {input pair, L 0.3 for offset}
-    device MNXL   nfet_01v8  1    0.15  1  [list OUTN OUTP XL   $bottom]  {latch NMOS}
-    device MNXR   nfet_01v8  1    0.15  1  [list OUTP OUTN XR   $bottom]  {latch NMOS}
-    device MPXL   pfet_01v8  1    0.15  1  [list OUTN OUTP $top $top]     {latch PMOS}
-    device MPXR   pfet_01v8  1    0.15  1  [list OUTP OUTN $top $top]     {latch PMOS}
-    device MPRL   pfet_01v8  0.5  0.15  1  [list OUTN SAE  $top $top]     {output reset}
-    device MPRR   pfet_01v8  0.5  0.15  1  [list OUTP SAE  $top $top]     {output reset}
-    device MPRXL  pfet_01v8  0.5  0.15  1  [list XL   SAE  $top $top]     {internal node reset}
-    device MPRXR  pfet_01v8  0.5  0.15  1  [list XR   SAE  $top $top]     {internal node reset}
-}
-
-# ---- sense amplifier, low half
-block sa_lo {StrongARM sense amplifier with SR latch} {
-    BL in  BLB in  SAE in  Q out  VDD inout  VSS inout
-}
-device MNT    nfet_01v8  2    0.15  1  {TAIL SAE VSS VSS}  {tail, sets the resolve current}
-strongarm VDD VSS
-device MPSA   pfet_01v8  1    0.15  1  {Q    OUTN VDD VDD}  {set NAND}
-device MPSB   pfet_01v8  1    0.15  1  {Q    QB   VDD VDD}  {set NAND}
-device MNSA   nfet_01v8  1    0.15  1  {Q    OUTN NS  VSS}  {set NAND, drives the output mux}
-device MNSB   nfet_01v8  1    0.15  1  {NS   QB   VSS VSS}  {set NAND, drives the output mux}
-device MPRA   pfet_01v8  0.5  0.15  1  {QB   OUTP VDD VDD}  {reset NAND, internal}
-device MPRB   pfet_01v8  0.5  0.15  1  {QB   Q    VDD VDD}  {reset NAND, internal}
-device MNRA   nfet_01v8  0.5  0.15  1  {QB   OUTP NR  VSS}  {reset NAND, internal}
-device MNRB   nfet_01v8  0.5  0.15  1  {NR   Q    VSS VSS}  {reset NAND, internal}
-
 # ============================================================================
 # Mid-rail power
 # ============================================================================
@@ -265,22 +236,6 @@ foreach {name description} {
     nand      D  {S0 S1 S2 WLE}  WLB  {VHI VLO}  1.68  0.84  {series of 4, 4x the output NMOS gate load}
     inverter  W  WLB             WL   {VHI VLO}  1.5   3.0   -reason {16 access gates plus 30 fF in 0.1 ns}
 }
-
-# ---- level shifter
-block lsu {level shifter 0..VDD to VMID..VSTK} {
-    IN in  OUT out  OUTB out  VDD inout  VSS inout  VSTK inout  VMID inout
-}
-inverter  I  IN  INB  {VDD VSS}  0.5  1.0  -reason {complement for the DCVS pair}
-device MNA  nfet_g5v0d10v5  8.0   0.5  1  {XB    IN    VSS   VSS}   {overpowers the PMOS at VDD 1.62 V, VSTK 3.6 V}
-device MNB  nfet_g5v0d10v5  8.0   0.5  1  {X     INB   VSS   VSS}   {overpowers the PMOS at VDD 1.62 V, VSTK 3.6 V}
-device MPA  pfet_g5v0d10v5  2.0   0.5  1  {VSTK  X     XB    VSTK}  {weak latch pull-up}
-device MPB  pfet_g5v0d10v5  2.0   0.5  1  {VSTK  XB    X     VSTK}  {weak latch pull-up}
-foreach {tag input output} {OA XB OUT  OB X OUTB} {
-    inverter $tag $input $output {VSTK VMID} 6.0 4.0 -length 0.5 \
-        -nmos nfet_g5v0d10v5 -pmos pfet_g5v0d10v5 -reason {thick gate sees 0..VSTK, drives 0.3 pF}
-}
-device MKA  nfet_01v8       0.42  0.3  1  {OUT   OUTB  VMID  VMID}  {keeper, pulls down in sleep where the thick NMOS is weak}
-device MKB  nfet_01v8       0.42  0.3  1  {OUTB  OUT   VMID  VMID}  {keeper, weak against the thick PMOS}
 
 # ---- read data multiplexer
 block omux {2:1 read data multiplexer} {

@@ -7,21 +7,27 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -80 0 80 0 {}
-L 4 -80 120 80 120 {}
-L 4 -80 0 -80 120 {}
-L 4 80 0 80 120 {}
-B 5 -82.5 17.5 -77.5 22.5 {name=BL dir=in}
-T {BL} -72 14 0 0 0.2 0.2 {}
-B 5 -82.5 37.5 -77.5 42.5 {name=BLB dir=in}
-T {BLB} -72 34 0 0 0.2 0.2 {}
-B 5 -82.5 57.5 -77.5 62.5 {name=SAE dir=in}
-T {SAE} -72 54 0 0 0.2 0.2 {}
-B 5 77.5 17.5 82.5 22.5 {name=Q dir=out}
-T {Q} 72 14 0 1 0.2 0.2 {}
-B 5 -82.5 77.5 -77.5 82.5 {name=VDD dir=inout}
-T {VDD} -72 74 0 0 0.2 0.2 {}
-B 5 -82.5 97.5 -77.5 102.5 {name=VSS dir=inout}
-T {VSS} -72 94 0 0 0.2 0.2 {}
-T {@symname} -40 124 0 0 0.25 0.25 {}
-T {@name} -40 -20 0 0 0.2 0.2 {}
+L 4 -100 -80 100 -80 {}
+L 4 -100 80 100 80 {}
+L 4 -100 -80 -100 80 {}
+L 4 100 -80 100 80 {}
+L 4 -120 -40 -100 -40 {}
+L 4 -120 0 -100 0 {}
+L 4 -120 40 -100 40 {}
+L 4 100 0 120 0 {}
+L 7 0 -100 0 -80 {}
+L 7 0 80 0 100 {}
+B 5 -122.5 -42.5 -117.5 -37.5 {name=BL dir=in}
+B 5 -122.5 -2.5 -117.5 2.5 {name=BLB dir=in}
+B 5 -122.5 37.5 -117.5 42.5 {name=SAE dir=in}
+B 5 117.5 -2.5 122.5 2.5 {name=Q dir=out}
+B 5 -2.5 -102.5 2.5 -97.5 {name=VDD dir=inout}
+B 5 -2.5 97.5 2.5 102.5 {name=VSS dir=inout}
+T {BL} -94 -46 0 0 0.2 0.2 {}
+T {BLB} -94 -6 0 0 0.2 0.2 {}
+T {SAE} -94 34 0 0 0.2 0.2 {}
+T {Q} 94 -6 0 1 0.2 0.2 {}
+T {VDD} -14 -74 0 0 0.2 0.2 {}
+T {VSS} -14 62 0 0 0.2 0.2 {}
+T {@symname} -30 14 0 0 0.3 0.3 {}
+T {@name} -100 -104 0 0 0.2 0.2 {}
