@@ -180,3 +180,126 @@ Each was entered against the design as built.
      - The pattern adds a pass with a distinct value in each word, written
        in a scrambled order and read before and after sleep.
      - ``pattern`` bench, ``errors``.
+
+3 Findings on the first cut
+===========================
+
+The first cut that ran at tt was reviewed as a design (R13 to R20), and the
+amended plan once more (R21 to R23). The table gives the state of each on
+the current sources. A test marked *not yet* has no bench or run so far, and
+its finding stays open in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R13
+     - The holder held only its middle node at VREF, so the bias mirrors,
+       the outputs and the array imbalance sat outside the loop. Sleep
+       operating points with mismatch gave sigma 35 mV at tt and, at fs,
+       1.62 V and 70 C, a mean of -67 mV with sigma 96 mV.
+     - high
+     - The servo compares VMID itself with VREF and sets the NMOS
+       shifter's current against a fixed sink, so both shifters carry one
+       series current (``notes/holder_vmid_servo.md``). The servo pair is
+       thin 8/8 um, because a thick pair lost regulation with HBA high and
+       VSTK at VDD.
+     - ``midop`` rows ``mid_sleep_holder_mismatch`` and
+       ``mid_active_holder_mismatch`` (20 samples at tt, slow_cold and
+       fs_hot); the whole-macro ``mid_sleep_mismatch`` stays pending.
+   * - R14
+     - The sleep bench took its figures 100 to 250 ns after ASLEEP, so it
+       reported the state left by entry, not the sleep offset or current.
+     - high
+     - The sleep bench removes VDDH after ASLEEP and averages the VDD
+       current over whole CLK periods, printing the first and second half
+       of the window so that settling shows. The settled state from a
+       whole-macro operating point is *not yet* built: an operating point
+       started from the transient's node voltages lost the cells and the
+       rail switch state in gmin stepping (331 s).
+     - ``sleep`` bench at every corner; settled operating point and the
+       long transient listed in ``signoff/pending``.
+   * - R15
+     - The access bench's load columns had their bit lines on the ideal
+       VSTK source and reported 3.8 pC per read.
+     - high
+     - Fifteen load columns with bit lines loaded like the column's, and
+       the charge into VMID printed by block (``notes/vmid_charge_per_read.md``).
+       Both windows fire the row of the same pair on every cycle, and
+       sa_hi's tail and shift devices were made smaller.
+     - ``access`` bench, ``q_read_pc`` and its breakdown; ``pattern``
+       ``mid_read_mv``.
+   * - R16
+     - The stability row followed drift: a 10 pA step moved VMID by
+       1.1 uV, and the 9.09 % was one count of the printed value.
+     - medium
+     - ``.ac`` loop gain with a Tian probe in both states at each TIB
+       code, and a step of a quarter of the holder's supply current,
+       measured against the settled value (``notes/gear_trap_stability.md``).
+     - ``stability`` bench, ``holder_phase_margin`` at least 45 degrees at
+       every corner.
+   * - R17
+     - sa_hi shifted down through native clamps against a thin latch, a
+       ratioed fight with no value at the cold corners.
+     - medium
+     - Small thick PMOS from VSTK set two nodes that thick NMOS clear while
+       the VDD-domain strobe is low, and thick inverters on VDD drive a
+       NAND latch (``notes/sa_hi_ratioed_shift.md``).
+     - ``access`` bench at every corner and ``read_mismatch``.
+   * - R18
+     - The pattern bench took about 36 CPU minutes at tt and ran past
+       90 minutes at the cold corners.
+     - high
+     - The cold corners crawled from the sleep state that R20 left, now
+       fixed. ``bypass=1`` moved the active current by 9 % and was not
+       taken, and unclocked Q-load flops gained nothing
+       (``notes/pattern_bench_cost.md``). The budget is still missed.
+     - CPU minutes of the whole run in the README; ``bench-cpu-budget``
+       pending.
+   * - R19
+     - The lower n-well used the p-well to n-diffusion diode, and the
+       p-well to deep n-well diode gave almost no current.
+     - low
+     - The junctions to the substrate use the substrate to deep n-well
+       card. The p-well junction uses the kit's p-well card with zero
+       series resistance, because the kit's pw2dn card injects current
+       (R20).
+     - ``tests/wells_test.tcl``; the ``sleep`` bench at 0 C and 70 C.
+   * - R20
+     - VMID left VSTK/2 in sleep at about 20 uA, down in the pattern bench
+       and up in a sleep bench with VDDH removed.
+     - high
+     - The kit's pw2dn card in ``spice/wires.spice`` injected the current
+       in the transient (``notes/well_diode_injection.md``). With the card
+       replaced, VMID moves about 60 mV a microsecond after HBA falls at
+       tt, while the holder's string settles from the active bias; this
+       is *not yet* mended.
+     - ``sleep`` bench with VDDH removed; ``pattern`` ``mid_sleep_mv``.
+   * - R21
+     - The shifter string was a second low pole, about 25 degrees of phase
+       margin in sleep.
+     - high
+     - 1 pF of MIM from the string to each rail makes it the dominant
+       pole.
+     - ``stability`` loop gain, 60 to 90 degrees at every corner and TIB
+       code.
+   * - R22
+     - A sleep quiescent current of three times the worst imbalance broke
+       the leakage ratio.
+     - high
+     - Dropped; the quiescent current is set by stability and settling.
+     - ``leakage`` ratio (0.453 at 27 C, 0.396 at 70 C);
+       ``mid_sleep_holder_mismatch``.
+   * - R23
+     - 0.5 pC per upper read is out of reach, and 150 uA of the active
+       current was unexplained.
+     - medium
+     - The read budget is 1.0 to 1.2 pC per upper access (0.90 pC at tt
+       and 1.02 pC at fast_hot on the access bench). The active current
+       by block is *not yet* printed.
+     - ``access`` ``q_read_pc`` by block; ``pattern`` ``mid_read_mv``.
