@@ -31,17 +31,18 @@ set sa_x_w    1.0   ;# cross-coupled NMOS
 set sa_x_l    0.15
 set sa_px_w   1.0   ;# cross-coupled PMOS
 set sa_px_l   0.15
-set sa_pr_w   0.5   ;# reset PMOS
+set sa_pr_w   0.5   ;# sa_lo reset PMOS
+set sa_hpr_w  0.42  ;# sa_hi reset PMOS
 set sa_pr_l   0.15
 set sa_lo_w   2.0   ;# sa_lo tail, two fingers
 set sa_lo_l   0.15
-set sa_hi_t_w 4.0   ;# sa_hi tail MNT and MNTS, two fingers each
+set sa_hi_t_w 1.0   ;# sa_hi tail MNT over MNTS, one finger each
 set sa_hi_t_l 0.15
 set sa_ls_w   1.0   ;# output latch, Q side
 set sa_lr_w   0.5   ;# output latch, QB side
 set sa_lt_l   0.15
 
-set sa_shp_w  1.0   ;# sa_hi thick PMOS MPHS, MPHR
+set sa_shp_w  0.42  ;# sa_hi thick PMOS MPHS, MPHR
 set sa_shp_l  0.5
 set sa_shn_w  0.42  ;# sa_hi thick NMOS MNRS, MNRR
 set sa_shn_l  0.5
@@ -487,23 +488,22 @@ proc precharge {pre_name well_x0 well_x1} {
 
 set riser_x [dict create OUTP 1.88 SAE 2.34 XR 2.8 Q 3.2 OUTN 3.68 XL 4.6 QB 1.4 TAIL 2.16]
 
-# rows after the tail move up by the tail's extra height; the stacked tail
-# also needs room for its wider gate contacts
+# rows after the tail move up by the tail strip's height over 1 um
 proc core_shift {stacked} {
     global sa_lo_w sa_hi_t_w
     if {$stacked} {
-        expr {$sa_hi_t_w / 2.0 - 1.0 + 0.2}
+        expr {$sa_hi_t_w - 1.0}
     } else {
         expr {$sa_lo_w / 2.0 - 1.0}
     }
 }
 
 # StrongARM core: input pair, tail, cross-coupled pair and reset devices.
-# The upper core has a two-device tail stack (MNT over MNTS) on a taller
-# strip, which moves every later row up by the extra height.
+# The upper core has a two-device tail stack (MNT over MNTS) in one strip
+# and smaller reset devices.
 proc sense_core {stacked well_x1} {
-    global bl_x cell_w sa_in_w sa_in_l sa_x_w sa_x_l sa_px_w sa_px_l sa_pr_w sa_pr_l \
-        riser_x sa_lo_w sa_lo_l sa_hi_t_w sa_hi_t_l
+    global bl_x cell_w sa_in_w sa_in_l sa_x_w sa_x_l sa_px_w sa_px_l sa_pr_w sa_hpr_w \
+        sa_pr_l riser_x sa_lo_w sa_lo_l sa_hi_t_w sa_hi_t_l
     set r $riser_x
     set blb_x [expr {$cell_w - $bl_x}]
 
@@ -532,16 +532,12 @@ proc sense_core {stacked well_x1} {
     via1 [dict get $r XL] 2.36 y
     sd_to in 6 2.96 1
 
-    # ---- tail: two fingers, or the stack of two devices in four fingers
+    # ---- tail: two fingers, or the stack of two devices
     if {$stacked} {
-        set tail_h [expr {$sa_hi_t_w / 2.0}]
-        fet_row tail n 1.06 3.3 $tail_h $sa_hi_t_l {LOW SAE TS SAE TAIL SAE TS SAE LOW} 1
+        fet_row tail n 1.085 3.3 $sa_hi_t_w $sa_hi_t_l {LOW SAE TS SAE TAIL} 1
         set tail_k 4
-        set low_k {0 8}
-        set gates {1 3 5 7}
-        sd_to tail 2 4.55
-        sd_to tail 6 4.55
-        track 4.55 [pin_x tail 2] [pin_x tail 6]
+        set low_k {0}
+        set gates {1 3}
     } else {
         set tail_h [expr {$sa_lo_w / 2.0}]
         fet_row tail n 1.55 3.3 $tail_h $sa_lo_l {LOW SAE TAIL SAE LOW} 1
@@ -556,7 +552,7 @@ proc sense_core {stacked well_x1} {
     track 4.05 0.45 [pin_x tail [lindex $low_k end]]
     set sae_y [gate_y tail]
     foreach k $gates {gate_to tail $k $sae_y}
-    track $sae_y [pin_x tail [lindex $gates 0]] [pin_x tail [lindex $gates end]]
+    track $sae_y [pin_x tail [lindex $gates 0]] [expr {max([pin_x tail [lindex $gates end]], [dict get $r SAE])}]
 
     # ---- cross-coupled NMOS, gates shared with the PMOS row above
     set y [expr {5.0 + $d}]
@@ -598,8 +594,9 @@ proc sense_core {stacked well_x1} {
     # ---- reset PMOS, all gates on SAE
     set y [expr {8.97 + $d}]
     set bar [expr {8.6 + $d}]
-    fet_row mprr p 1.735 $y $sa_pr_w $sa_pr_l {OUTP SAE HIGH SAE XR} -1 {}
-    fet_row mprl p 3.535 $y $sa_pr_w $sa_pr_l {OUTN SAE HIGH SAE XL} -1 {}
+    set reset_w [expr {$stacked ? $sa_hpr_w : $sa_pr_w}]
+    fet_row mprr p 1.735 $y $reset_w $sa_pr_l {OUTP SAE HIGH SAE XR} -1 {}
+    fet_row mprl p 3.535 $y $reset_w $sa_pr_l {OUTN SAE HIGH SAE XL} -1 {}
     foreach row {mprr mprl} {
         foreach k {1 3} {
             set x [pin_x $row $k]
