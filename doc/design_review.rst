@@ -56,9 +56,11 @@ no bench or run in the project so far, and its finding stays open in
        the active holder carries at least 30 uA.
      - ``pattern`` bench, ``mid_read_mv`` with one-window bursts;
        ``access`` bench prints ``q_read_pc``, the charge of one upper read.
-       Not met yet: the bit lines still swing fully, an upper read leaves
-       about 3.8 pC and ``mid_read_mv`` is 94 mV at tt (``mid_reads`` in the
-       pending list).
+       The bit lines still swing fully. With both windows firing their row
+       on every cycle an upper read leaves 0.90 pC at tt (the earlier
+       3.8 pC came from load cells with their bit lines on VSTK), and
+       ``mid_read_mv`` has not been rerun (``mid_reads`` in the pending
+       list).
    * - R5
      - An lsu output clamped by a thick PMOS with its gate at VMID stops
        near VSTK - 0.45 V at slow_cold, so the upper window never switches.

@@ -65,8 +65,10 @@ not met or not built. The corner is the one that gives the worst figure.
 The sleep current is taken 100 ns to 250 ns after ASLEEP, with CLK running at 20 MHz; at 0 C
 the sf_cold and fast_hot corners give 12 uA and 11 uA there, which points at settling after
 entry rather than leakage (the leakage bench gives 0.45 nA for the stacked array at 27 C). The
-mid-rail excursion during reads is large because the bit lines still swing fully before the
-sense strobe, so an upper read leaves about 3.8 pC in VMID (`access` bench, `q_read_pc`).
+mid-rail excursion during reads was measured before both windows fired their row on every
+cycle. The `access` bench now gives 0.90 pC into VMID per upper read at tt and 1.02 pC at
+fast_hot (`q_read_pc`, with each block's share printed), and the pattern bench has not been
+rerun since.
 
 The stability and start-up figures moved when Gear's method replaced the trapezoidal rule for
 every bench (with the trapezoidal rule, 0.05 % sleep overshoot at worst and start-up within
