@@ -94,7 +94,6 @@ xwd1  den1   den1f  0 ctlwire
 * ---- the column (rows 1..7 idle) and its write drivers
 xcol vstk vmid_col 0 vdd wlu vmid_row vmid_row vmid_row vmid_row vmid_row vmid_row vmid_row wll 0 0 0 0 0 0 0
 + pre0u pre1_n sae0u sae1 sae0 bl0 blb0 bl1 blb1 q0 q1 column
-xbw  bl0 blb0 bl1 blb1 0 colwire
 xwdh bl0 blb0 du dub den0u vmid_wd wd_hi
 xwdl bl1 blb1 d db den1 0 wd_lo
 xmux q0 q1 a3 q vdd 0 omux

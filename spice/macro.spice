@@ -15,12 +15,11 @@
 + W1_0 W1_1 W1_2 W1_3 W1_4 W1_5 W1_6 W1_7
 + PRE0_N PRE1_N SAE0 SAE1 SAED0 DEN0 DEN1 SEL D Q
 
-* ---- stacked column and its bit-line wires
+* ---- stacked column
 xcol VSTK VMID VSS VDD
 + W0_0 W0_1 W0_2 W0_3 W0_4 W0_5 W0_6 W0_7
 + W1_0 W1_1 W1_2 W1_3 W1_4 W1_5 W1_6 W1_7
 + PRE0_N PRE1_N SAE0 SAE1 SAED0 bl0 blb0 bl1 blb1 q0 q1 column
-xwire bl0 blb0 bl1 blb1 VSS colwire
 
 * ---- upper write path, shifted to VMID..VSTK
 xshift D du dub VDD VSS VSTK VMID lsu

@@ -5,9 +5,11 @@
 * lumped to VSS; met1 at about 0.12 fF/um with fringe, met2/met3 straps less.
 * Junction diodes use the kit's parasitic diode models, area in um2.
 
-* ---- bit lines of one column
-* Eight cells at a 2.8 um pitch, a 4 um run to the sense amplifier and a
-* 10 um run to the write driver: about 35 um of met1 each.
+* ---- bit lines of one schematic column
+* The macro takes the extracted column, whose bit-line wiring is in its own
+* netlist. The access bench's fifteen load columns stay schematic and keep
+* this estimate: eight cells at a 2.8 um pitch and runs to the sense
+* amplifier and write driver, about 35 um of met1 each.
 .subckt colwire BL0 BLB0 BL1 BLB1 VSS
 cbl0   BL0  VSS 5f
 cblb0  BLB0 VSS 5f
