@@ -9,10 +9,11 @@ the upper window and words 0 to 7 the lower window. When active, VSTK is switche
 (1.62 to 1.98 V), so each cell retains at about VDD/2 and the array leaks through half as many
 paths at half the voltage. A class-AB holder keeps VMID at VSTK/2 in both states.
 
-The design is at its first cut: every block exists at transistor level and the whole macro
-writes, reads, sleeps without VDDH and wakes at the typical corner. Corners, mismatch closure,
-the drawn column, the model and the datasheet come next, and every row that is not met yet stands
-in `signoff/pending`.
+Every block exists at transistor level, and the column (eight stacked pairs with both precharge
+pairs and both sense amplifiers) is drawn in Magic, clean in DRC and LVS, and simulated in the
+macro from its capacitance extraction. The holder servos VMID itself. Corner closure of the
+sleep state, the model, the sequencer's flow and the datasheet come next, and every row or part
+that is not met or not built stands in `signoff/pending`.
 
 ## 1 Block diagram
 
@@ -114,20 +115,20 @@ held until Q has been taken.
 | `rtl/` | Sequencer (`seq.sv`), its testbench, synthesis and SPICE writer |
 | `benches/` | ngspice decks of the sign-off benches, and the Tcl generators of the long ones |
 | `signoff/` | Configuration, the copy of the locked limits, and `pending` |
-| `tests/` | Tests of the project's own measurements, with inputs in `tests/cases/` |
-| `doc/` | Design review table |
+| `tests/` | Tests of the project's own measurements, with inputs in `tests/cases/`, and planted faults in `tests/faults/` |
+| `doc/` | Design review table, picture of the column layout, records of runs outside CI |
 | `notes/` | Design failures met, with cause and fix |
 
 ## 5 Use
 
-`make` netlists the leaves with xschem, builds the sequencer for d_cosim and synthesises it to
-kit cells. `make sim` runs the pattern bench at the typical corner and prints what was read back
+`make` netlists the leaves with xschem, builds the sequencer for d_cosim, synthesises it to
+kit cells and draws the column. `make sim` runs the pattern bench at the typical corner and prints what was read back
 and the figures. `make test` is what CI runs (`.ci/run` installs what it needs and calls it): the
 project's own tests, then `signoff run` on each configuration in `signoff/`, then the pending list.
 `make layout` draws the column into `build/layout/column.gds`, and `make picture` renders
 `doc/column_layout.png` from it. `make seq-check` and `make lsu-check` are recorded runs outside CI.
 
 The project needs `signoff`, the sign-off tool installed on the build machine, together with
-ngspice 45 (with d_cosim and Icarus), xschem, Icarus Verilog, Yosys and the SKY130 kit under
-`$PDK_ROOT`. The last line of `signoff run` is the verdict, and only `SIGNOFF PASS` is signed off.
+ngspice 45 (with d_cosim and Icarus), xschem, Icarus Verilog, Yosys, Magic, Netgen, KLayout and
+the SKY130 kit under `$PDK_ROOT`. The last line of `signoff run` is the verdict, and only `SIGNOFF PASS` is signed off.
 While rows stand in `signoff/pending` the verdict is `SIGNOFF OPEN`, which is not a sign-off.
