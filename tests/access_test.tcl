@@ -70,14 +70,7 @@ proc stand_in {name delays values {drop {}} {bypass 0}} {
 }
 
 proc figures {deck} {
-    set figures {}
-    catch {exec ngspice -b $deck 2>@1} log
-    foreach line [split $log \n] {
-        if {[regexp {^(errors|t_access_ns|q_read\w*_pc) = (\S+)$} $line -> name value]} {
-            dict set figures $name $value
-        }
-    }
-    return $figures
+    return [deck_figures $deck {errors|t_access_ns|q_read\w*_pc}]
 }
 
 source [file join [file dirname [file normalize [info script]]] expect.tcl]

@@ -34,14 +34,7 @@ proc stand_in {name loads {skip {}} {push {}}} {
 }
 
 proc figures {deck} {
-    set figures {}
-    catch {exec ngspice -b $deck 2>@1} log
-    foreach line [split $log \n] {
-        if {[regexp {^(c_\w+_ff) = (\S+)$} $line -> name value]} {
-            dict set figures $name $value
-        }
-    }
-    return $figures
+    return [deck_figures $deck {c_\w+_ff}]
 }
 
 proc expect_none {case figures name} {

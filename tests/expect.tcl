@@ -14,3 +14,15 @@ proc expect {case figures name low high} {
         puts "FAIL $case ($name = $value, expected $low..$high)"
     }
 }
+
+# ---- figures printed by a deck, name = value, names matching a pattern
+proc deck_figures {deck names} {
+    set figures {}
+    catch {exec ngspice -b $deck 2>@1} log
+    foreach line [split $log \n] {
+        if {[regexp "^($names) = (\\S+)\$" $line -> name value]} {
+            dict set figures $name $value
+        }
+    }
+    return $figures
+}

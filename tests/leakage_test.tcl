@@ -37,14 +37,7 @@ proc write_deck {name edits} {
 }
 
 proc figures {deck} {
-    set figures {}
-    catch {exec ngspice -b $deck 2>@1} log
-    foreach line [split $log \n] {
-        if {[regexp {^(ratio|cells_held) = (\S+)$} $line -> name value]} {
-            dict set figures $name $value
-        }
-    }
-    return $figures
+    return [deck_figures $deck {ratio|cells_held}]
 }
 
 source [file join [file dirname [file normalize [info script]]] expect.tcl]

@@ -17,14 +17,7 @@ proc run_case {name args} {
 }
 
 proc figures {deck} {
-    set figures {}
-    catch {exec ngspice -b $deck 2>@1} log
-    foreach line [split $log \n] {
-        if {[regexp {^(errors|t_wake_ns|i_vddh_ua|mid_read_mv|mid_sleep_mv) = (\S+)$} $line -> name value]} {
-            dict set figures $name $value
-        }
-    }
-    return $figures
+    return [deck_figures $deck {errors|t_wake_ns|i_vddh_ua|mid_read_mv|mid_sleep_mv}]
 }
 
 source [file join [file dirname [file normalize [info script]]] expect.tcl]

@@ -17,14 +17,7 @@ proc run_case {name steps lost} {
 }
 
 proc figures {deck} {
-    set figures {}
-    catch {exec ngspice -b $deck 2>@1} log
-    foreach line [split $log \n] {
-        if {[regexp {^([a-z_]+) = (\S+)$} $line -> name value]} {
-            dict set figures $name $value
-        }
-    }
-    return $figures
+    return [deck_figures $deck {[a-z_]+}]
 }
 
 source [file join [file dirname [file normalize [info script]]] expect.tcl]
