@@ -34,51 +34,51 @@ that is not met or not built stands in `signoff/pending`.
 
 ## 2 Results
 
-The figures below come from `signoff run signoff/khastack.toml` on this commit's sources, run
-on one machine with 7 jobs (`-v`, 08:20 to 09:50 UTC on 2026-12-24). Every block is simulated
-from its schematic, with the estimated wire loads of `spice/wires.spice`; no block is drawn or
-extracted yet, so no row is signed off, and `signoff/pending` lists each row and part that is
-not met or not built. The corner is the one that gives the worst figure.
+The figures below come from the whole `signoff run` of `.ci/run` on a clean clone started at
+19:32 UTC on 2026-12-24 (7 jobs, 8 cores), where it had finished by the time this page was
+written, and otherwise from single-bench runs (`signoff sim ... --samples 0` or `--samples 20`)
+on the same sources, as the last column says. The macro simulates the column from its Magic
+extraction (capacitance only) and every other block from its schematic. `signoff/pending`
+lists each row and part that is not met or not built.
 
-| Row | Limit | Figure | Corner | Status |
-|---|---|---|---|---|
-| function_tt | 0 bit errors | 0 | tt | met |
-| function | 0 bit errors, every corner | 0 at tt and fast_hot; no value at the cold corners | slow_cold, sf_cold, fs_hot | pending (bench past its 90-minute limit) |
-| access | at most 6 ns | 5.19 ns | slow_cold | met on the schematic |
-| access_stretch | at most 4 ns | 5.19 ns | slow_cold | missed (stretch) |
-| read_mismatch | 0 errors, 20 samples | 0 | tt | met |
-| hold_snm | at least 90 mV, mean - 3 sigma | 143 mV | fs_hot, 70 C | met |
-| mid_reads | at most 75 mV | 112.6 mV | fast_hot | missed, pending |
-| mid_sleep | within 75 mV | 73.9 mV | slow_cold | met |
-| mid_sleep_mismatch | within 75 mV, mean +/- 3 sigma | 154.8 mV | tt | missed, pending |
-| leakage_ratio | at most 0.5 | 0.483 | tt, 27 C | met |
-| sleep_current | at most 2 uA | 2.80 uA | tt, 70 C | missed, pending |
-| sleep_current_stretch | at most 1 uA | 2.80 uA | tt, 70 C | missed (stretch) |
-| wake | at most 500 ns | 362 ns at tt and fast_hot; no value at the cold corners | tt | pending (bench past its 90-minute limit) |
-| active_current | at most 200 uA | 188 uA | tt | met |
-| holder_stability_active | at most 10 % | 5.74 % | fast_hot | met |
-| holder_stability_sleep | at most 10 % | 9.09 % | fs_hot | met |
-| bias_startup | at most 1000 us | 942 us | slow_cold | met |
-| model_access | within 15 % | not built | | pending |
-| logic_bench, logic_reset | 0 | not built | | pending |
-| flow rows | no violation, no negative slack | not built | | pending |
+| Row | Limit | Figure | Corner | Source | Status |
+|---|---|---|---|---|---|
+| function_tt, function | 0 bit errors | no value within 60 CPU minutes | every corner | whole run, extracted column | pending |
+| access | at most 6 ns | 3.17 ns (2.05 ns at tt) | slow_cold | whole run, extracted column | met |
+| access_stretch | at most 4 ns | 3.17 ns | slow_cold | whole run, extracted column | met (stretch) |
+| read_mismatch | 0 errors, 20 samples | 0 in the 19 samples read | tt | whole run, extracted column | met |
+| hold_snm | at least 90 mV, mean - 3 sigma | see the run's table | every corner, 0 and 70 C | schematic | unchanged cell |
+| mid_reads | at most 75 mV | no value | every corner | whole run | pending |
+| mid_sleep | within 75 mV | +95.7 mV | tt | sleep bench, schematic column | missed, pending |
+| mid_sleep_mismatch | within 75 mV, mean +/- 3 sigma | not read | tt | | pending |
+| mid_sleep_holder_mismatch | within 75 mV, mean +/- 3 sigma | -4.7 to +15.1 mV | fs_hot | midop, schematic | met |
+| mid_active_holder_mismatch | within 75 mV, mean +/- 3 sigma | -10.1 to +5.4 mV | fs_hot | midop, schematic | met |
+| leakage_ratio | at most 0.5 | 0.453 | tt, 27 C | leakage, schematic | met |
+| sleep_current | at most 2 uA | 1.88 uA at 27 C, 2.30 uA at 70 C | tt | sleep bench, schematic column | missed, pending |
+| wake | at most 500 ns | no value | every corner | whole run | pending |
+| active_current | at most 200 uA | no value | tt | whole run | pending |
+| holder_stability_active | at most 10 % | 8.84 % | fast_hot | stability, schematic | met |
+| holder_stability_sleep | at most 10 % | 5.27 % | sf_cold | stability, schematic | met |
+| holder_phase_margin | at least 45 degrees | 59.6 degrees | fast_hot | stability, schematic | met |
+| bias_startup | at most 1000 us | 962 us | slow_cold | startup, schematic | met |
+| bitline_load (column.toml) | at most 159 fF | 9.91 fF | tt | column bench, extracted | met |
+| model_access, logic, flow rows | | not built | | | pending |
 
-The sleep current is taken 100 ns to 250 ns after ASLEEP, with CLK running at 20 MHz; at 0 C
-the sf_cold and fast_hot corners give 12 uA and 11 uA there, which points at settling after
-entry rather than leakage (the leakage bench gives 0.45 nA for the stacked array at 27 C). The
-mid-rail excursion during reads was measured before both windows fired their row on every
-cycle. The `access` bench now gives 0.90 pC into VMID per upper read at tt and 1.02 pC at
-fast_hot (`q_read_pc`, with each block's share printed), and the pattern bench has not been
-rerun since.
+The column is clean in Magic and KLayout DRC, matches its schematic in Netgen LVS, and
+`signoff run signoff/column.toml` ends in `SIGNOFF PASS` in the same whole run. Its planted
+fault (a missing p-well strap) is caught by LVS, and the holder's planted fault (servo inputs
+exchanged) by `mid_active_holder_mismatch`.
 
-The stability and start-up figures moved when Gear's method replaced the trapezoidal rule for
-every bench (with the trapezoidal rule, 0.05 % sleep overshoot at worst and start-up within
-299 us); the cause is not yet understood, and both rows stand close to their limits.
+The sleep bench enters sleep from VDDH, removes VDDH 150 ns after ASLEEP and averages the VDD
+current over whole CLK periods from 250 to 650 ns after that. VMID drifts up for microseconds
+after HBA falls (`notes/sleep_entry_drift.md`), and the current is still falling in that window,
+so neither sleep figure is the settled one. The settled state from a whole-macro operating point
+is not built yet.
 
-The pattern bench takes about 36 CPU minutes at tt and fast_hot and more than 90 (no value) at the cold
-corners, and the sleep bench about 4 to 5 minutes a run, against budgets of 10 and 3. The whole
-run took 90 minutes of wall time on 8 cores, set by the cold pattern runs reaching their limit, against an aim of 30 minutes.
-
+The pattern bench gave no value within 60 CPU minutes at any corner, where the last whole run
+before the extracted column and the change to fire both windows on every cycle took 36 CPU
+minutes at tt. The cause is not yet found. The whole run is far over the 45-minute aim
+(`notes/pattern_bench_cost.md`).
 
 ## 3 Pins
 
