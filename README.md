@@ -43,20 +43,21 @@ lists each row and part that is not met or not built.
 
 | Row | Limit | Figure | Corner | Source | Status |
 |---|---|---|---|---|---|
-| function_tt, function | 0 bit errors | no value within 60 CPU minutes | every corner | whole run, extracted column | pending |
+| function_tt | 0 bit errors | 0 | tt | whole run, extracted column | met |
+| function | 0 bit errors, every corner | 8 at slow_cold, 0 elsewhere | slow_cold | whole run, extracted column | missed, pending |
 | access | at most 6 ns | 3.17 ns (2.05 ns at tt) | slow_cold | whole run, extracted column | met |
 | access_stretch | at most 4 ns | 3.17 ns | slow_cold | whole run, extracted column | met (stretch) |
 | read_mismatch | 0 errors, 20 samples | 0 in the 19 samples read | tt | whole run, extracted column | met |
 | hold_snm | at least 90 mV, mean - 3 sigma | see the run's table | every corner, 0 and 70 C | schematic | unchanged cell |
-| mid_reads | at most 75 mV | no value | every corner | whole run | pending |
+| mid_reads | at most 75 mV | 470 mV (342 mV at tt) | slow_cold | whole run, extracted column | missed, pending |
 | mid_sleep | within 75 mV | +95.7 mV | tt | sleep bench, schematic column | missed, pending |
 | mid_sleep_mismatch | within 75 mV, mean +/- 3 sigma | not read | tt | | pending |
 | mid_sleep_holder_mismatch | within 75 mV, mean +/- 3 sigma | -4.7 to +15.1 mV | fs_hot | midop, schematic | met |
 | mid_active_holder_mismatch | within 75 mV, mean +/- 3 sigma | -10.1 to +5.4 mV | fs_hot | midop, schematic | met |
 | leakage_ratio | at most 0.5 | 0.453 | tt, 27 C | leakage, schematic | met |
 | sleep_current | at most 2 uA | 1.88 uA at 27 C, 2.30 uA at 70 C | tt | sleep bench, schematic column | missed, pending |
-| wake | at most 500 ns | no value | every corner | whole run | pending |
-| active_current | at most 200 uA | no value | tt | whole run | pending |
+| wake | at most 500 ns | 413 ns (362 ns at tt) | slow_cold | whole run, extracted column | met |
+| active_current | at most 200 uA | 171.8 uA | tt | whole run, extracted column | met |
 | holder_stability_active | at most 10 % | 8.84 % | fast_hot | stability, schematic | met |
 | holder_stability_sleep | at most 10 % | 5.27 % | sf_cold | stability, schematic | met |
 | holder_phase_margin | at least 45 degrees | 59.6 degrees | fast_hot | stability, schematic | met |
@@ -75,10 +76,13 @@ after HBA falls (`notes/sleep_entry_drift.md`), and the current is still falling
 so neither sleep figure is the settled one. The settled state from a whole-macro operating point
 is not built yet.
 
-The pattern bench gave no value within 60 CPU minutes at any corner, where the last whole run
+The pattern bench took 60 to 68 minutes a corner in the whole run, where the last whole run
 before the extracted column and the change to fire both windows on every cycle took 36 CPU
-minutes at tt. The cause is not yet found. The whole run is far over the 45-minute aim
-(`notes/pattern_bench_cost.md`).
+minutes at tt. It printed VMID while asleep at -83 mV (tt) to -140 mV (slow_cold and fs_hot),
+the same entry drift that the sleep bench shows. The excursion during reads (124 to 470 mV) is
+far larger than the 0.90 to 1.02 pC per upper read that the access bench gives would make
+across 30 pF, and is not yet analysed. The whole run took about 100 minutes against the
+45-minute aim (`notes/pattern_bench_cost.md`).
 
 ## 3 Pins
 
