@@ -34,10 +34,9 @@ that is not met or not built stands in `signoff/pending`.
 
 ## 2 Results
 
-The figures below come from the whole `signoff run` of `.ci/run` on a clean clone started at
-19:32 UTC on 2026-12-24 (7 jobs, 8 cores), where it had finished by the time this page was
-written, and otherwise from single-bench runs (`signoff sim ... --samples 0` or `--samples 20`)
-on the same sources, as the last column says. The macro simulates the column from its Magic
+The figures below come from the whole `signoff run` of `.ci/run` on a clean clone, started at
+19:32 UTC on 2026-12-24 with 7 jobs on 8 cores and finished 93 minutes later, except the column's
+bit-line load, which comes from a run of `signoff/column.toml` alone. The macro simulates the column from its Magic
 extraction (capacitance only) and every other block from its schematic. `signoff/pending`
 lists each row and part that is not met or not built.
 
@@ -47,28 +46,28 @@ lists each row and part that is not met or not built.
 | function | 0 bit errors, every corner | 8 at slow_cold, 0 elsewhere | slow_cold | whole run, extracted column | missed, pending |
 | access | at most 6 ns | 3.17 ns (2.05 ns at tt) | slow_cold | whole run, extracted column | met |
 | access_stretch | at most 4 ns | 3.17 ns | slow_cold | whole run, extracted column | met (stretch) |
-| read_mismatch | 0 errors, 20 samples | 0 in the 19 samples read | tt | whole run, extracted column | met |
-| hold_snm | at least 90 mV, mean - 3 sigma | see the run's table | every corner, 0 and 70 C | schematic | unchanged cell |
+| read_mismatch | 0 errors, 20 samples | 0 in every sample | tt | whole run, extracted column | met |
+| hold_snm | at least 90 mV, mean - 3 sigma | 143 mV | fs_hot, 70 C, 1.62 V | whole run, schematic | met |
 | mid_reads | at most 75 mV | 470 mV (342 mV at tt) | slow_cold | whole run, extracted column | missed, pending |
-| mid_sleep | within 75 mV | +95.7 mV | tt | sleep bench, schematic column | missed, pending |
-| mid_sleep_mismatch | within 75 mV, mean +/- 3 sigma | not read | tt | | pending |
-| mid_sleep_holder_mismatch | within 75 mV, mean +/- 3 sigma | -4.7 to +15.1 mV | fs_hot | midop, schematic | met |
-| mid_active_holder_mismatch | within 75 mV, mean +/- 3 sigma | -10.1 to +5.4 mV | fs_hot | midop, schematic | met |
-| leakage_ratio | at most 0.5 | 0.453 | tt, 27 C | leakage, schematic | met |
-| sleep_current | at most 2 uA | 1.88 uA at 27 C, 2.30 uA at 70 C | tt | sleep bench, schematic column | missed, pending |
+| mid_sleep | within 75 mV | +136 mV (+96 mV at tt) | fast_hot | whole run, extracted column | missed, pending |
+| mid_sleep_mismatch | within 75 mV, mean +/- 3 sigma | 106 mV | tt | whole run, extracted column | missed, pending |
+| mid_sleep_holder_mismatch | within 75 mV, mean +/- 3 sigma | +15.1 mV | fs_hot | whole run, schematic | met |
+| mid_active_holder_mismatch | within 75 mV, mean +/- 3 sigma | -10.1 mV | fs_hot | whole run, schematic | met |
+| leakage_ratio | at most 0.5 | 0.453 (0.396 at 70 C) | tt, 27 C | whole run, schematic | met |
+| sleep_current | at most 2 uA | 1.90 uA at 27 C, 2.33 uA at 70 C | tt | whole run, extracted column | missed, pending |
 | wake | at most 500 ns | 413 ns (362 ns at tt) | slow_cold | whole run, extracted column | met |
 | active_current | at most 200 uA | 171.8 uA | tt | whole run, extracted column | met |
-| holder_stability_active | at most 10 % | 8.84 % | fast_hot | stability, schematic | met |
-| holder_stability_sleep | at most 10 % | 5.27 % | sf_cold | stability, schematic | met |
-| holder_phase_margin | at least 45 degrees | 59.6 degrees | fast_hot | stability, schematic | met |
-| bias_startup | at most 1000 us | 962 us | slow_cold | startup, schematic | met |
+| holder_stability_active | at most 10 % | 8.84 % | fast_hot | whole run, schematic | met |
+| holder_stability_sleep | at most 10 % | 5.27 % | sf_cold | whole run, schematic | met |
+| holder_phase_margin | at least 45 degrees | 59.6 degrees | fast_hot | whole run, schematic | met |
+| bias_startup | at most 1000 us | 962 us | slow_cold | whole run, schematic | met |
 | bitline_load (column.toml) | at most 159 fF | 9.91 fF | tt | column bench, extracted | met |
 | model_access, logic, flow rows | | not built | | | pending |
 
 The column is clean in Magic and KLayout DRC, matches its schematic in Netgen LVS, and
 `signoff run signoff/column.toml` ends in `SIGNOFF PASS` in the same whole run. Its planted
 fault (a missing p-well strap) is caught by LVS, and the holder's planted fault (servo inputs
-exchanged) by `mid_active_holder_mismatch`.
+exchanged) by `mid_active_holder_mismatch` (3.7 V at tt).
 
 The sleep bench enters sleep from VDDH, removes VDDH 150 ns after ASLEEP and averages the VDD
 current over whole CLK periods from 250 to 650 ns after that. VMID drifts up for microseconds
