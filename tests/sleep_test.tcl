@@ -44,6 +44,17 @@ if {[dict exists $lost i_vdd_ua] || [dict exists $lost mid_offset_mv]} {
     puts "PASS sleep_lost_cells_void_figures"
 }
 
+# ---- a voided run prints none of the named figures
+proc expect_void {case figures names} {
+    foreach name $names {
+        if {[dict exists $figures $name]} {
+            puts "FAIL $case ($name = [dict get $figures $name])"
+            return
+        }
+    }
+    puts "PASS $case"
+}
+
 proc edit_deck {deck pattern replacement} {
     set handle [open $deck]
     set text [read $handle]
@@ -59,29 +70,14 @@ proc edit_deck {deck pattern replacement} {
 # ---- a sleep request before RDY rose gives no figures
 set deck [run_case late_rdy "1150:10" ""]
 edit_deck $deck {PWL\(0 0 300n 0 300.1n 1.8\)} {PWL(0 0 700n 0 700.1n 1.8)}
-set late [figures $deck]
-if {[dict exists $late i_vdd_ua] || [dict exists $late mid_offset_mv]} {
-    puts "FAIL sleep_late_rdy_voids_figures"
-} else {
-    puts "PASS sleep_late_rdy_voids_figures"
-}
+expect_void sleep_late_rdy_voids_figures [figures $deck] {i_vdd_ua mid_offset_mv}
 
 # ---- a cell that cannot be read voids the data check
 set deck [run_case missing "1150:10" ""]
 edit_deck $deck { v\(xdut\.xb0\.xcol\.xupper5\.q\)} {}
-set missing [figures $deck]
-if {[dict exists $missing cells_lost] || [dict exists $missing mid_offset_mv]} {
-    puts "FAIL sleep_missing_cell_fails"
-} else {
-    puts "PASS sleep_missing_cell_fails"
-}
+expect_void sleep_missing_cell_fails [figures $deck] {cells_lost mid_offset_mv}
 
 # ---- VDDH removed before ASLEEP gives no figures
 set deck [run_case late_asleep "1150:10" ""]
 edit_deck $deck {PWL\(0 0 1100n 0 1100.1n 1.8\)} {PWL(0 0 1400n 0 1400.1n 1.8)}
-set late [figures $deck]
-if {[dict exists $late i_vdd_ua] || [dict exists $late mid_offset_mv]} {
-    puts "FAIL sleep_vddh_before_asleep_voids_figures"
-} else {
-    puts "PASS sleep_vddh_before_asleep_voids_figures"
-}
+expect_void sleep_vddh_before_asleep_voids_figures [figures $deck] {i_vdd_ua mid_offset_mv}
