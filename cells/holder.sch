@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {holder.sch  class-AB mid-rail holder with VMID servo} -1400 -760 0 0 0.4 0.4 {}
-T {The servo compares VMID (SENSE) with VREF and sets the string current through MPSET against the fixed sink MNSINK.} -1400 -710 0 0 0.25 0.25 {}
-T {The string integrates the difference on CSTR, the dominant pole; CMID outside gives the second pole above crossover.} -1400 -680 0 0 0.25 0.25 {}
+T {The servo compares VMID (SENSE) with VREF and sets the string current through MPSET against the fixed sink MNSINK; HBA adds an active copy of both.} -1400 -710 0 0 0.25 0.25 {}
+T {MEET integrates the difference on CSTR, the dominant pole; CMID outside gives the second pole above crossover.} -1400 -680 0 0 0.25 0.25 {}
 C {iopin.sym} -1400 -620 0 0 {name=p1 lab=VSTK}
 C {iopin.sym} -1400 -590 0 0 {name=p2 lab=VDD}
 C {iopin.sym} -1400 640 0 0 {name=p3 lab=VSS}
@@ -16,11 +16,11 @@ N -1400 -590 -1340 -590 {}
 C {lab_pin.sym} -1340 -590 0 1 {name=l5 lab=VDD}
 N -1400 640 -1340 640 {}
 C {lab_pin.sym} -1340 640 0 1 {name=l6 lab=VSS}
-N -860 170 -840 170 {}
+N -860 420 -340 420 {}
 C {ipin.sym} -1400 -250 0 0 {name=p7 lab=HBA}
 C {ipin.sym} -1400 20 0 0 {name=p8 lab=TIB0}
 C {ipin.sym} -1400 370 0 0 {name=p9 lab=TIB1}
-C {ipin.sym} -860 170 0 0 {name=p10 lab=IBIAS}
+C {ipin.sym} -860 420 0 0 {name=p10 lab=IBIAS}
 C {ipin.sym} -200 0 0 0 {name=p11 lab=VREF}
 C {ipin.sym} -200 80 0 0 {name=p12 lab=SENSE}
 C {opin.sym} 1760 0 0 1 {name=p13 lab=VMID}
@@ -193,10 +193,9 @@ N -440 0 -420 0 {}
 C {lab_pin.sym} -440 0 0 0 {name=l62 lab=EN1B}
 N -380 30 -380 170 {}
 T {0.42/16 twice in series: off in sleep at fA, on from VDD in active} -760 -240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -300 200 0 0 {name=MNBIAS W=8 L=8 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} -300 200 0 0 {name=MNBIASA W=8 L=8 nf=1 mult=1
 ad="'8*0.29'" pd="'2*(8+0.29)'" as="'8*0.29'" ps="'2*(8+0.29)'"
 nrd="'0.29/8'" nrs="'0.29/8'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N -860 170 -680 170 {}
 N -680 170 -580 170 {}
 N -580 170 -480 170 {}
 N -480 170 -380 170 {}
@@ -207,7 +206,7 @@ N -340 200 -340 170 {}
 C {lab_pin.sym} -280 230 0 0 {name=l63 lab=VSS}
 N -280 200 -260 200 {}
 C {lab_pin.sym} -260 200 0 1 {name=l64 lab=VSS}
-T {bias master, one unit: nbias in sleep, legs in active} -420 250 0 0 0.2 0.2 {}
+T {active master: the legs in active, held at VSS by MNOFFA in sleep} -420 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MNREF W=8 L=8 nf=1 mult=1
 ad="'8*0.29'" pd="'2*(8+0.29)'" as="'8*0.29'" ps="'2*(8+0.29)'"
 nrd="'0.29/8'" nrs="'0.29/8'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -310,17 +309,9 @@ C {lab_pin.sym} 680 220 0 0 {name=l77 lab=IBIAS}
 C {lab_pin.sym} 720 250 0 0 {name=l78 lab=VSS}
 N 720 220 740 220 {}
 C {lab_pin.sym} 740 220 0 1 {name=l79 lab=VSS}
-T {fixed sink, one unit} 740 270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -230 0 0 {name=CSTRH model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 -140 0 0 {name=CSTRL model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1000 -260 0 0 {name=l80 lab=VSTK}
-C {lab_pin.sym} 1100 -110 0 0 {name=l81 lab=VSS}
+T {sleep sink, one unit of IBIAS} 600 270 0 0 0.2 0.2 {}
 N 720 -170 1000 -170 {}
-N 1000 -200 1000 -170 {}
 N 1000 -170 1100 -170 {}
-N 1100 -170 1100 -170 {}
-T {CSTR 2 x 1 pF, split so GN follows VSTK/2:} 1040 -310 0 0 0.2 0.2 {}
-T {the string is the dominant pole} 1040 -290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 70 0 0 {name=MNPASS W=1 L=0.5 nf=1 mult=1
 ad="'1*0.29'" pd="'2*(1+0.29)'" as="'1*0.29'" ps="'2*(1+0.29)'"
 nrd="'0.29/1'" nrs="'0.29/1'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -329,7 +320,8 @@ ad="'1*0.29'" pd="'2*(1+0.29)'" as="'1*0.29'" ps="'2*(1+0.29)'"
 nrd="'0.29/1'" nrs="'0.29/1'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 1020 100 1020 130 {}
 N 1140 100 1140 130 {}
-N 720 130 1020 130 {}
+N 720 130 940 130 {}
+N 940 130 1020 130 {}
 N 1020 130 1140 130 {}
 N 1140 130 1360 130 {}
 N 1020 70 1040 70 {}
@@ -389,3 +381,112 @@ C {lab_pin.sym} 720 -170 0 1 {name=l92 lab=GN}
 C {lab_pin.sym} 720 130 0 0 {name=l93 lab=GP}
 C {lab_pin.sym} 1280 40 0 1 {name=l94 lab=GPA}
 C {lab_pin.sym} 720 30 0 0 {name=l95 lab=MEET}
+C {lab_pin.sym} -380 170 0 1 {name=l101 lab=IBA}
+N -280 170 -60 170 {}
+C {sky130_fd_pr/nfet_01v8.sym} -80 200 0 0 {name=MNOFFA W=0.42 L=0.5 nf=1 mult=1
+ad="'0.42*0.29'" pd="'2*(0.42+0.29)'" as="'0.42*0.29'" ps="'2*(0.42+0.29)'"
+nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -100 200 0 0 {name=l102 lab=HBAB}
+C {lab_pin.sym} -60 230 0 0 {name=l103 lab=VSS}
+N -60 200 -40 200 {}
+C {lab_pin.sym} -40 200 0 1 {name=l104 lab=VSS}
+T {cuts every active copy at once when HBA falls} -140 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -300 450 0 0 {name=MNBIAS W=8 L=8 nf=1 mult=1
+ad="'8*0.29'" pd="'2*(8+0.29)'" as="'8*0.29'" ps="'2*(8+0.29)'"
+nrd="'0.29/8'" nrs="'0.29/8'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N -340 420 -280 420 {}
+N -320 450 -340 450 {}
+N -340 450 -340 420 {}
+C {lab_pin.sym} -280 480 0 0 {name=l105 lab=VSS}
+N -280 450 -260 450 {}
+C {lab_pin.sym} -260 450 0 1 {name=l106 lab=VSS}
+T {sleep master, one unit: nbias only, so it never leaves its sleep level} -560 510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 620 0 0 {name=MNREFA W=2 L=4 nf=1 mult=1
+ad="'2*0.29'" pd="'2*(2+0.29)'" as="'2*0.29'" ps="'2*(2+0.29)'"
+nrd="'0.29/2'" nrs="'0.29/2'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 240 620 0 0 {name=MNMIDA W=2 L=4 nf=1 mult=1
+ad="'2*0.29'" pd="'2*(2+0.29)'" as="'2*0.29'" ps="'2*(2+0.29)'"
+nrd="'0.29/2'" nrs="'0.29/2'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -20 620 0 0 {name=l107 lab=VREF}
+N 220 620 200 620 {}
+N 200 620 200 700 {}
+C {lab_pin.sym} 200 700 0 0 {name=l108 lab=SENSE}
+N 20 620 20 650 {}
+N 260 620 260 650 {}
+N 20 650 120 650 {}
+N 120 650 220 650 {}
+N 220 650 260 650 {}
+T {active pair 2/4: small gates, so its tail stopping kicks VREF by a few mV} -60 560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 770 0 0 {name=MNTAILA1 W=8 L=8 nf=1 mult=1
+ad="'8*0.29'" pd="'2*(8+0.29)'" as="'8*0.29'" ps="'2*(8+0.29)'"
+nrd="'0.29/8'" nrs="'0.29/8'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 770 0 0 {name=MNTAILA2 W=8 L=8 nf=1 mult=1
+ad="'8*0.29'" pd="'2*(8+0.29)'" as="'8*0.29'" ps="'2*(8+0.29)'"
+nrd="'0.29/8'" nrs="'0.29/8'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 120 740 120 650 {}
+N 220 740 220 650 {}
+C {lab_pin.sym} 80 770 0 0 {name=l109 lab=IBA}
+C {lab_pin.sym} 120 800 0 0 {name=l110 lab=VSS}
+N 120 770 140 770 {}
+C {lab_pin.sym} 140 770 0 1 {name=l111 lab=VSS}
+C {lab_pin.sym} 180 770 0 0 {name=l112 lab=IBA}
+C {lab_pin.sym} 220 800 0 0 {name=l113 lab=VSS}
+N 220 770 240 770 {}
+C {lab_pin.sym} 240 770 0 1 {name=l114 lab=VSS}
+T {active tail, two units of IBA} 60 830 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 420 0 0 {name=MPSAA W=8 L=8 nf=1 mult=1
+ad="'8*0.29'" pd="'2*(8+0.29)'" as="'8*0.29'" ps="'2*(8+0.29)'"
+nrd="'0.29/8'" nrs="'0.29/8'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 240 420 0 0 {name=MPSBA W=8 L=8 nf=1 mult=1
+ad="'8*0.29'" pd="'2*(8+0.29)'" as="'8*0.29'" ps="'2*(8+0.29)'"
+nrd="'0.29/8'" nrs="'0.29/8'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 390 0 0 {name=l115 lab=VSTK}
+N 20 420 40 420 {}
+C {lab_pin.sym} 40 420 0 1 {name=l116 lab=VSTK}
+C {lab_pin.sym} 260 390 0 0 {name=l117 lab=VSTK}
+N 260 420 280 420 {}
+C {lab_pin.sym} 280 420 0 1 {name=l118 lab=VSTK}
+N -20 420 -40 420 {}
+N -40 420 -40 450 {}
+N -40 450 20 450 {}
+N 220 420 200 420 {}
+N 200 420 200 450 {}
+N 200 450 260 450 {}
+N 20 450 20 500 {}
+N 20 500 20 590 {}
+N 260 450 260 590 {}
+C {sky130_fd_pr/pfet_01v8.sym} 480 420 0 0 {name=MPSETA W=8 L=8 nf=1 mult=1
+ad="'8*0.29'" pd="'2*(8+0.29)'" as="'8*0.29'" ps="'2*(8+0.29)'"
+nrd="'0.29/8'" nrs="'0.29/8'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 500 420 520 420 {}
+C {lab_pin.sym} 520 420 0 1 {name=l119 lab=VSTK}
+N 20 500 440 500 {}
+N 440 500 440 420 {}
+N 440 420 460 420 {}
+N 500 360 500 390 {}
+C {lab_pin.sym} 500 450 0 1 {name=l120 lab=GN}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 480 330 0 0 {name=MPSWA W=2 L=0.5 nf=1 mult=1
+ad="'2*0.29'" pd="'2*(2+0.29)'" as="'2*0.29'" ps="'2*(2+0.29)'"
+nrd="'0.29/2'" nrs="'0.29/2'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 500 300 0 0 {name=l121 lab=VSTK}
+N 500 330 520 330 {}
+C {lab_pin.sym} 520 330 0 1 {name=l122 lab=VSTK}
+C {lab_pin.sym} 460 330 0 0 {name=l123 lab=HBAB}
+T {thick switch: HBAB = VDD = VSTK in sleep cuts MPSETA} 540 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 920 220 0 0 {name=MNSINKA W=8 L=8 nf=1 mult=1
+ad="'8*0.29'" pd="'2*(8+0.29)'" as="'8*0.29'" ps="'2*(8+0.29)'"
+nrd="'0.29/8'" nrs="'0.29/8'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 940 190 940 130 {}
+C {lab_pin.sym} 900 220 0 0 {name=l124 lab=IBA}
+C {lab_pin.sym} 940 250 0 0 {name=l125 lab=VSS}
+N 940 220 960 220 {}
+C {lab_pin.sym} 960 220 0 1 {name=l126 lab=VSS}
+T {active sink, one unit of IBA} 900 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 560 0 0 0 {name=CSTRH model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 560 60 0 0 {name=CSTRL model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {lab_pin.sym} 560 -30 0 0 {name=l127 lab=VSTK}
+C {lab_pin.sym} 560 90 0 0 {name=l128 lab=VSS}
+N 560 30 720 30 {}
+T {CSTR 2 x 1 pF on MEET, split so MEET follows VSTK/2} 330 -90 0 0 0.2 0.2 {}
+T {the dominant pole: the shifters set GN and GP from MEET at once,} 330 130 0 0 0.2 0.2 {}
+T {so a bias step between states does not move VMID} 330 150 0 0 0.2 0.2 {}

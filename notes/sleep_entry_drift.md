@@ -9,15 +9,47 @@ deck run to 6 us with VMID written out gave the offset below.
 |---|---|---|---|---|---|---|---|---|
 | VMID - VSTK/2 | +23 mV | +44 mV | +63 mV | +96 mV | +130 mV | +148 mV | +161 mV | +170 mV |
 
-The drift starts when HBA falls, not when VDDH is removed, and slows with a time constant of
-about 2 us, so about 1.8 uA flows into VMID at first. VREF moves by only 3 to 27 mV over the same
-time. The `midop` operating points put the settled sleep offset near +5 mV, so this is the
-transition from the active to the sleep bias, which the loop at picoamps cannot follow.
+## Cause
 
-Likely cause, not yet shown by a run: HBA opens the active lvt PMOS output at once, while the
-40 um NMOS output keeps the current of its active bias until its gate discharges at the sleep
-bias, so the holder sources more than it sinks for microseconds.
+A short deck (holder, nbias, midref, CMID and two stacked pairs, VSTK stepped from VDDH to VDD,
+HBA falling 1 us later) showed the mechanism at tt. When HBA fell, the lvt PMOS output (7 uA)
+stopped at once, but the NMOS output kept 7 uA and decayed over microseconds, so VMID rose by
+210 mV within 10 us and was still rising. Three stores of active-state charge held the
+holder in its active bias long after HBA fell:
 
-Open: the holder needs a transition in which both outputs leave the active bias together (for
-example the active sink kept on until the string has settled, or the NMOS gate pulled to its
-sleep level when HBA falls). `mid_sleep` stays in `signoff/pending` until then.
+| Node | Capacitance | Discharged by | Effect |
+|---|---|---|---|
+| GN, carrying CSTR | 2 pF | the string at its sleep current | the NMOS output kept its active Vgs |
+| IBIAS, shared by the legs and nbias | 8/8 gates of master, tails and sink | the nbias current (pA) | the sink and tail decayed over tens of ms |
+| servo mirror gate | two 8/8 PMOS gates | the servo tail (pA) | MPSET kept sourcing its active current |
+
+The sleep loop crosses over near 20 Hz, so it cannot correct a microamp imbalance that the
+bias takes milliseconds to remove.
+
+## Fix
+
+- CSTR moved from GN to MEET. MEET carries the integrated servo error, while GN and GP are set
+  from it by the two shifters, which follow a change of the string current at once, so a
+  bias step moves both output gates symmetrically and leaves VMID in place.
+- The active bias has its own master (IBA), fed by the TIB legs and held at VSS by MNOFFA in
+  sleep. The active tail and the active sink are copies of IBA, so they stop together when HBA
+  falls, and IBIAS stays at its sleep level in both states.
+- The active servo is a second pair (2/4, small gates so that its tail stopping kicks VREF by
+  a few mV only) with its own mirror, and its MPSETA is cut from VSTK by a thick-oxide switch on
+  HBAB.
+
+The same short deck gave the offsets below after HBA fell (tt, one sample, schematic).
+
+| Corner | 0.6 us | 13 us | 0.25 ms | 1 ms |
+|---|---|---|---|---|
+| tt | +10 mV | +20 mV | +24 mV | +26 mV |
+| slow_cold | -2 mV | +8 mV | +11 mV | |
+| fast_hot | +14 mV | +26 mV | +32 mV | |
+| sf_cold | -1 mV | +7 mV | +11 mV | +13 mV |
+| fs_hot | +9 mV | +22 mV | +26 mV | +26 mV |
+
+The whole-macro sleep bench (`signoff sim ... sleep --corner tt`, schematic with the extracted
+column) then printed `mid_offset_mv` 20.6 at 27 C and 20.7 at 70 C, and `i_vdd_ua` 0.27 at
+27 C and 0.55 at 70 C, against 95.7 mV and 1.90 and 2.33 uA before. The stability bench gave a
+phase margin of 76.7 to 79.2 degrees over the five corners (61.2 to 65.9 before), and the
+midop mismatch rows stayed within 34 mV.
