@@ -4,7 +4,7 @@
 # Read by cells/schgen.tcl. A block line gives the cell, its title and its
 # ports in symbol order, then each device line gives
 #   name  model  W  L  mult  {nets}  {reason}
-# with nets in the order D G S B (two plates for a MIM capacitor).
+# with nets in the order D G S B.
 
 set blocks  [dict create]
 set current {}
@@ -20,22 +20,6 @@ proc device {name model width length mult nets reason} {
     set devices [dict get $blocks $current devices]
     lappend devices [list $name $model $width $length $mult $nets $reason]
     dict set blocks $current devices $devices
-}
-
-# ---- series stack
-# Device i joins node i-1 (the upper end) to node i. A PMOS has its source
-# at the upper end and an NMOS its drain.
-proc stack {prefix count model width length gate bulk top bottom node first_reason reason} {
-    for {set i 1} {$i <= $count} {incr i} {
-        set upper [expr {$i == 1 ? $top : "$node[expr {$i - 1}]"}]
-        set lower [expr {$i == $count ? $bottom : "$node$i"}]
-        if {[string match p* $model]} {
-            set nets [list $lower $gate $upper $bulk]
-        } else {
-            set nets [list $upper $gate $lower $bulk]
-        }
-        device $prefix$i $model $width $length 1 $nets [expr {$i == 1 ? $first_reason : $reason}]
-    }
 }
 
 # ---- static CMOS gates
@@ -106,73 +90,6 @@ foreach {name description} {
     device MNENR  nfet_01v8  1  0.15  1  {BLB DEN NR  VLO}  {stack of two, flips a cell in 1 ns}
     device MNDR   nfet_01v8  1  0.15  1  {NR  D   VLO VLO}  {stacked, so off-state leakage stays low}
 }
-
-# ============================================================================
-# Mid-rail power
-# ============================================================================
-
-# ---- VSTK/2 reference
-block midref {VSTK/2 reference from matched PMOS diode stacks} {
-    VSTK inout  VSS inout  VREF out
-}
-stack MTOP 24 pfet_01v8_hvt 0.42 20 VREF VSTK VSTK VREF T \
-    {hvt, 24 in series, L 480 um, tens of pA} {upper diode segment}
-stack MBOT 24 pfet_01v8_hvt 0.42 20 VSS VREF VREF VSS B \
-    {matched to the upper diode, well on VREF} {lower diode segment}
-device CTOP  cap_mim_m3_1  16  16  1  {VSTK VREF}  {0.5 pF, swamps gate load on VREF}
-device CBOT  cap_mim_m3_1  16  16  1  {VREF VSS}   {equal to CTOP, VREF tracks rail steps}
-
-# ---- sleep bias
-block nbias {leakage-tracking sleep bias without resistors} {
-    VDD inout  VSS inout  IBIAS out
-}
-device MPSUM   pfet_01v8       0.42  2     5   {PSUM PSUM VDD VDD}  {sums floor and replica, 15:1 to the copy}
-stack MNFLOOR 24 nfet_05v0_nvt 1 8 VSS VSS PSUM VSS FLOOR \
-    {native at zero Vgs, 24 in series set the floor} {floor stack}
-device MNREP   nfet_01v8       0.63  0.15  64  {PSUM VSS  VSS VSS}  {cell pull-down replicas, off}
-stack MPCOPY 3 pfet_01v8 0.42 2 PSUM VDD VDD IBIAS C \
-    {three in series, one fifteenth of the sum} {copy stack}
-
-# ---- level shifter driving one rail switch gate
-proc shifter {tag input} {
-    set a  A$tag
-    set ab AB$tag
-    set g  G$tag
-    set inverted ${input}B
-    device MPINV$tag    pfet_01v8       0.42  0.15  1  [list $inverted $input    VDD  VDD]   {input inverter}
-    device MNINV$tag    nfet_01v8       0.42  0.15  1  [list $inverted $input    VSS  VSS]   {input inverter}
-    device MNSET$tag    nfet_g5v0d10v5  1     0.5   1  [list $ab       $input    VSS  VSS]   {DCVS pull-down, beats MPHOLD}
-    device MNRST$tag    nfet_g5v0d10v5  1     0.5   1  [list $a        $inverted VSS  VSS]   {DCVS pull-down}
-    device MPHOLDB$tag  pfet_g5v0d10v5  0.42  1     1  [list $ab       $a        VMAX VMAX]  {weak cross-coupled load}
-    device MPHOLD$tag   pfet_g5v0d10v5  0.42  1     1  [list $a        $ab       VMAX VMAX]  {weak cross-coupled load}
-    device MNCLAMP$tag  nfet_g5v0d10v5  0.42  0.5   1  [list $a        NOVDD     VSS  VSS]   {holds the switch open without VDD}
-    device MPOFF$tag    pfet_g5v0d10v5  4     0.5   1  [list $g        $a        VMAX VMAX]  {strong, fast turn-off}
-    device MNON$tag     nfet_g5v0d10v5  0.42  8     1  [list $g        $a        VSS  VSS]   {weak, slow turn-on, sets VSTK slew}
-}
-
-# ---- stack rail switch
-block railsw {stack rail switch with body switch} {
-    VDDH inout  VDD inout  VSS inout  VSTK inout  VMAX inout  MHON in  MLON in  VHOK out
-}
-device MH        pfet_g5v0d10v5  10    0.5  10  {VSTK   GH    VDDH   VMAX}  {100 um, 200 uA with little drop}
-device ML        pfet_g5v0d10v5  10    0.5  10  {VSTK   GL    VDD    VMAX}  {as MH, sleep supply}
-device MPMAXH    pfet_g5v0d10v5  2     0.5  1   {VMAX   VSTK  VDDH   VMAX}  {well from VDDH when highest}
-device MPMAXHON  pfet_g5v0d10v5  2     0.5  1   {VMAX   GH    VDDH   VMAX}  {ties well to VDDH while MH is on}
-device MPMAXS    pfet_g5v0d10v5  2     0.5  1   {VMAX   VDDH  VSTK   VMAX}  {well from VSTK when highest}
-device MPMAXD    pfet_g5v0d10v5  2     0.5  1   {MAXD   VDDH  VDD    VMAX}  {well from VDD at power-up}
-device MPMAXDS   pfet_g5v0d10v5  2     0.5  1   {VMAX   VSTK  MAXD   VMAX}  {series, off once VSTK is up}
-device MPNOVDD   pfet_g5v0d10v5  0.42  20   1   {NOVDDM VDD   VMAX   VMAX}  {weak pull-up, two in series}
-device MPNOVDDS  pfet_g5v0d10v5  0.42  20   1   {NOVDD  VDD   NOVDDM VMAX}  {series half, keeps VMAX load small}
-device MNNOVDD   nfet_g5v0d10v5  0.42  1    1   {NOVDD  VDD   VSS    VSS}   {VDD present pulls NOVDD low}
-device CMAX      cap_mim_m3_1    30    30   1   {VMAX   VSS}                {1.8 pF holds VMAX while both switches are off}
-shifter H MHON
-shifter L MLON
-device MPSENSE   pfet_g5v0d10v5  0.42  1    1   {SENSE  VDD   VDDH   VMAX}  {conducts above VDD plus Vtp}
-device MNSENSE   nfet_g5v0d10v5  0.42  20   1   {SENSE  VDD   VSS    VSS}   {weak sink sets the trip point}
-device MPOKB     pfet_g5v0d10v5  0.42  0.5  1   {OKB    SENSE VDD    VDD}   {thick gate takes SENSE up to VDDH}
-device MNOKB     nfet_g5v0d10v5  0.42  0.5  1   {OKB    SENSE VSS    VSS}   {thick gate}
-device MPOK      pfet_01v8       0.42  0.15 1   {VHOK   OKB   VDD    VDD}   {output inverter}
-device MNOK      nfet_01v8       0.42  0.15 1   {VHOK   OKB   VSS    VSS}   {output inverter}
 
 # ============================================================================
 # Control and decode logic

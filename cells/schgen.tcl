@@ -59,24 +59,18 @@ proc schematic {name} {
         set y [expr {$origin_y + $pitch_y * ($index / $columns)}]
         incr index
 
-        if {[string match cap_* $model]} {
-            lappend lines "C {sky130_fd_pr/$model.sym} $x $y 0 0 {name=$device_name model=$model W=$width L=$length MF=$mult spiceprefix=X}"
-            lassign $nets top bottom
-            set pins [list $x [expr {$y - 30}] $top $x [expr {$y + 30}] $bottom]
+        lappend lines [mos_instance $model $x $y $device_name $width $length $mult]
+        lassign $nets drain gate source bulk
+        if {[string match p* $model]} {
+            lassign [list $source $drain] top bottom
         } else {
-            lappend lines [mos_instance $model $x $y $device_name $width $length $mult]
-            lassign $nets drain gate source bulk
-            if {[string match p* $model]} {
-                lassign [list $source $drain] top bottom
-            } else {
-                lassign [list $drain $source] top bottom
-            }
-            set pins [list \
-                [expr {$x + 20}] [expr {$y - 30}] $top \
-                [expr {$x - 20}] $y                $gate \
-                [expr {$x + 20}] [expr {$y + 30}] $bottom \
-                [expr {$x + 20}] $y                $bulk]
+            lassign [list $drain $source] top bottom
         }
+        set pins [list \
+            [expr {$x + 20}] [expr {$y - 30}] $top \
+            [expr {$x - 20}] $y                $gate \
+            [expr {$x + 20}] [expr {$y + 30}] $bottom \
+            [expr {$x + 20}] $y                $bulk]
         foreach {pin_x pin_y net} $pins {
             incr label
             lappend lines "C {lab_pin.sym} $pin_x $pin_y 0 0 {name=l$label lab=$net}"
