@@ -193,9 +193,9 @@ N -440 0 -420 0 {}
 C {lab_pin.sym} -440 0 0 0 {name=l62 lab=EN1B}
 N -380 30 -380 170 {}
 T {0.42/16 twice in series: off in sleep at fA, on from VDD in active} -760 -240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -300 200 0 0 {name=MNBIASA W=8 L=8 nf=1 mult=1
-ad="'8*0.29'" pd="'2*(8+0.29)'" as="'8*0.29'" ps="'2*(8+0.29)'"
-nrd="'0.29/8'" nrs="'0.29/8'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -300 200 0 0 {name=MNBIASA W=2 L=4 nf=1 mult=1
+ad="'2*0.29'" pd="'2*(2+0.29)'" as="'2*0.29'" ps="'2*(2+0.29)'"
+nrd="'0.29/2'" nrs="'0.29/2'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N -680 170 -580 170 {}
 N -580 170 -480 170 {}
 N -480 170 -380 170 {}
@@ -417,12 +417,12 @@ N 20 650 120 650 {}
 N 120 650 220 650 {}
 N 220 650 260 650 {}
 T {active pair 2/4: small gates, so its tail stopping kicks VREF by a few mV} -60 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 770 0 0 {name=MNTAILA1 W=8 L=8 nf=1 mult=1
-ad="'8*0.29'" pd="'2*(8+0.29)'" as="'8*0.29'" ps="'2*(8+0.29)'"
-nrd="'0.29/8'" nrs="'0.29/8'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 200 770 0 0 {name=MNTAILA2 W=8 L=8 nf=1 mult=1
-ad="'8*0.29'" pd="'2*(8+0.29)'" as="'8*0.29'" ps="'2*(8+0.29)'"
-nrd="'0.29/8'" nrs="'0.29/8'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 100 770 0 0 {name=MNTAILA1 W=2 L=4 nf=1 mult=1
+ad="'2*0.29'" pd="'2*(2+0.29)'" as="'2*0.29'" ps="'2*(2+0.29)'"
+nrd="'0.29/2'" nrs="'0.29/2'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 770 0 0 {name=MNTAILA2 W=2 L=4 nf=1 mult=1
+ad="'2*0.29'" pd="'2*(2+0.29)'" as="'2*0.29'" ps="'2*(2+0.29)'"
+nrd="'0.29/2'" nrs="'0.29/2'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 120 740 120 650 {}
 N 220 740 220 650 {}
 C {lab_pin.sym} 80 770 0 0 {name=l109 lab=IBA}
@@ -433,13 +433,13 @@ C {lab_pin.sym} 180 770 0 0 {name=l112 lab=IBA}
 C {lab_pin.sym} 220 800 0 0 {name=l113 lab=VSS}
 N 220 770 240 770 {}
 C {lab_pin.sym} 240 770 0 1 {name=l114 lab=VSS}
-T {active tail, two units of IBA} 60 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 420 0 0 {name=MPSAA W=8 L=8 nf=1 mult=1
-ad="'8*0.29'" pd="'2*(8+0.29)'" as="'8*0.29'" ps="'2*(8+0.29)'"
-nrd="'0.29/8'" nrs="'0.29/8'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 240 420 0 0 {name=MPSBA W=8 L=8 nf=1 mult=1
-ad="'8*0.29'" pd="'2*(8+0.29)'" as="'8*0.29'" ps="'2*(8+0.29)'"
-nrd="'0.29/8'" nrs="'0.29/8'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {active tail, two units of IBA; active mirrors 2/4 and 4/4: small gates, so IBA and the mirror settle within 200 ns of HBA} 60 830 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 420 0 0 {name=MPSAA W=4 L=4 nf=1 mult=1
+ad="'4*0.29'" pd="'2*(4+0.29)'" as="'4*0.29'" ps="'2*(4+0.29)'"
+nrd="'0.29/4'" nrs="'0.29/4'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 240 420 0 0 {name=MPSBA W=4 L=4 nf=1 mult=1
+ad="'4*0.29'" pd="'2*(4+0.29)'" as="'4*0.29'" ps="'2*(4+0.29)'"
+nrd="'0.29/4'" nrs="'0.29/4'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 390 0 0 {name=l115 lab=VSTK}
 N 20 420 40 420 {}
 C {lab_pin.sym} 40 420 0 1 {name=l116 lab=VSTK}
@@ -455,9 +455,9 @@ N 200 450 260 450 {}
 N 20 450 20 500 {}
 N 20 500 20 590 {}
 N 260 450 260 590 {}
-C {sky130_fd_pr/pfet_01v8.sym} 480 420 0 0 {name=MPSETA W=8 L=8 nf=1 mult=1
-ad="'8*0.29'" pd="'2*(8+0.29)'" as="'8*0.29'" ps="'2*(8+0.29)'"
-nrd="'0.29/8'" nrs="'0.29/8'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 480 420 0 0 {name=MPSETA W=4 L=4 nf=1 mult=1
+ad="'4*0.29'" pd="'2*(4+0.29)'" as="'4*0.29'" ps="'2*(4+0.29)'"
+nrd="'0.29/4'" nrs="'0.29/4'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 500 420 520 420 {}
 C {lab_pin.sym} 520 420 0 1 {name=l119 lab=VSTK}
 N 20 500 440 500 {}
@@ -473,9 +473,9 @@ N 500 330 520 330 {}
 C {lab_pin.sym} 520 330 0 1 {name=l122 lab=VSTK}
 C {lab_pin.sym} 460 330 0 0 {name=l123 lab=HBAB}
 T {thick switch: HBAB = VDD = VSTK in sleep cuts MPSETA} 540 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 920 220 0 0 {name=MNSINKA W=8 L=8 nf=1 mult=1
-ad="'8*0.29'" pd="'2*(8+0.29)'" as="'8*0.29'" ps="'2*(8+0.29)'"
-nrd="'0.29/8'" nrs="'0.29/8'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 920 220 0 0 {name=MNSINKA W=2 L=4 nf=1 mult=1
+ad="'2*0.29'" pd="'2*(2+0.29)'" as="'2*0.29'" ps="'2*(2+0.29)'"
+nrd="'0.29/2'" nrs="'0.29/2'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 940 190 940 130 {}
 C {lab_pin.sym} 900 220 0 0 {name=l124 lab=IBA}
 C {lab_pin.sym} 940 250 0 0 {name=l125 lab=VSS}

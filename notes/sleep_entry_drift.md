@@ -53,3 +53,13 @@ column) then printed `mid_offset_mv` 20.6 at 27 C and 20.7 at 70 C, and `i_vdd_u
 27 C and 0.55 at 70 C, against 95.7 mV and 1.90 and 2.33 uA before. The stability bench gave a
 phase margin of 76.7 to 79.2 degrees over the five corners (61.2 to 65.9 before), and the
 midop mismatch rows stayed within 34 mV.
+
+## Wake and power-up with the separate active bias
+
+The first cut of the fix kept 8/8 devices on IBA and in the active mirror. The partial pattern
+deck (power-up from 0 V, tt) then showed VMID 133 mV low for the whole idle phase before the
+first access: IBA took about 2 us to charge its four 8/8 gates from the 0.7 uA of the legs, and
+the active loop did nothing until it had. The active master, tails and sink are now 2/4 and the
+active mirror 4/4, so IBA settles within about 200 ns of HBA rising. A short deck with power-up,
+sleep, wake and a 40 uA load step gave -15 mV 250 ns after the wake (-70 mV before), and the
+midop mismatch row in the active state moved from -17 to -24 mV at mean - 3 sigma (tt).
