@@ -91,8 +91,9 @@ no bench or run in the project so far, and its finding stays open in
      - A resistor-based 100 pA bias needs about a gigaohm and settles in
        about 5 ms.
      - medium
-     - nbias has no resistor and its feedback loop has a current-sensing
-       start-up.
+     - nbias has no resistor and no feedback loop: it sums the leakage of a
+       stack of native devices and of a replica into a diode and copies it,
+       so it starts from that leakage itself.
      - ``startup`` bench at every corner.
    * - R9
      - A wake request just after entry began waited for the entry to end,
@@ -148,8 +149,9 @@ Each was entered against the design as built.
      - VREF drives gates only. The shifters meet at a node of their own,
        held at VREF by a differential pair biased by nbias and HBA.
      - ``sleep`` bench in mismatch at typical (``mid_sleep_mismatch``);
-       mismatch at the other corners and in the active state is *not yet*
-       run (``mid-mismatch-corners``).
+       ``midop`` rows ``mid_sleep_holder_mismatch`` and
+       ``mid_active_holder_mismatch`` in mismatch at tt, slow_cold and
+       fs_hot.
    * - S2
      - VREF cannot follow the VSTK step into sleep, because its divider
        carries well under 1 pA and its parasitics load it to VSS only.
@@ -278,9 +280,11 @@ its finding stays open in ``signoff/pending``.
      - high
      - The kit's pw2dn card in ``spice/wires.spice`` injected the current
        in the transient (``notes/well_diode_injection.md``). With the card
-       replaced, VMID moves about 60 mV a microsecond after HBA falls at
-       tt, while the holder's string settles from the active bias; this
-       is *not yet* mended.
+       replaced, VMID still moved about 60 mV a microsecond after HBA
+       fell, because the holder kept its active bias on GN, IBIAS and the
+       servo mirror. CSTR now sits on MEET, and the active bias has its
+       own master, servo and sink, cut at once by HBA
+       (``notes/sleep_entry_drift.md``).
      - ``sleep`` bench with VDDH removed; ``pattern`` ``mid_sleep_mv``.
    * - R21
      - The shifter string was a second low pole, about 25 degrees of phase
