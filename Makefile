@@ -13,7 +13,7 @@ CONFIGS    := $(filter-out %.limits.toml,$(CONFIGS))
 LEAVES     := $(basename $(notdir $(wildcard cells/*.sch)))
 LEAF_NETS  := $(addprefix $(BUILD)/cells/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: all cells vvp synth layout picture seq-check lsu-check sim test clean
+.PHONY: all cells vvp synth layout picture seq-check lsu-check crossings sim test clean
 
 all: cells vvp synth layout
 
@@ -75,6 +75,27 @@ lsu-check: cells
 	{ echo "# written by make lsu-check (schematic lsu, ss, 0 C)"; \
 	  grep -E '^(---- [a-z]|power-up|delay|IN high|static current)' doc/records/lsu-check.log; } > doc/records/lsu-check.txt
 	rm -f doc/records/lsu-check.log
+
+# ---- short benches at the crossings of the ranges
+# One signoff sim at a time; a run that fails is written down, and the make
+# fails after the record is written.
+CROSSINGS  := doc/records/crossings.toml
+LIMITS     := signoff/khastack.limits.toml signoff/khastack.toml signoff/column.toml
+
+crossings: all
+	rm -rf $(BUILD)/crossings
+	@mkdir -p $(BUILD)/crossings
+	date -u '+%Y-%m-%d %H:%M UTC' > $(BUILD)/crossings/started
+	tclsh benches/crossings.tcl runs $(CROSSINGS) > $(BUILD)/crossings/runs
+	@TIMEFORMAT='cpu = %U s'; while read bench corner; do \
+	  echo "---- $$bench $$corner"; \
+	  out=$(BUILD)/crossings/$$bench.$$corner; log=$$out.log; \
+	  { time signoff sim $(CROSSINGS) $$bench --corner $$corner --samples 0 --out $$out < /dev/null; } > $$log 2>&1; \
+	  echo "exit = $$?" >> $$log; \
+	  grep -s '^\* .*, extracted by Magic$$' $$out/spec/$$bench/$$corner/cells.spice >> $$log; \
+	  grep "^$$bench $$corner: " $$log || tail -3 $$log; \
+	done < $(BUILD)/crossings/runs
+	tclsh benches/crossings.tcl record $(CROSSINGS) $(BUILD)/crossings doc/records/crossings.md $(LIMITS)
 
 # ---- pattern bench at typical
 sim: all
