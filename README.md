@@ -69,6 +69,16 @@ The column is clean in Magic and KLayout DRC, matches its schematic in Netgen LV
 fault (a missing p-well strap) is caught by LVS, and the holder's planted fault (servo inputs
 exchanged) by `mid_active_holder_mismatch` (3.7 V at tt).
 
+The short benches (snm, stability, midop, startup, leakage and column) also ran once outside CI
+at eight crossings of the ranges, with slow devices at the high supplies, fast devices at the low
+ones, the passives against the devices and VDD apart from VDDH (`make crossings`, record in
+`doc/records/crossings.md`, schematic blocks and extracted column, run started 23:22 UTC on
+2026-12-24). No block failed at a crossing, and every figure met its limit except three cases.
+The sleep overshoot read 11.8 % at ss, 1.98 V and 0 C, which is the loop's static error taken as
+overshoot by the bench. The leakage bench's operating point left its cells metastable at three
+crossings, so it gave no ratio there. The leakage ratio was 10.98 at ss and 0 C, where the
+specification does not state it. Each case stands in `signoff/pending` with a note.
+
 The sleep bench enters sleep from VDDH, removes VDDH 150 ns after ASLEEP and averages the VDD
 current over whole CLK periods from 250 to 650 ns after that. VMID drifts up for microseconds
 after HBA falls (`notes/sleep_entry_drift.md`), and the current is still falling in that window,
@@ -129,7 +139,7 @@ kit cells and draws the column. `make sim` runs the pattern bench at the typical
 and the figures. `make test` is what CI runs (`.ci/run` installs what it needs and calls it): the
 project's own tests, then `signoff run` on each configuration in `signoff/`, then the pending list.
 `make layout` draws the column into `build/layout/column.gds`, and `make picture` renders
-`doc/column_layout.png` from it. `make seq-check` and `make lsu-check` are recorded runs outside CI.
+`doc/column_layout.png` from it. `make seq-check`, `make lsu-check` and `make crossings` are recorded runs outside CI.
 
 The project needs `signoff`, the sign-off tool installed on the build machine, together with
 ngspice 45 (with d_cosim and Icarus), xschem, Icarus Verilog, Yosys, Magic, Netgen, KLayout and
