@@ -56,6 +56,30 @@ for {set i 0} {$i < $plain} {incr i} {
 }
 puts ".nodeset v(vmid)={vdd/2} v(vref)={vdd/2}"
 puts ""
+
+# ---- data ties
+# Each cell's rail-side storage node is tied to that rail through 1 kOhm, so
+# an operating point that falls back to gmin stepping cannot leave a cell at
+# its balance point. A held cell has that node at the rail already, and the
+# tie shares the rail with the pull-up or pull-down, so no supply reading moves.
+puts "* ---- data ties, 1 kOhm from each rail-side storage node to its rail"
+for {set i 0} {$i < $pairs} {incr i} {
+    if {$i % 2 == 0} {
+        puts "rtu$i xu$i.q vstk 1k"
+        puts "rtl$i xl$i.qb 0 1k"
+    } else {
+        puts "rtu$i xu$i.qb vstk 1k"
+        puts "rtl$i xl$i.q 0 1k"
+    }
+}
+for {set i 0} {$i < $plain} {incr i} {
+    if {$i % 2 == 0} {
+        puts "rtc$i xc$i.q vcell 1k"
+    } else {
+        puts "rtc$i xc$i.qb vcell 1k"
+    }
+}
+puts ""
 puts ".option gmin=1e-15 abstol=1e-16"
 puts ""
 

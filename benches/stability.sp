@@ -159,7 +159,9 @@ echo "pm_min_deg = $pmworst"
 * The step is a quarter of the holder's own supply current, so that it is
 * small-signal yet far above drift, and each run lasts ten loop time
 * constants. The overshoot is the excursion past the settled value that
-* follows the first peak, as a share of that peak.
+* follows the first peak, as a share of that peak. The trough is taken from
+* the first peak on, because a loop of low DC gain settles away from the
+* level before the step, and that static error is not overshoot.
 alter vtib0a dc = $supply
 alter vtib1a dc = 0
 foreach which 0 1
@@ -191,7 +193,10 @@ foreach which 0 1
   let settled = v(vmid$copy)[length(time) - 1]
   let deviation = v(vmid$copy) - settled
   meas tran peak max deviation from=$tdelay to=$tstop
-  meas tran trough min deviation from=$tdelay to=$tstop
+  let nearpeak = 0.99 * peak
+  meas tran tnear when deviation=nearpeak rise=1 from=$tdelay
+  set tfrom = "$&tnear"
+  meas tran trough min deviation from=$tfrom to=$tstop
   let past = -trough * (trough lt 0)
   let overshoot = 100 * past / peak
   let step_mv = 1e3 * peak

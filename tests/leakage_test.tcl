@@ -58,7 +58,8 @@ set divider [figures [write_deck divider {{1\.8e9\n} "1.8e7\n" {(rbot vref vss  
 expect leakage_ratio_divider    $divider ratio      0.4400 0.4510
 
 # ---- a lost cell voids the ratio
-set lost [figures [write_deck lost {{\.nodeset v\(xu0\.q\)=\{vdd\} v\(xu0\.qb\)=\{vdd/2\}} {.nodeset v(xu0.q)={vdd/2} v(xu0.qb)={vdd}}}]]
+set lost [figures [write_deck lost {{\.nodeset v\(xu0\.q\)=\{vdd\} v\(xu0\.qb\)=\{vdd/2\}} {.nodeset v(xu0.q)={vdd/2} v(xu0.qb)={vdd}}
+                                     {rtu0 xu0\.q vstk} {rtu0 xu0.qb vstk}}]]
 expect          leakage_lost_cell_counted $lost cells_held 511 511
 expect_missing  leakage_lost_cell_voids   $lost ratio
 

@@ -91,6 +91,10 @@ set ringing [run ringing [dict replace $base c2s 2e-7 c2a 2e-7]]
 expect stability_overshoot_ringing $ringing overshoot_sleep_pct 30 100
 expect stability_step_sign         $ringing step_sleep_mv 1e-9 1e9
 
+# ---- a damped loop of DC gain 10 settles 9 % short of its start: no overshoot
+set lowgain [run lowgain [dict replace $base gm1s 1e-4 c2s 5e-10]]
+expect stability_static_error_not_overshoot $lowgain overshoot_sleep_pct 0 2
+
 # ---- the probe sees a load on SENSE: 1 kOhm halves R2 and doubles p2
 set loaded [run loaded $base {{(isteps 0 vmids)} "rins senses 0 1k\n\\1"}]
 lassign [two_pole 50 1e3 4e5] pm fu
