@@ -121,10 +121,10 @@ C {lab_pin.sym} -1160 400 0 0 {name=l44 lab=HBA}
 C {lab_pin.sym} -1100 300 0 0 {name=l45 lab=TIB1}
 C {lab_pin.sym} -1160 500 0 0 {name=l46 lab=TIB1}
 T {trim gate, EN1B low when HBA and TIB1} -1000 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -700 -100 0 0 {name=MPLEG0A W=0.42 L=16 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} -700 -100 0 0 {name=MPLEG0A W=0.42 L=8 nf=1 mult=1
 ad="'0.42*0.29'" pd="'2*(0.42+0.29)'" as="'0.42*0.29'" ps="'2*(0.42+0.29)'"
 nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} -700 0 0 0 {name=MPLEG0B W=0.42 L=16 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} -700 0 0 0 {name=MPLEG0B W=0.42 L=8 nf=1 mult=1
 ad="'0.42*0.29'" pd="'2*(0.42+0.29)'" as="'0.42*0.29'" ps="'2*(0.42+0.29)'"
 nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -680 -130 0 0 {name=l47 lab=VDD}
@@ -138,11 +138,11 @@ N -740 -100 -740 0 {}
 N -740 0 -720 0 {}
 C {lab_pin.sym} -740 0 0 0 {name=l50 lab=HBAB}
 N -680 30 -680 170 {}
-T {base leg, about 0.35 uA at VDD 1.8 V} -780 -190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -600 -100 0 0 {name=MPLEG1A W=0.42 L=16 nf=1 mult=1
+T {base leg, about 0.7 uA at VDD 1.8 V} -780 -190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -600 -100 0 0 {name=MPLEG1A W=0.42 L=8 nf=1 mult=1
 ad="'0.42*0.29'" pd="'2*(0.42+0.29)'" as="'0.42*0.29'" ps="'2*(0.42+0.29)'"
 nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} -600 0 0 0 {name=MPLEG1B W=0.42 L=16 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} -600 0 0 0 {name=MPLEG1B W=0.42 L=8 nf=1 mult=1
 ad="'0.42*0.29'" pd="'2*(0.42+0.29)'" as="'0.42*0.29'" ps="'2*(0.42+0.29)'"
 nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -580 -130 0 0 {name=l51 lab=VDD}
@@ -157,10 +157,10 @@ N -640 0 -620 0 {}
 C {lab_pin.sym} -640 0 0 0 {name=l54 lab=EN0B}
 N -580 30 -580 170 {}
 T {TIB0 leg, one unit} -680 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -500 -100 0 0 {name=MPLEG2A W=0.42 L=16 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} -500 -100 0 0 {name=MPLEG2A W=0.42 L=8 nf=1 mult=1
 ad="'0.42*0.29'" pd="'2*(0.42+0.29)'" as="'0.42*0.29'" ps="'2*(0.42+0.29)'"
 nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} -500 0 0 0 {name=MPLEG2B W=0.42 L=16 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} -500 0 0 0 {name=MPLEG2B W=0.42 L=8 nf=1 mult=1
 ad="'0.42*0.29'" pd="'2*(0.42+0.29)'" as="'0.42*0.29'" ps="'2*(0.42+0.29)'"
 nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -480 -130 0 0 {name=l55 lab=VDD}
@@ -175,10 +175,10 @@ N -540 0 -520 0 {}
 C {lab_pin.sym} -540 0 0 0 {name=l58 lab=EN1B}
 N -480 30 -480 170 {}
 T {TIB1 leg, two units} -580 -190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -400 -100 0 0 {name=MPLEG3A W=0.42 L=16 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} -400 -100 0 0 {name=MPLEG3A W=0.42 L=8 nf=1 mult=1
 ad="'0.42*0.29'" pd="'2*(0.42+0.29)'" as="'0.42*0.29'" ps="'2*(0.42+0.29)'"
 nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} -400 0 0 0 {name=MPLEG3B W=0.42 L=16 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} -400 0 0 0 {name=MPLEG3B W=0.42 L=8 nf=1 mult=1
 ad="'0.42*0.29'" pd="'2*(0.42+0.29)'" as="'0.42*0.29'" ps="'2*(0.42+0.29)'"
 nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -380 -130 0 0 {name=l59 lab=VDD}
@@ -192,7 +192,7 @@ N -440 -100 -440 0 {}
 N -440 0 -420 0 {}
 C {lab_pin.sym} -440 0 0 0 {name=l62 lab=EN1B}
 N -380 30 -380 170 {}
-T {0.42/16 twice in series: off in sleep at fA, on from VDD in active} -760 -240 0 0 0.2 0.2 {}
+T {0.42/8 twice in series: off in sleep at fA, on from VDD in active; two units at TIB 01 set the active loop crossover and the read recovery} -760 -240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -300 200 0 0 {name=MNBIASA W=2 L=4 nf=1 mult=1
 ad="'2*0.29'" pd="'2*(2+0.29)'" as="'2*0.29'" ps="'2*(2+0.29)'"
 nrd="'0.29/2'" nrs="'0.29/2'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}

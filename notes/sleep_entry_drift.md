@@ -63,3 +63,14 @@ the active loop did nothing until it had. The active master, tails and sink are 
 active mirror 4/4, so IBA settles within about 200 ns of HBA rising. A short deck with power-up,
 sleep, wake and a 40 uA load step gave -15 mV 250 ns after the wake (-70 mV before), and the
 midop mismatch row in the active state moved from -17 to -24 mV at mean - 3 sigma (tt).
+
+## Read recovery
+
+A partial pattern deck (tt, power-up, 16 writes and 16 alternating reads, schematic with the
+extracted column) with the holder above kept VMID within 2 mV while idle, but the writes pushed
+it up to +135 mV and the alternating reads began with +61 mV left over, because the active loop
+recovers with a time constant of about 400 ns. The legs are now 0.42/8 in place of 0.42/16, which
+doubles the active bias (22 uA quiescent at tt from VSTK, 12 uA at slow_cold) and the loop
+crossover. The short deck then gave -43 mV for a 40 uA load step (-57 mV before), the phase
+margin stayed at 78 to 79 degrees (tt, slow_cold, fast_hot), and the active mismatch row gave
+-28.8 mV at mean - 3 sigma (tt).
