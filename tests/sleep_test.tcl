@@ -24,12 +24,23 @@ source [file join [file dirname [file normalize [info script]]] expect.tcl]
 
 # ---- known answers; the larger offset wins whatever its sign and order
 set negative [figures [run_case negative "1150:-30 1250:50 1350:-60" ""]]
-expect sleep_current_1ua     $negative i_vdd_ua      0.99  1.01
+expect sleep_current_settled_plus_clock $negative i_vdd_ua 1.49 1.51
+expect sleep_current_settled_1ua $negative i_vdd_settled_ua 0.99 1.01
+expect sleep_current_clock_half_ua $negative i_vdd_clock_ua 0.49 0.51
 expect sleep_offset_negative $negative mid_offset_mv -60.5 -59.5
+expect sleep_offset_settled  $negative mid_settled_mv -60.5 -59.5
 expect sleep_cells_kept      $negative cells_lost    0     0
-expect sleep_current_late_1ua $negative i_vdd_late_ua 0.99  1.01
+expect sleep_current_late_with_clock $negative i_vdd_late_ua 1.49 1.51
 set positive [figures [run_case positive "1150:-20 1300:70" ""]]
 expect sleep_offset_positive $positive mid_offset_mv 69.5  70.5
+
+# ---- an offset reached only in the settled state counts, in either order
+set settled [figures [run_case settled "1150:20 1000000:-45" ""]]
+expect sleep_offset_settled_worst $settled mid_offset_mv -45.5 -44.5
+expect sleep_offset_settled_late  $settled mid_settled_mv -45.5 -44.5
+set entry [figures [run_case entry "1150:50 1000000:-15" ""]]
+expect sleep_offset_entry_worst   $entry mid_offset_mv 49.5 50.5
+expect sleep_offset_entry_settled $entry mid_settled_mv -15.5 -14.5
 
 # ---- offsets before ASLEEP do not count
 set early [figures [run_case early "900:90 1050:20 1300:-10" ""]]
