@@ -220,14 +220,17 @@ its finding stays open in ``signoff/pending``.
      - The sleep bench took its figures 100 to 250 ns after ASLEEP, so it
        reported the state left by entry, not the sleep offset or current.
      - high
-     - The sleep bench removes VDDH after ASLEEP and averages the VDD
-       current over whole CLK periods, printing the first and second half
-       of the window so that settling shows. The settled state from a
-       whole-macro operating point is *not yet* built: an operating point
-       started from the transient's node voltages lost the cells and the
-       rail switch state in gmin stepping (331 s).
-     - ``sleep`` bench at every corner; settled operating point and the
-       long transient listed in ``signoff/pending``.
+     - The sleep bench removes VDDH after ASLEEP, averages the VDD
+       current over whole CLK periods, then stops CLK and runs the sleep
+       state on to 2 ms. ``mid_offset_mv`` is the worst offset from ASLEEP
+       to 2 ms, and ``i_vdd_ua`` the current at 2 ms plus the clock's share.
+       The settled state comes from that transient, not from an operating
+       point: an operating point of the whole macro started from the
+       transient's node voltages lost the cells and the rail switch state
+       in gmin stepping (331 s), and the blocks' shares of the settled
+       current are *not yet* printed.
+     - ``sleep`` bench at every corner and temperature; the operating
+       point and the shares stay in ``signoff/pending``.
    * - R15
      - The access bench's load columns had their bit lines on the ideal
        VSTK source and reported 3.8 pC per read.
@@ -290,16 +293,16 @@ its finding stays open in ``signoff/pending``.
      - The shifter string was a second low pole, about 25 degrees of phase
        margin in sleep.
      - high
-     - 1 pF of MIM from the string to each rail makes it the dominant
-       pole.
-     - ``stability`` loop gain, 60 to 90 degrees at every corner and TIB
-       code.
+     - 1 pF of MIM from the string's middle node (MEET) to each rail
+       makes it the dominant pole.
+     - ``stability`` loop gain, 76 to 80 degrees at every corner and TIB
+       code (schematic, single-bench runs); ``make crossings``.
    * - R22
      - A sleep quiescent current of three times the worst imbalance broke
        the leakage ratio.
      - high
      - Dropped; the quiescent current is set by stability and settling.
-     - ``leakage`` ratio (0.453 at 27 C, 0.396 at 70 C);
+     - ``leakage`` ratio (0.446 at 27 C, 0.396 at 70 C, tt);
        ``mid_sleep_holder_mismatch``.
    * - R23
      - 0.5 pC per upper read is out of reach, and 150 uA of the active
