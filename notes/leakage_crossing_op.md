@@ -16,3 +16,6 @@ same (14 CPU minutes). The bench voids the ratio when a cell is lost, so no figu
 Fix, not yet made: the operating point holds each cell's data by a 1 kOhm resistor from its rail-side node, as
 the `midop` and `stability` benches do, so that no fallback can settle on a metastable cell. The
 leakage row itself is judged at tt and 1.8 V, where the operating point converges.
+
+Fixed: the bench ties each cell's rail-side storage node to its rail through 1 kOhm, as midop
+does. In `make crossings` (started 00:52 UTC on 2026-12-25) every crossing held all 512 cells.

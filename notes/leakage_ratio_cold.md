@@ -12,3 +12,8 @@ current at ss and 0 C is four orders below the 2 uA sleep row.
 
 Fix: none in the circuit, because the specification states the ratio at typical only. The case
 is listed in `signoff/pending` as a finding.
+
+With the present holder and the tied leakage bench, `make crossings` (started 00:52 UTC on
+2026-12-25) gave 7.93 at ss, 1.98 V, 0 C, 4.15 at ss, 1.62 V, 0 C and 1.23 at sf, 1.62 V, 0 C,
+all from the same floor, and 0.533 at tt with VDD 1.98 V and 27 C, where the stacked cells leak
+0.52 nA against 0.98 nA for the plain array; that one is close to the limit and is not yet traced.

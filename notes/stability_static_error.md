@@ -16,3 +16,8 @@ error.
 Fix, not yet made: the trough window of the stability bench starts at the peak, and the static
 error stays a figure of its own (`settled_*_mv`). The crossing stands in `signoff/pending` until
 the bench is mended and rerun.
+
+Fixed: the bench now takes the trough from the time the response first reaches 99 % of its
+peak, and `tests/stability_test.tcl` has a damped loop of DC gain 10 that must read under 2 %
+(it read 10.2 % with the old window). `make crossings` (started 00:52 UTC on 2026-12-25) then
+gave 0.001 to 0.89 % in sleep and 0.06 to 0.10 % in active at every crossing.
