@@ -5,15 +5,16 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 
-foreach {generator deck} {pattern_gen.tcl pattern.sp sleep_gen.tcl sleep.sp leakage_gen.tcl leakage.sp} {
-    set fresh [exec tclsh $root/benches/$generator]
+foreach {generator deck} {pattern_gen.tcl pattern.sp sleep_gen.tcl sleep.sp leakage_gen.tcl leakage.sp
+                          {seqcase_gen.tcl wake_novddh} wake_novddh.sp {seqcase_gen.tcl abort} abort.sp} {
+    set fresh [exec tclsh $root/benches/[lindex $generator 0] {*}[lrange $generator 1 end]]
     set handle [open $root/benches/$deck]
     set committed [string trimright [read $handle] \n]
     close $handle
     if {$fresh eq $committed} {
         puts "PASS generated_[file rootname $deck]"
     } else {
-        puts "FAIL generated_[file rootname $deck] (benches/$deck differs from benches/$generator)"
+        puts "FAIL generated_[file rootname $deck] (benches/$deck differs from benches/[lindex $generator 0])"
     }
 }
 
