@@ -303,7 +303,10 @@ puts ".save [join [lmap q $qs {string cat v( $q )}]]"
 puts ""
 puts ".control"
 puts "set num_threads=1"
-puts "tran 0.1n [expr {$t_end + 1}]n 0 5n"
+# The step is held to 2 ns as in the sleep bench. With 5 ns the first step
+# after a quiet stretch crossed a clock edge too coarsely, and at slow_cold
+# the HBA flip-flop settled on the wrong state of its master latch.
+puts "tran 0.1n [expr {$t_end + 1}]n 0 2n"
 puts "meas tran vdd_at find v(vdd) at=1n"
 puts "let half = 0.5 * vdd_at"
 puts ""

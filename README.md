@@ -83,6 +83,15 @@ far larger than the 0.90 to 1.02 pC per upper read that the access bench gives w
 across 30 pF, and is not yet analysed. The whole run took about 100 minutes against the
 45-minute aim (`notes/pattern_bench_cost.md`).
 
+Two short whole-macro benches, run alone at tt and slow_cold with the extracted column and the
+sequencer as kit cells, cover the sequencer's special cases. The wake_novddh bench enters sleep
+from VDDH, removes VDDH and holds a wake request for 400 ns before VDDH returns. RDY and HBA
+stayed low, MH open and ML closed, and VSTK stayed within 14 mV of VDD (`stayed_asleep = 1`), RDY
+rose 341 ns after VDDH was back, and both words read afterwards were intact. ASLEEP falls with
+SLP in that window, as section 4 of the architecture states. The abort bench withdraws SLP after
+two CLK edges. RDY fell, came back 141 ns after SLP fell with ASLEEP low throughout, and both
+words read afterwards were intact. They took 10 and 5 to 7 CPU minutes a run.
+
 ## 3 Pins
 
 The macro's signal pins are all in the VDD domain.
