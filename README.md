@@ -90,6 +90,15 @@ ratio at four crossings: 1.23 to 7.93 at 0 C, where the picoamp floor of the bia
 outweighs the cells, and 0.533 at tt with VDD 1.98 V. The specification states that row at tt
 and 1.8 V only; the cases stand in `signoff/pending` with a note.
 
+Two short whole-macro benches, run alone at tt and slow_cold with the extracted column and the
+sequencer as kit cells, cover the sequencer's special cases. The wake_novddh bench enters sleep
+from VDDH, removes VDDH and holds a wake request for 400 ns before VDDH returns. RDY and HBA
+stayed low, MH open and ML closed, and VSTK stayed within 14 mV of VDD (`stayed_asleep = 1`), RDY
+rose 341 ns after VDDH was back, and both words read afterwards were intact. ASLEEP falls with
+SLP in that window, as section 4 of the architecture states. The abort bench withdraws SLP after
+two CLK edges. RDY fell, came back 141 ns after SLP fell with ASLEEP low throughout, and both
+words read afterwards were intact. They took 10 and 5 to 7 CPU minutes a run.
+
 ## 3 Pins
 
 The macro's signal pins are all in the VDD domain.
