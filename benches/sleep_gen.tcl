@@ -41,14 +41,14 @@ proc lower_value {slice row} { return 1 }
 # 1 uA more while CLK is high, RDY rises at 300 ns and ASLEEP at 1100 ns.
 proc stand_in {} {
     global steps lost
-    puts ".subckt bitcell_stand_in vss value=0"
+    puts ".subckt bitcell_stand_in vss q qb value=0"
     puts "vq  q  vss {value * 0.9}"
     puts "vqb qb vss {(1 - value) * 0.9}"
     puts ".ends bitcell_stand_in"
     puts ".subckt column_stand_in vss"
     for {set row 0} {$row < 8} {incr row} {
-        puts "xupper$row vss bitcell_stand_in value=\{up$row\}"
-        puts "xlower$row vss bitcell_stand_in value=\{lo$row\}"
+        puts "xupper$row vss xupper${row}_q xupper${row}_qb bitcell_stand_in value=\{up$row\}"
+        puts "xlower$row vss xlower${row}_q xlower${row}_qb bitcell_stand_in value=\{lo$row\}"
     }
     puts ".ends column_stand_in"
     puts ".subckt slice_stand_in vss"
@@ -147,7 +147,8 @@ if {!$fake} {
         incr count
     }
 
-    # stored data
+    # stored data, on the cell nodes of the column's extraction (xupper1_q),
+    # which the macro simulates; the schematic's xupper1.q is not reached
     foreach cell $cells {
         lassign $cell slice index name value
         set node xdut.xb$slice.xcol.$name
@@ -158,8 +159,8 @@ if {!$fake} {
             set low 0
             set high xdut.vmid
         }
-        force $node.q  [expr {$value ? $high : $low}]
-        force $node.qb [expr {$value ? $low : $high}]
+        force ${node}_q  [expr {$value ? $high : $low}]
+        force ${node}_qb [expr {$value ? $low : $high}]
     }
 
     # The three flip-flops without reset hold the break-before-make state. Left
@@ -188,7 +189,7 @@ set saves "v(vdd) v(rdy) v(asleep) v(middev) i(vvdd)"
 foreach cell $cells {
     lassign $cell slice index name value
     if {$fake && $slice > 0} continue
-    append saves " v(xdut.xb$slice.xcol.$name.q) v(xdut.xb$slice.xcol.$name.qb)"
+    append saves " v(xdut.xb$slice.xcol.${name}_q) v(xdut.xb$slice.xcol.${name}_qb)"
 }
 puts ".save $saves"
 puts ""
@@ -201,6 +202,10 @@ puts "tran 0.1n [expr {$t_settle + 1}]n 0 20u"
 puts "meas tran vdd_at find v(vdd) at=1n"
 puts ""
 puts "* ---- active before the sleep request, then sleep reached"
+puts "* A failed meas keeps its old value, so both start at 1 s and then void"
+puts "* the figures through the checks below."
+puts "let t_rdy = 1"
+puts "let t_asleep = 1"
 puts "meas tran t_rdy when v(rdy)=0.5*vdd_at rise=1"
 puts "meas tran t_asleep when v(asleep)=0.5*vdd_at rise=1"
 puts ""
@@ -237,7 +242,7 @@ foreach cell $cells {
     lassign $cell slice index name value
     if {$fake && $slice > 0} continue
     set node "xdut.xb$slice.xcol.$name"
-    puts "let d_$count = v($node.q) - v($node.qb)"
+    puts "let d_$count = v(${node}_q) - v(${node}_qb)"
     puts "meas tran c_$count find d_$count at=${t_settle}n"
     puts "let lost = lost + abs((c_$count gt 0) - $value)"
     puts "let checked = checked + (abs(c_$count) ge 0)"

@@ -83,9 +83,17 @@ set deck [run_case late_rdy "1150:10" ""]
 edit_deck $deck {PWL\(0 0 300n 0 300.1n 1.8\)} {PWL(0 0 700n 0 700.1n 1.8)}
 expect_void sleep_late_rdy_voids_figures [figures $deck] {i_vdd_ua mid_offset_mv}
 
+# ---- RDY or ASLEEP that never rises gives no figures
+set deck [run_case no_rdy "1150:10" ""]
+edit_deck $deck {PWL\(0 0 300n 0 300.1n 1.8\)} {PWL(0 0 300n 0 300.1n 0)}
+expect_void sleep_no_rdy_voids_figures [figures $deck] {i_vdd_ua mid_offset_mv}
+set deck [run_case no_asleep "1150:10" ""]
+edit_deck $deck {PWL\(0 0 1100n 0 1100.1n 1.8\)} {PWL(0 0 1100n 0 1100.1n 0)}
+expect_void sleep_no_asleep_voids_figures [figures $deck] {i_vdd_ua mid_offset_mv}
+
 # ---- a cell that cannot be read voids the data check
 set deck [run_case missing "1150:10" ""]
-edit_deck $deck { v\(xdut\.xb0\.xcol\.xupper5\.q\)} {}
+edit_deck $deck { v\(xdut\.xb0\.xcol\.xupper5_q\)} {}
 expect_void sleep_missing_cell_fails [figures $deck] {cells_lost mid_offset_mv}
 
 # ---- VDDH removed before ASLEEP gives no figures

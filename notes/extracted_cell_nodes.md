@@ -18,3 +18,8 @@ reach nothing, so the reads fail there, loudly.
 The sleep bench (`benches/sleep_gen.tcl`) sets and checks its cells under the schematic's
 names too. In the extracted macro its unbalancing pattern is therefore not set, and its
 `cells_lost` check reads nodes that only its own switches drive, so it cannot see a lost cell.
+
+The sleep bench now names the extracted nodes as well, both for its starting data and for its
+check, and its stand-in exposes the same flat names, so `tests/sleep_test.tcl` follows them. Its
+RDY and ASLEEP measurements start at 1 s, so a failed measurement voids the figures in place of
+letting them print (two new cases in the test).
