@@ -34,6 +34,8 @@ come next, and every row or part that is not met or not built stands in `signoff
 
 ## 2 Results
 
+The clean-clone `.ci/run` started at 02:04 UTC on 2026-12-25 with the present design ended in `SIGNOFF PASS` for the column and `SIGNOFF OPEN` for the macro, with every failing row on the pending list, in about 85 minutes. It gave 0 bit errors at every corner, `mid_reads` 77 to 99 mV (pending), `sleep_current` 0.154 uA at 27 C and 0.425 uA at 70 C (tt), `mid_sleep` within 26 mV at every corner and in the 20 mismatch samples, access 3.17 ns at slow_cold, and the wake_novddh and abort rows met at tt, slow_cold and fast_hot. The table below was written before that run.
+
 The holder was changed after the last whole run (its string capacitor moved to the middle node,
 and the active bias got its own master, servo and sink, `notes/sleep_entry_drift.md`). The
 figures below come from single-bench runs of `signoff sim` at the named corners on
