@@ -10,6 +10,8 @@
 # pairs), and -fault breaks one state that the checks look at (rdy, hba,
 # mhon, mlon, vstk or asleep_late for wake_novddh, no_fall or asleep for abort).
 
+source [file join [file dirname [file normalize [info script]]] start_state.tcl]
+
 set usage "usage: seqcase_gen.tcl wake_novddh|abort \[-fake \[-rdy NS\] \[-fault NAME\] FLIPS\]"
 set case [lindex $argv 0]
 if {$case ni {wake_novddh abort}} {
@@ -66,6 +68,10 @@ if {$case eq "wake_novddh"} {
 }
 
 # ---- data: word w holds its nibble and its inverse twice (0x9696 for word 9)
+# cell index 0..7 is upper row 0..7 (word 8..15), 8..15 lower row 0..7 (word 0..7)
+proc cell_value {slice index} {
+    return [expr {([word_data [expr {$index ^ 8}]] >> $slice) & 1}]
+}
 proc word_data {word} {
     set nibble [expr {$word & 0xF}]
     set inverse [expr {(~$word) & 0xF}]
@@ -248,51 +254,7 @@ for {set b 0} {$b < 16} {incr b} {puts "cq$b q$b 0 10f"}
 puts ""
 
 if {!$fake} {
-    # The starting state is set as in the sleep bench, through switches to
-    # the rails that open at ${t_init} ns: every cell holds its word's data,
-    # VSTK sits at VDD and the three flip-flops without reset hold MH off.
-    # The cell nodes are named as in the column's extraction (xupper1_q),
-    # which the macro simulates; the schematic's xupper1.q is not reached.
-    puts "* ---- starting state, set through switches that open at ${t_init} ns"
-    puts "vinit init 0 PWL(0 \{vdd\} ${t_init}n \{vdd\} [expr {$t_init + $edge}]n 0)"
-    puts ".model init_switch sw vt=0.8 vh=0 ron=100 roff=1e18"
-    set count 0
-    proc force {node rail} {
-        upvar count count
-        puts "sinit$count $node $rail init 0 init_switch"
-        incr count
-    }
-
-    # stored data
-    for {set slice 0} {$slice < 16} {incr slice} {
-        for {set row 0} {$row < 8} {incr row} {
-            set node xdut.xb$slice.xcol.xupper$row
-            set value [expr {([word_data [expr {$row + 8}]] >> $slice) & 1}]
-            force ${node}_q  [expr {$value ? "xdut.vstk" : "xdut.vmid"}]
-            force ${node}_qb [expr {$value ? "xdut.vmid" : "xdut.vstk"}]
-            set node xdut.xb$slice.xcol.xlower$row
-            set value [expr {([word_data $row] >> $slice) & 1}]
-            force ${node}_q  [expr {$value ? "xdut.vmid" : "0"}]
-            force ${node}_qb [expr {$value ? "0" : "xdut.vmid"}]
-        }
-    }
-
-    # rail switch and its interlock flops
-    force xdut.vstk vdd
-    set handle [open [file join [file dirname [file dirname [file normalize [info script]]]] build seq seq_cells.spice]]
-    set netlist [read $handle]
-    close $handle
-    foreach {net q} {n_mh_off 1 n_mh_off_d 1 n_ml_off 0} {
-        if {![regexp -line "^X(\\S+) .* $net sky130_fd_sc_hd__dfxtp_1\$" $netlist -> flop]} {
-            puts stderr "seqcase_gen: no dfxtp drives $net in build/seq/seq_cells.spice"
-            exit 1
-        }
-        set flop xdut.xseq.[string tolower x$flop]
-        force $flop.a_891_413#  [expr {$q ? "vdd" : "0"}]
-        force $flop.a_1059_315# [expr {$q ? "0" : "vdd"}]
-    }
-    puts ".nodeset v(xdut.vmid)=\{vdd/2\} v(xdut.vref)=\{vdd/2\}"
-    puts ""
+    start_state $t_init $edge cell_value
 }
 
 # Direct Newton on the whole macro fails after minutes; gmin stepping converges.

@@ -17,6 +17,8 @@ if {[llength $argv] >= 1 && [lindex $argv 0] eq "-fake"} {
     set lost  [lindex $argv 2]
 }
 
+source [file join [file dirname [file normalize [info script]]] start_state.tcl]
+
 # ---- timing (ns)
 set cycle     50.0
 set edge       0.1
@@ -35,6 +37,9 @@ set t_init     2.0 ;# the starting state is released here
 # access leakage of every upper cell flows into VMID with nothing to cancel it.
 proc upper_value {slice row} { return 0 }
 proc lower_value {slice row} { return 1 }
+proc cell_value {slice index} {
+    return [expr {$index < 8 ? [upper_value $slice $index] : [lower_value $slice [expr {$index - 8}]]}]
+}
 
 # ---- stand-in macro for the tests of the checks
 # VMID follows the OFFSET steps, VDD feeds 1.8 MOhm (1 uA at 1.8 V) and
@@ -134,53 +139,9 @@ for {set slice 0} {$slice < 16} {incr slice} {
     }
 }
 if {!$fake} {
-    # The bench sets its starting state through switches to the rails that
-    # open at ${t_init} ns. .ic on the 512 cell nodes made the operating point
-    # take over 15 minutes, and .nodeset hints were lost in gmin stepping.
-    puts "* ---- starting state, set through switches that open at ${t_init} ns"
-    puts "vinit init 0 PWL(0 \{vdd\} ${t_init}n \{vdd\} [expr {$t_init + $edge}]n 0)"
-    puts ".model init_switch sw vt=0.8 vh=0 ron=100 roff=1e18"
-    set count 0
-    proc force {node rail} {
-        upvar count count
-        puts "sinit$count $node $rail init 0 init_switch"
-        incr count
-    }
-
-    # stored data, on the cell nodes of the column's extraction (xupper1_q),
-    # which the macro simulates; the schematic's xupper1.q is not reached
-    foreach cell $cells {
-        lassign $cell slice index name value
-        set node xdut.xb$slice.xcol.$name
-        if {$index < 8} {
-            set low xdut.vmid
-            set high xdut.vstk
-        } else {
-            set low 0
-            set high xdut.vmid
-        }
-        force ${node}_q  [expr {$value ? $high : $low}]
-        force ${node}_qb [expr {$value ? $low : $high}]
-    }
-
-    # The three flip-flops without reset hold the break-before-make state. Left
-    # free, the operating point finds both rail switches open and VSTK floating,
-    # and the cells lose their data before the first clock edge.
-    force xdut.vstk vdd
-    set handle [open [file join [file dirname [file dirname [file normalize [info script]]]] build seq seq_cells.spice]]
-    set netlist [read $handle]
-    close $handle
-    foreach {net q} {n_mh_off 1 n_mh_off_d 1 n_ml_off 0} {
-        if {![regexp -line "^X(\\S+) .* $net sky130_fd_sc_hd__dfxtp_1\$" $netlist -> flop]} {
-            puts stderr "sleep_gen: no dfxtp drives $net in build/seq/seq_cells.spice"
-            exit 1
-        }
-        set flop xdut.xseq.[string tolower x$flop]
-        force $flop.a_891_413#  [expr {$q ? "vdd" : "0"}]
-        force $flop.a_1059_315# [expr {$q ? "0" : "vdd"}]
-    }
-    puts ".nodeset v(xdut.vmid)=\{vdd/2\} v(xdut.vref)=\{vdd/2\}"
-    puts ""
+    # .ic on the 512 cell nodes made the operating point take over 15 minutes,
+    # and .nodeset hints were lost in gmin stepping.
+    start_state $t_init $edge cell_value
 }
 # Direct Newton on the whole macro fails after minutes; gmin stepping converges.
 puts ".option gmin=1e-15 noopiter"
