@@ -26,3 +26,27 @@ proc deck_figures {deck names} {
     }
     return $figures
 }
+
+# ---- a voided run prints none of the named figures
+proc expect_void {case figures names} {
+    foreach name $names {
+        if {[dict exists $figures $name]} {
+            puts "FAIL $case ($name = [dict get $figures $name])"
+            return
+        }
+    }
+    puts "PASS $case"
+}
+
+# ---- one edit to a written deck, which must match
+proc edit_deck {deck pattern replacement} {
+    set handle [open $deck]
+    set text [read $handle]
+    close $handle
+    if {![regsub $pattern $text $replacement text]} {
+        error "edit_deck: no match for $pattern"
+    }
+    set handle [open $deck w]
+    puts $handle $text
+    close $handle
+}

@@ -23,27 +23,7 @@ proc figures {deck} {
 
 source [file join [file dirname [file normalize [info script]]] expect.tcl]
 
-proc expect_void {case figures names} {
-    foreach name $names {
-        if {[dict exists $figures $name]} {
-            puts "FAIL $case ($name = [dict get $figures $name])"
-            return
-        }
-    }
-    puts "PASS $case"
-}
 
-proc edit_deck {deck pattern replacement} {
-    set handle [open $deck]
-    set text [read $handle]
-    close $handle
-    if {![regsub $pattern $text $replacement text]} {
-        error "edit_deck: no match for $pattern"
-    }
-    set handle [open $deck w]
-    puts $handle $text
-    close $handle
-}
 
 # ============================================================================
 # wake_novddh

@@ -55,29 +55,6 @@ if {[dict exists $lost i_vdd_ua] || [dict exists $lost mid_offset_mv]} {
     puts "PASS sleep_lost_cells_void_figures"
 }
 
-# ---- a voided run prints none of the named figures
-proc expect_void {case figures names} {
-    foreach name $names {
-        if {[dict exists $figures $name]} {
-            puts "FAIL $case ($name = [dict get $figures $name])"
-            return
-        }
-    }
-    puts "PASS $case"
-}
-
-proc edit_deck {deck pattern replacement} {
-    set handle [open $deck]
-    set text [read $handle]
-    close $handle
-    if {![regsub $pattern $text $replacement text]} {
-        error "edit_deck: no match for $pattern"
-    }
-    set handle [open $deck w]
-    puts $handle $text
-    close $handle
-}
-
 # ---- a sleep request before RDY rose gives no figures
 set deck [run_case late_rdy "1150:10" ""]
 edit_deck $deck {PWL\(0 0 300n 0 300.1n 1.8\)} {PWL(0 0 700n 0 700.1n 1.8)}
