@@ -23,8 +23,6 @@ proc figures {deck} {
 
 source [file join [file dirname [file normalize [info script]]] expect.tcl]
 
-
-
 # ============================================================================
 # wake_novddh
 # ============================================================================
