@@ -51,27 +51,40 @@ vqlwle vmid_lwle vmid 0
 vqlden vmid_lden vmid 0
 vqldat vmid_ldat vmid 0
 
+* ---- VSTK through one 0 V sense source per block
+* Positive current is drawn from VSTK.
+vscol  vstk vstk_col  0
+vscell vstk vstk_cell 0
+vspre  vstk vstk_pre  0
+vssa   vstk vstk_sa   0
+vsrow  vstk vstk_row  0
+vslsae vstk vstk_lsae 0
+vslpre vstk vstk_lpre 0
+vslwle vstk vstk_lwle 0
+vslden vstk vstk_lden 0
+vsldat vstk vstk_ldat 0
+
 * ---- access timer and shifts to the upper window
 xctl  en we a3 acc tsae0 tsae1 wle0 wle1 pre0_n pre1_n den0 den1 sae0 sae1 vdd 0 ctl
-xswle wle0   wle0u wle0ub vdd 0 vstk vmid_lwle lsu
-xspre pre0_n pre0u pre0ub vdd 0 vstk vmid_lpre lsu
-xssae sae0   sae0u sae0ub vdd 0 vstk vmid_lsae lsu
-xsden den0   den0u den0ub vdd 0 vstk vmid_lden lsu
-xsd   d      du    dub    vdd 0 vstk vmid_ldat lsu
+xswle wle0   wle0u wle0ub vdd 0 vstk_lwle vmid_lwle lsu
+xspre pre0_n pre0u pre0ub vdd 0 vstk_lpre vmid_lpre lsu
+xssae sae0   sae0u sae0ub vdd 0 vstk_lsae vmid_lsae lsu
+xsden den0   den0u den0ub vdd 0 vstk_lden vmid_lden lsu
+xsd   d      du    dub    vdd 0 vstk_ldat vmid_ldat lsu
 xinv  d 0 0 vdd vdd db sky130_fd_sc_hd__inv_1
 
 * ---- row 0 drivers and their 16-column word lines
-xrh   sel sel sel wle0u wlu vstk vmid_row wld_hi
+xrh   sel sel sel wle0u wlu vstk_row vmid_row wld_hi
 xrl   sell sell sell wle1 wll vmid_row 0 wld_lo
 
 * ---- rows 1..7, unselected, as load on the word-line enables
-xrh1  vmid_row sel sel wle0u wlu1 vstk vmid_row wld_hi
-xrh2  vmid_row sel sel wle0u wlu2 vstk vmid_row wld_hi
-xrh3  vmid_row sel sel wle0u wlu3 vstk vmid_row wld_hi
-xrh4  vmid_row sel sel wle0u wlu4 vstk vmid_row wld_hi
-xrh5  vmid_row sel sel wle0u wlu5 vstk vmid_row wld_hi
-xrh6  vmid_row sel sel wle0u wlu6 vstk vmid_row wld_hi
-xrh7  vmid_row sel sel wle0u wlu7 vstk vmid_row wld_hi
+xrh1  vmid_row sel sel wle0u wlu1 vstk_row vmid_row wld_hi
+xrh2  vmid_row sel sel wle0u wlu2 vstk_row vmid_row wld_hi
+xrh3  vmid_row sel sel wle0u wlu3 vstk_row vmid_row wld_hi
+xrh4  vmid_row sel sel wle0u wlu4 vstk_row vmid_row wld_hi
+xrh5  vmid_row sel sel wle0u wlu5 vstk_row vmid_row wld_hi
+xrh6  vmid_row sel sel wle0u wlu6 vstk_row vmid_row wld_hi
+xrh7  vmid_row sel sel wle0u wlu7 vstk_row vmid_row wld_hi
 xrl1  0 sell sell wle1 wll1 vmid_row 0 wld_lo
 xrl2  0 sell sell wle1 wll2 vmid_row 0 wld_lo
 xrl3  0 sell sell wle1 wll3 vmid_row 0 wld_lo
@@ -92,7 +105,7 @@ xwd0  den0u  den0f  0 ctlwire
 xwd1  den1   den1f  0 ctlwire
 
 * ---- the column (rows 1..7 idle) and its write drivers
-xcol vstk vmid_col 0 vdd wlu vmid_row vmid_row vmid_row vmid_row vmid_row vmid_row vmid_row wll 0 0 0 0 0 0 0
+xcol vstk_col vmid_col 0 vdd wlu vmid_row vmid_row vmid_row vmid_row vmid_row vmid_row vmid_row wll 0 0 0 0 0 0 0
 + pre0u pre1_n sae0u sae1 sae0 bl0 blb0 bl1 blb1 q0 q1 column
 xwdh bl0 blb0 du dub den0u vmid_wd wd_hi
 xwdl bl1 blb1 d db den1 0 wd_lo
@@ -108,11 +121,11 @@ cq   q 0 10f
 * One off access device per bit line stands for the drain junctions and gate
 * overlap of the seven idle cells.
 
-.subckt loadcol VSTK VDD VSS WLU WLL PRE0_N PRE1_N SAE0 SAE1 SAED0 DEN0 DEN1 DU DUB D DB
-+ MCELL MPRE MSA MWD MROW
+.subckt loadcol VDD VSS WLU WLL PRE0_N PRE1_N SAE0 SAE1 SAED0 DEN0 DEN1 DU DUB D DB
++ MCELL MPRE MSA MWD MROW SCELL SPRE SSA
 
 * ---- cells of row 0
-xupper VSTK MCELL MCELL VSTK bl0 blb0 WLU bitcell
+xupper SCELL MCELL MCELL SCELL bl0 blb0 WLU bitcell
 xlower MCELL VSS VSS MCELL bl1 blb1 WLL bitcell
 xidlu  bl0  MROW bl0  MCELL sky130_fd_pr__nfet_01v8 L=0.15 W=2.94 nf=1 ad=0.8526 as=0 pd=9.94 ps=0 nrd=0.099 nrs=0.099 sa=0 sb=0 sd=0 mult=1 m=1
 xidlub blb0 MROW blb0 MCELL sky130_fd_pr__nfet_01v8 L=0.15 W=2.94 nf=1 ad=0.8526 as=0 pd=9.94 ps=0 nrd=0.099 nrs=0.099 sa=0 sb=0 sd=0 mult=1 m=1
@@ -121,37 +134,74 @@ xidllb blb1 VSS  blb1 VSS   sky130_fd_pr__nfet_01v8 L=0.15 W=2.94 nf=1 ad=0.8526
 xwire  bl0 blb0 bl1 blb1 VSS colwire
 
 * ---- precharge, sensing and write drivers
-xpre0  bl0 blb0 PRE0_N VSTK pre_hi
+xpre0  bl0 blb0 PRE0_N SPRE pre_hi
 xpre1  bl1 blb1 PRE1_N MPRE pre_lo
-xsa0   bl0 blb0 SAE0 SAED0 q0 VSTK MSA VDD VSS sa_hi
+xsa0   bl0 blb0 SAE0 SAED0 q0 SSA MSA VDD VSS sa_hi
 xsa1   bl1 blb1 SAE1 q1 VDD VSS sa_lo
 xwdh   bl0 blb0 DU DUB DEN0 MWD wd_hi
 xwdl   bl1 blb1 D DB DEN1 VSS wd_lo
 .ends loadcol
 
 * ---- columns 1..7 near, 8..15 far
-xl1  vstk vdd 0 wlu  wll  pre0u pre1_n sae0u sae1  sae0   den0u den1  du dub d db vmid_cell vmid_pre vmid_sa vmid_wd vmid_row loadcol
-xl2  vstk vdd 0 wlu  wll  pre0u pre1_n sae0u sae1  sae0   den0u den1  du dub d db vmid_cell vmid_pre vmid_sa vmid_wd vmid_row loadcol
-xl3  vstk vdd 0 wlu  wll  pre0u pre1_n sae0u sae1  sae0   den0u den1  du dub d db vmid_cell vmid_pre vmid_sa vmid_wd vmid_row loadcol
-xl4  vstk vdd 0 wlu  wll  pre0u pre1_n sae0u sae1  sae0   den0u den1  du dub d db vmid_cell vmid_pre vmid_sa vmid_wd vmid_row loadcol
-xl5  vstk vdd 0 wlu  wll  pre0u pre1_n sae0u sae1  sae0   den0u den1  du dub d db vmid_cell vmid_pre vmid_sa vmid_wd vmid_row loadcol
-xl6  vstk vdd 0 wlu  wll  pre0u pre1_n sae0u sae1  sae0   den0u den1  du dub d db vmid_cell vmid_pre vmid_sa vmid_wd vmid_row loadcol
-xl7  vstk vdd 0 wlu  wll  pre0u pre1_n sae0u sae1  sae0   den0u den1  du dub d db vmid_cell vmid_pre vmid_sa vmid_wd vmid_row loadcol
-xl8  vstk vdd 0 wluf wllf pre0f pre1f  sae0f sae1f sae0df den0f den1f du dub d db vmid_cell vmid_pre vmid_sa vmid_wd vmid_row loadcol
-xl9  vstk vdd 0 wluf wllf pre0f pre1f  sae0f sae1f sae0df den0f den1f du dub d db vmid_cell vmid_pre vmid_sa vmid_wd vmid_row loadcol
-xl10 vstk vdd 0 wluf wllf pre0f pre1f  sae0f sae1f sae0df den0f den1f du dub d db vmid_cell vmid_pre vmid_sa vmid_wd vmid_row loadcol
-xl11 vstk vdd 0 wluf wllf pre0f pre1f  sae0f sae1f sae0df den0f den1f du dub d db vmid_cell vmid_pre vmid_sa vmid_wd vmid_row loadcol
-xl12 vstk vdd 0 wluf wllf pre0f pre1f  sae0f sae1f sae0df den0f den1f du dub d db vmid_cell vmid_pre vmid_sa vmid_wd vmid_row loadcol
-xl13 vstk vdd 0 wluf wllf pre0f pre1f  sae0f sae1f sae0df den0f den1f du dub d db vmid_cell vmid_pre vmid_sa vmid_wd vmid_row loadcol
-xl14 vstk vdd 0 wluf wllf pre0f pre1f  sae0f sae1f sae0df den0f den1f du dub d db vmid_cell vmid_pre vmid_sa vmid_wd vmid_row loadcol
-xl15 vstk vdd 0 wluf wllf pre0f pre1f  sae0f sae1f sae0df den0f den1f du dub d db vmid_cell vmid_pre vmid_sa vmid_wd vmid_row loadcol
+xl1  vdd 0 wlu  wll  pre0u pre1_n sae0u sae1  sae0   den0u den1  du dub d db vmid_cell vmid_pre vmid_sa vmid_wd vmid_row vstk_cell vstk_pre vstk_sa loadcol
+xl2  vdd 0 wlu  wll  pre0u pre1_n sae0u sae1  sae0   den0u den1  du dub d db vmid_cell vmid_pre vmid_sa vmid_wd vmid_row vstk_cell vstk_pre vstk_sa loadcol
+xl3  vdd 0 wlu  wll  pre0u pre1_n sae0u sae1  sae0   den0u den1  du dub d db vmid_cell vmid_pre vmid_sa vmid_wd vmid_row vstk_cell vstk_pre vstk_sa loadcol
+xl4  vdd 0 wlu  wll  pre0u pre1_n sae0u sae1  sae0   den0u den1  du dub d db vmid_cell vmid_pre vmid_sa vmid_wd vmid_row vstk_cell vstk_pre vstk_sa loadcol
+xl5  vdd 0 wlu  wll  pre0u pre1_n sae0u sae1  sae0   den0u den1  du dub d db vmid_cell vmid_pre vmid_sa vmid_wd vmid_row vstk_cell vstk_pre vstk_sa loadcol
+xl6  vdd 0 wlu  wll  pre0u pre1_n sae0u sae1  sae0   den0u den1  du dub d db vmid_cell vmid_pre vmid_sa vmid_wd vmid_row vstk_cell vstk_pre vstk_sa loadcol
+xl7  vdd 0 wlu  wll  pre0u pre1_n sae0u sae1  sae0   den0u den1  du dub d db vmid_cell vmid_pre vmid_sa vmid_wd vmid_row vstk_cell vstk_pre vstk_sa loadcol
+xl8  vdd 0 wluf wllf pre0f pre1f  sae0f sae1f sae0df den0f den1f du dub d db vmid_cell vmid_pre vmid_sa vmid_wd vmid_row vstk_cell vstk_pre vstk_sa loadcol
+xl9  vdd 0 wluf wllf pre0f pre1f  sae0f sae1f sae0df den0f den1f du dub d db vmid_cell vmid_pre vmid_sa vmid_wd vmid_row vstk_cell vstk_pre vstk_sa loadcol
+xl10 vdd 0 wluf wllf pre0f pre1f  sae0f sae1f sae0df den0f den1f du dub d db vmid_cell vmid_pre vmid_sa vmid_wd vmid_row vstk_cell vstk_pre vstk_sa loadcol
+xl11 vdd 0 wluf wllf pre0f pre1f  sae0f sae1f sae0df den0f den1f du dub d db vmid_cell vmid_pre vmid_sa vmid_wd vmid_row vstk_cell vstk_pre vstk_sa loadcol
+xl12 vdd 0 wluf wllf pre0f pre1f  sae0f sae1f sae0df den0f den1f du dub d db vmid_cell vmid_pre vmid_sa vmid_wd vmid_row vstk_cell vstk_pre vstk_sa loadcol
+xl13 vdd 0 wluf wllf pre0f pre1f  sae0f sae1f sae0df den0f den1f du dub d db vmid_cell vmid_pre vmid_sa vmid_wd vmid_row vstk_cell vstk_pre vstk_sa loadcol
+xl14 vdd 0 wluf wllf pre0f pre1f  sae0f sae1f sae0df den0f den1f du dub d db vmid_cell vmid_pre vmid_sa vmid_wd vmid_row vstk_cell vstk_pre vstk_sa loadcol
+xl15 vdd 0 wluf wllf pre0f pre1f  sae0f sae1f sae0df den0f den1f du dub d db vmid_cell vmid_pre vmid_sa vmid_wd vmid_row vstk_cell vstk_pre vstk_sa loadcol
+
+* ============================================================================
+* Address and data shifters switched as the pattern bench's bus
+* ============================================================================
+* The pattern bench drives A and D to the inverse of their valid value
+* between accesses, so their shifters switch in every read, while the bench
+* above holds them. One data shifter with the write driver it feeds in a
+* slice, and one address shifter with four row gates on each output, switch
+* 2 ns before EN rises and 2 ns after it falls in both read cycles of the
+* breakdown. Their supplies are their own, so no figure above sees them.
+
+vstkbd vstk_bd 0 {vddh}
+vstkba vstk_ba 0 {vddh}
+vmidbd vmid_bd 0 {vddh/2}
+vmidba vmid_ba 0 {vddh/2}
+vbus   bus_s   0 PWL(0 0 248n 0 248.1n {vdd} 277n {vdd} 277.1n 0 548n 0 548.1n {vdd} 577n {vdd} 577.1n 0)
+rbusd  bus_s   busd 1k
+rbusa  bus_s   busa 1k
+
+* ---- data bit
+xsbd  busd bdu bdub vdd 0 vstk_bd vmid_bd lsu
+xwdb  vstk_bd vstk_bd bdu bdub vmid_bd vmid_bd wd_hi
+
+* ---- address bit, WLE low as between accesses
+xsba  busa bau baub vdd 0 vstk_ba vmid_ba lsu
+xrba0 bau  vstk_ba vstk_ba vmid_ba wlba0 vstk_ba vmid_ba wld_hi
+xrba1 bau  vstk_ba vstk_ba vmid_ba wlba1 vstk_ba vmid_ba wld_hi
+xrba2 bau  vstk_ba vstk_ba vmid_ba wlba2 vstk_ba vmid_ba wld_hi
+xrba3 bau  vstk_ba vstk_ba vmid_ba wlba3 vstk_ba vmid_ba wld_hi
+xrba4 baub vstk_ba vstk_ba vmid_ba wlba4 vstk_ba vmid_ba wld_hi
+xrba5 baub vstk_ba vstk_ba vmid_ba wlba5 vstk_ba vmid_ba wld_hi
+xrba6 baub vstk_ba vstk_ba vmid_ba wlba6 vstk_ba vmid_ba wld_hi
+xrba7 baub vstk_ba vstk_ba vmid_ba wlba7 vstk_ba vmid_ba wld_hi
 
 .save v(vdd) v(vstk) v(vmid) v(wlu) v(wll) v(q) i(vmid)
 + i(vqcol) i(vqcell) i(vqpre) i(vqsa) i(vqwd) i(vqrow) i(vqlsae) i(vqlpre) i(vqlwle) i(vqlden) i(vqldat)
++ i(vstk) i(vscol) i(vscell) i(vspre) i(vssa) i(vsrow) i(vslsae) i(vslpre) i(vslwle) i(vslden) i(vsldat)
++ i(vstkbd) i(vstkba) i(vmidbd) i(vmidba)
 
 .control
 set num_threads=1
-tran 0.01n 700n 0 0.2n
+* A 0.5 ns step limit gave the figures of a 0.2 ns one within 0.1 % at tt
+* in about 60 % of the time.
+tran 0.01n 700n 0 0.5n
 .endc
 
 .include $ROOT/benches/access_meas.spice

@@ -4,8 +4,9 @@
 * Reads at 150, 250, 350 ns (upper window) and 450, 550, 650 ns (lower)
 * expect 1, 0, 1. Access time is word line 50 % to Q 50 %, on the reads
 * whose Q must move: 250 (fall) and 350 (rise) ns upper, 550 and 650 ns lower.
-* Charges into VMID are taken over the read cycles at 250 and 550 ns, from
-* 1 ns before EN rises until 3 ns before the next cycle's data changes.
+* Charges into VMID and from VSTK are taken over the read cycles at 250 and
+* 550 ns, from 1 ns before EN rises until 3 ns before the next cycle's data
+* changes.
 
 .control
 meas tran vdd_at  find v(vdd)  at=1n
@@ -132,6 +133,113 @@ let q_read_rest_pc = q_read_rest_pc - q_read_lsu_sae_pc - q_read_lsu_pre_pc - q_
 let q_read_lo_rest_pc = q_read_lo_pc - q_read_lo_column_pc - q_read_lo_cells_pc - q_read_lo_precharge_pc - q_read_lo_sense_pc - q_read_lo_write_pc - q_read_lo_rows_pc
 let q_read_lo_rest_pc = q_read_lo_rest_pc - q_read_lo_lsu_sae_pc - q_read_lo_lsu_pre_pc - q_read_lo_lsu_wle_pc - q_read_lo_lsu_den_pc - q_read_lo_lsu_data_pc
 
+* ---- VSTK current by block over a pair of reads, upper then lower
+* Each block's charge from VSTK over both read cycles is divided by the
+* pair's 100 ns at 20 MHz, since the 2 ns left out of each cycle hold only
+* the next cycle's data change, which a pair of reads does not have.
+* Figures are scaled to the macro's counts: 16/15 for the blocks of the 15
+* load columns, 16 data shifters, and the bus shifters by transition. Their
+* charge per transition is the mean of a rise and a fall in each window,
+* and in the alternating reads every data bit switches 1.5 times a cycle
+* and the row address bits 1.5, 1.75 and 1.875 times.
+let su_tot = 1
+let sl_tot = 1
+let su_col = 1
+let sl_col = 1
+let su_cell = 1
+let sl_cell = 1
+let su_pre = 1
+let sl_pre = 1
+let su_sa = 1
+let sl_sa = 1
+let su_row = 1
+let sl_row = 1
+let su_lsae = 1
+let sl_lsae = 1
+let su_lpre = 1
+let sl_lpre = 1
+let su_lwle = 1
+let sl_lwle = 1
+let su_lden = 1
+let sl_lden = 1
+let su_ldat = 1
+let sl_ldat = 1
+let sb_du = 1
+let sb_dl = 1
+let sb_au = 1
+let sb_al = 1
+let mb_du = 1
+let mb_dl = 1
+let mb_au = 1
+let mb_al = 1
+meas tran su_tot integ i(vstk) from=249n to=297n
+meas tran sl_tot integ i(vstk) from=549n to=597n
+meas tran su_col integ i(vscol) from=249n to=297n
+meas tran sl_col integ i(vscol) from=549n to=597n
+meas tran su_cell integ i(vscell) from=249n to=297n
+meas tran sl_cell integ i(vscell) from=549n to=597n
+meas tran su_pre integ i(vspre) from=249n to=297n
+meas tran sl_pre integ i(vspre) from=549n to=597n
+meas tran su_sa integ i(vssa) from=249n to=297n
+meas tran sl_sa integ i(vssa) from=549n to=597n
+meas tran su_row integ i(vsrow) from=249n to=297n
+meas tran sl_row integ i(vsrow) from=549n to=597n
+meas tran su_lsae integ i(vslsae) from=249n to=297n
+meas tran sl_lsae integ i(vslsae) from=549n to=597n
+meas tran su_lpre integ i(vslpre) from=249n to=297n
+meas tran sl_lpre integ i(vslpre) from=549n to=597n
+meas tran su_lwle integ i(vslwle) from=249n to=297n
+meas tran sl_lwle integ i(vslwle) from=549n to=597n
+meas tran su_lden integ i(vslden) from=249n to=297n
+meas tran sl_lden integ i(vslden) from=549n to=597n
+meas tran su_ldat integ i(vsldat) from=249n to=297n
+meas tran sl_ldat integ i(vsldat) from=549n to=597n
+meas tran sb_du integ i(vstkbd) from=247n to=297n
+meas tran sb_dl integ i(vstkbd) from=547n to=597n
+meas tran sb_au integ i(vstkba) from=247n to=297n
+meas tran sb_al integ i(vstkba) from=547n to=597n
+meas tran mb_du integ i(vmidbd) from=247n to=297n
+meas tran mb_dl integ i(vmidbd) from=547n to=597n
+meas tran mb_au integ i(vmidba) from=247n to=297n
+meas tran mb_al integ i(vmidba) from=547n to=597n
+let drawn = 0
+let drawn = drawn + (abs(su_tot) lt 0.5) + (abs(sl_tot) lt 0.5) + (abs(su_col) lt 0.5) + (abs(sl_col) lt 0.5)
+let drawn = drawn + (abs(su_cell) lt 0.5) + (abs(sl_cell) lt 0.5) + (abs(su_pre) lt 0.5) + (abs(sl_pre) lt 0.5)
+let drawn = drawn + (abs(su_sa) lt 0.5) + (abs(sl_sa) lt 0.5) + (abs(su_row) lt 0.5) + (abs(sl_row) lt 0.5)
+let drawn = drawn + (abs(su_lsae) lt 0.5) + (abs(sl_lsae) lt 0.5) + (abs(su_lpre) lt 0.5) + (abs(sl_lpre) lt 0.5)
+let drawn = drawn + (abs(su_lwle) lt 0.5) + (abs(sl_lwle) lt 0.5) + (abs(su_lden) lt 0.5) + (abs(sl_lden) lt 0.5)
+let drawn = drawn + (abs(su_ldat) lt 0.5) + (abs(sl_ldat) lt 0.5) + (abs(sb_du) lt 0.5) + (abs(sb_dl) lt 0.5)
+let drawn = drawn + (abs(sb_au) lt 0.5) + (abs(sb_al) lt 0.5) + (abs(mb_du) lt 0.5) + (abs(mb_dl) lt 0.5)
+let drawn = drawn + (abs(mb_au) lt 0.5) + (abs(mb_al) lt 0.5) + (abs(q_up) lt 0.5) + (abs(q_lo) lt 0.5)
+let drawn = drawn + (abs(qu_ldat) lt 0.5) + (abs(ql_ldat) lt 0.5)
+let pair = 100e-9
+let cycle = 50e-9
+let data_switch = -0.25 * (sb_du + sb_dl)
+let address_switch = -0.25 * (sb_au + sb_al)
+let i_stk_cells_ua = 1e6 * (16 / 15) * (su_cell + sl_cell) / pair
+let i_stk_precharge_ua = 1e6 * (16 / 15) * (su_pre + sl_pre) / pair
+let i_stk_sense_ua = 1e6 * (16 / 15) * (su_sa + sl_sa) / pair
+let i_stk_rows_ua = 1e6 * (su_row + sl_row) / pair
+let i_stk_lsu_sae_ua = 1e6 * (su_lsae + sl_lsae) / pair
+let i_stk_lsu_pre_ua = 1e6 * (su_lpre + sl_lpre) / pair
+let i_stk_lsu_wle_ua = 1e6 * (su_lwle + sl_lwle) / pair
+let i_stk_lsu_den_ua = 1e6 * (su_lden + sl_lden) / pair
+let i_stk_lsu_data_ua = 1e6 * (16 * (su_ldat + sl_ldat) / pair + 16 * 1.5 * data_switch / cycle)
+let i_stk_lsu_address_ua = 1e6 * (1.5 + 1.75 + 1.875) * address_switch / cycle
+let i_stk_read_pair_ua = i_stk_cells_ua + i_stk_precharge_ua + i_stk_sense_ua + i_stk_rows_ua
+let i_stk_read_pair_ua = i_stk_read_pair_ua + i_stk_lsu_sae_ua + i_stk_lsu_pre_ua + i_stk_lsu_wle_ua + i_stk_lsu_den_ua
+let i_stk_read_pair_ua = i_stk_read_pair_ua + i_stk_lsu_data_ua + i_stk_lsu_address_ua
+let i_stk_column_ua = 1e6 * (su_col + sl_col) / pair
+let sensed = su_col + sl_col + su_cell + sl_cell + su_pre + sl_pre + su_sa + sl_sa + su_row + sl_row
+let sensed = sensed + su_lsae + sl_lsae + su_lpre + sl_lpre + su_lwle + sl_lwle + su_lden + sl_lden + su_ldat + sl_ldat
+let i_stk_rest_ua = -1e6 * (su_tot + sl_tot + sensed) / pair
+
+* ---- net current into VMID over the pair, macro counts
+* The holder sinks it to VSS when positive and sources it from VSTK when
+* negative. The bench holds one of the 16 data shifters.
+let i_mid_net_ua = (q_up + q_lo + 15 * (qu_ldat + ql_ldat)) / pair
+let i_mid_net_ua = 1e6 * (i_mid_net_ua + (16 * 1.5 * (mb_du + mb_dl) + (1.5 + 1.75 + 1.875) * (mb_au + mb_al)) / (4 * cycle))
+
 if errors ge 0
   echo "errors = $&errors"
 end
@@ -169,5 +277,23 @@ if charged = 24
   echo "q_read_lo_rest_pc = $&q_read_lo_rest_pc"
 else
   echo "charges into VMID incomplete"
+end
+if drawn = 34
+  echo "i_stk_cells_ua = $&i_stk_cells_ua"
+  echo "i_stk_precharge_ua = $&i_stk_precharge_ua"
+  echo "i_stk_sense_ua = $&i_stk_sense_ua"
+  echo "i_stk_rows_ua = $&i_stk_rows_ua"
+  echo "i_stk_lsu_sae_ua = $&i_stk_lsu_sae_ua"
+  echo "i_stk_lsu_pre_ua = $&i_stk_lsu_pre_ua"
+  echo "i_stk_lsu_wle_ua = $&i_stk_lsu_wle_ua"
+  echo "i_stk_lsu_den_ua = $&i_stk_lsu_den_ua"
+  echo "i_stk_lsu_data_ua = $&i_stk_lsu_data_ua"
+  echo "i_stk_lsu_address_ua = $&i_stk_lsu_address_ua"
+  echo "i_stk_read_pair_ua = $&i_stk_read_pair_ua"
+  echo "i_stk_column_ua = $&i_stk_column_ua"
+  echo "i_stk_rest_ua = $&i_stk_rest_ua"
+  echo "i_mid_net_ua = $&i_mid_net_ua"
+else
+  echo "currents from VSTK incomplete"
 end
 .endc

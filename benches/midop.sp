@@ -9,7 +9,8 @@ rhbaa    vdda   hbaa  1k
 vtib0a   tib0a  0  {vdd}
 vtib1a   tib1a  0  0
 xnbiasa  vdda 0 iba nbias
-xrefa    vstka 0 vrefa midref
+vqra     vstka  hrefa  0
+xrefa    hrefa 0 vrefa midref
 xholda   hsta vmida 0 vdda vrefa sensea hbaa tib0a tib1a iba holder
 vsensea  vmida  sensea  0
 xcmidla  vmida 0     sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=8 m=8
@@ -57,11 +58,25 @@ rkls3   xps3.xl.qb  0      1k
 rkus4   xps4.xu.qb  vstks  1k
 rkls4   xps4.xl.q   0      1k
 
+* ---- rail switch and wells, active, on supplies of their own
+* VDDH and VSTK are equal, so MH carries nothing and both sources see only
+* what the switch itself draws. They come after both copies, so that the
+* copies keep their mismatch draws.
+vddhr    vddhr  0  {vddh}
+vstkr    vstkr  0  {vddh}
+rmhonr   vdda   mhonr  1k
+rmlonr   0      mlonr  1k
+xrswa    vddhr  vdda 0 vstkr vmaxr mhonr mlonr vhokr railsw
+vstkw    vstkw  0  {vddh}
+vmidw    vmidw  0  {vddh/2}
+xwellsa  vstkw  vmidw 0 wells
+
 * ---- holder nodes, so that Newton finds the loop without gmin stepping
 .nodeset v(vmida)={vddh/2} v(vrefa)={vddh/2} v(xholda.gn)={vddh/2+0.2} v(xholda.gp)={vddh/2-0.45}
 .nodeset v(vmids)={vdd/2} v(vrefs)={vdd/2} v(xholds.gn)={vdd/2+0.2} v(xholds.gp)={vdd/2-0.45}
 
 .include $ROOT/spice/pair.spice
+.include $ROOT/spice/wires.spice
 .option gmin=1e-15 abstol=1e-16 itl1=1000
 
 .control
@@ -85,5 +100,29 @@ echo "mid_active_mv = $&mid_active_mv"
 echo "ref_sleep_mv = $&ref_sleep_mv"
 echo "iq_sleep_pa = $&iq_sleep_pa"
 echo "iq_active_ua = $&iq_active_ua"
+
+* ---- VSTK and VDDH current of the active blocks outside the access bench
+* A let on a missing source keeps the old value, so each starts at 1 kA and
+* counts only once it has moved.
+let i_stk_holder_ua = 1e9
+let i_stk_midref_ua = 1e9
+let i_stk_railsw_ua = 1e9
+let i_stk_wells_ua = 1e9
+let i_stk_holder_ua = 1e6 * i(vqa)
+let i_stk_midref_ua = 1e6 * i(vqra)
+let i_stk_railsw_ua = -1e6 * (i(vddhr) + i(vstkr))
+let i_stk_wells_ua = -1e6 * i(vstkw)
+let found = 0
+let found = (abs(i_stk_holder_ua) lt 1e8) + (abs(i_stk_midref_ua) lt 1e8) + (abs(i_stk_railsw_ua) lt 1e8) + (abs(i_stk_wells_ua) lt 1e8)
+if found = 4
+  let i_stk_quiescent_ua = i_stk_holder_ua + i_stk_midref_ua + i_stk_railsw_ua + i_stk_wells_ua
+  echo "i_stk_holder_ua = $&i_stk_holder_ua"
+  echo "i_stk_midref_ua = $&i_stk_midref_ua"
+  echo "i_stk_railsw_ua = $&i_stk_railsw_ua"
+  echo "i_stk_wells_ua = $&i_stk_wells_ua"
+  echo "i_stk_quiescent_ua = $&i_stk_quiescent_ua"
+else
+  echo "active block currents incomplete"
+end
 .endc
 .end

@@ -12,11 +12,16 @@ file mkdir $work
 # Reads at 150..650 ns, and Q settles DELAY ns after the word line of each
 # read. Block k of the VMID sense sources takes (k + 1) x 0.1 pC during the
 # upper read at 250 ns and -(k + 1) x 0.05 pC during the lower read at 550 ns
-# (each pulse is 10.1 ns long, so 1 % more).
+# (each pulse is 10.1 ns long, so 1 % more). Block k of the VSTK sense
+# sources draws k x 10 uA for 10.1 ns in the upper read and k x 5 uA in the
+# lower one. The data bus shifter draws 0.202 pC on its rise and 0.101 pC on
+# its fall in each read and puts 0.101 pC into VMID, the address shifter
+# draws 0.101 pC on each edge and takes 0.101 pC out of VMID.
 set blocks {col cell pre sa wd row lsae lpre lwle lden ldat}
+set stack_blocks {col cell pre sa row lsae lpre lwle lden ldat}
 
-proc stand_in {name delays values {drop {}} {bypass 0}} {
-    global root work blocks
+proc stand_in {name delays values {drop {}} {bypass 0} {stack_bypass 0}} {
+    global root work blocks stack_blocks
     set deck $work/$name.sp
     set handle [open $deck w]
     puts $handle "* access measurement stand-in"
@@ -30,6 +35,38 @@ proc stand_in {name delays values {drop {}} {bypass 0}} {
         puts $handle "vq$block vmid_$block vmid 0"
         puts $handle "iu$block 0 vmid_$block PULSE(0 [expr {10 * $k}]u 260n 0.1n 0.1n 10n 1)"
         puts $handle "il$block 0 vmid_$block PULSE(0 [expr {-5 * $k}]u 560n 0.1n 0.1n 10n 1)"
+    }
+    set k 0
+    foreach block $stack_blocks {
+        incr k
+        if {"stk_$block" in $drop} continue
+        puts $handle "vs$block vstk vstk_$block 0"
+        puts $handle "isu$block vstk_$block 0 PULSE(0 [expr {10 * $k}]u 262n 0.1n 0.1n 10n 1)"
+        puts $handle "isl$block vstk_$block 0 PULSE(0 [expr {5 * $k}]u 562n 0.1n 0.1n 10n 1)"
+    }
+    if {"stk_bus" ni $drop} {
+        puts $handle "vstkbd vstk_bd 0 3.3"
+        puts $handle "vstkba vstk_ba 0 3.3"
+    }
+    puts $handle "vmidbd vmid_bd 0 1.65"
+    puts $handle "vmidba vmid_ba 0 1.65"
+    foreach start {250 550} {
+        puts $handle "ibdr$start vstk_bd 0 PULSE(0 20u ${start}n 0.1n 0.1n 10n 1)"
+        puts $handle "ibdf$start vstk_bd 0 PULSE(0 10u [expr {$start + 30}]n 0.1n 0.1n 10n 1)"
+        puts $handle "ibar$start vstk_ba 0 PULSE(0 10u [expr {$start + 1}]n 0.1n 0.1n 10n 1)"
+        puts $handle "ibaf$start vstk_ba 0 PULSE(0 10u [expr {$start + 31}]n 0.1n 0.1n 10n 1)"
+        puts $handle "imbd$start 0 vmid_bd PULSE(0 10u [expr {$start + 2}]n 0.1n 0.1n 10n 1)"
+        puts $handle "imba$start vmid_ba 0 PULSE(0 10u [expr {$start + 3}]n 0.1n 0.1n 10n 1)"
+    }
+    # current from VSTK outside both windows, which must not count
+    if {"stk_cell" ni $drop} {
+        puts $handle "islate vstk_cell 0 PULSE(0 100u 298n 0.1n 0.1n 1n 1)"
+    }
+    if {"stk_bus" ni $drop} {
+        puts $handle "ibearly vstk_bd 0 PULSE(0 100u 245n 0.1n 0.1n 1n 1)"
+    }
+    if {$stack_bypass} {
+        puts $handle "isbypass vstk 0 PULSE(0 ${stack_bypass}u 270n 0.1n 0.1n 10n 1)"
     }
     # charge outside both read cycles, which must not count
     puts $handle "iwrite 0 vmid_col PULSE(0 100u 205n 0.1n 0.1n 10n 1)"
@@ -70,7 +107,7 @@ proc stand_in {name delays values {drop {}} {bypass 0}} {
 }
 
 proc figures {deck} {
-    return [deck_figures $deck {errors|t_access_ns|q_read\w*_pc}]
+    return [deck_figures $deck {errors|t_access_ns|q_read\w*_pc|i_stk\w*_ua|i_mid_net_ua}]
 }
 
 source [file join [file dirname [file normalize [info script]]] expect.tcl]
@@ -123,3 +160,34 @@ if {[dict exists $missing t_access_ns] && [string is double -strict [dict get $m
 } else {
     puts "PASS access_missing_wl_fails"
 }
+
+# ---- VSTK current by block, scaled to the macro
+# Block k averages 1.515 k uA over the pair. The load columns' blocks count
+# 16/15, the data shifter 16 times plus 24 bus edges a cycle at 0.1515 pC,
+# the address shifter 5.125 bus edges a cycle at 0.101 pC.
+expect access_stack_column     $even i_stk_column_ua       1.508  1.522
+expect access_stack_cells      $even i_stk_cells_ua        3.216  3.248
+expect access_stack_sense      $even i_stk_sense_ua        6.432  6.496
+expect access_stack_rows       $even i_stk_rows_ua         7.537  7.613
+expect access_stack_lsu_den    $even i_stk_lsu_den_ua      13.57  13.70
+expect access_stack_lsu_data   $even i_stk_lsu_data_ua     313.5  316.7
+expect access_stack_lsu_addr   $even i_stk_lsu_address_ua  10.30  10.41
+expect access_stack_pair       $even i_stk_read_pair_ua    391.1  395.0
+expect access_stack_rest       $even i_stk_rest_ua         -0.01  0.01
+
+# ---- net into VMID: 116.66 uA from the bench's blocks with 15 more data
+# shifters, 19.06 uA from the bus edges
+expect access_mid_net          $even i_mid_net_ua          135.0  136.4
+
+# ---- current from VSTK that bypasses the sense sources shows up as the rest
+set stack_bypass [figures [stand_in stack_bypass {3 3 3 3 3 3} $good {} 0 30]]
+expect access_stack_bypass_rest $stack_bypass i_stk_rest_ua 3.00 3.06
+expect access_stack_bypass_pair $stack_bypass i_stk_read_pair_ua 391.1 395.0
+
+# ---- a block or bus shifter without its source leaves no VSTK figures,
+# and the charge figures still print
+set stack_unsensed [figures [stand_in stack_unsensed {3 3 3 3 3 3} $good stk_sa]]
+expect_void access_stack_unsensed_void $stack_unsensed {i_stk_sense_ua i_stk_read_pair_ua i_mid_net_ua}
+expect access_stack_unsensed_charge $stack_unsensed q_read_pc 6.62 6.71
+set stack_nobus [figures [stand_in stack_nobus {3 3 3 3 3 3} $good stk_bus]]
+expect_void access_stack_nobus_void $stack_nobus {i_stk_lsu_data_ua i_stk_lsu_address_ua i_stk_read_pair_ua}
