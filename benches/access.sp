@@ -199,9 +199,9 @@ xrba7 baub vstk_ba vstk_ba vmid_ba wlba7 vstk_ba vmid_ba wld_hi
 
 .control
 set num_threads=1
-* A 0.5 ns step limit gave the figures of a 0.2 ns one within 0.1 % at tt
-* in about 60 % of the time.
-tran 0.01n 700n 0 0.5n
+* The access time scattered by 17 ps at slow_cold, with no trend, across
+* step limits of 0.1 to 1 ns, so the 1 ns limit is kept for its cost.
+tran 0.01n 700n 0 1n
 .endc
 
 .include $ROOT/benches/access_meas.spice

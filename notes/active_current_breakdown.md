@@ -12,9 +12,9 @@ each output. Each switches 2 ns before EN rises and 2 ns after it falls. In the 
 each data bit switches 1.5 times a cycle, and A0, A1 and A2 switch 1.5, 1.75 and 1.875 times, so
 the bench counts 24 data and 5.125 address edges a cycle.
 
-The table below gives the figures of `signoff sim` at tt with `--samples 0`, run at about 06:10
-UTC on 2026-12-25. The full column of the access bench is the extracted column. The load columns,
-shifters, row drivers, holder, midref and rail switch are schematics.
+The table below gives the figures of `signoff sim` at tt with `--samples 0`, run between 06:00 and
+06:30 UTC on 2026-12-25. The full column of the access bench is the extracted column. The load
+columns, shifters, row drivers, holder, midref and rail switch are schematics.
 
 | Block | In the macro | Bench | Figure | uA |
 |---|---|---|---|---|
