@@ -29,7 +29,7 @@ columns, shifters, row drivers, holder, midref and rail switch are schematics.
 | DEN0 shifter, upper cells | 1, 128 | access | `i_stk_lsu_den_ua`, `i_stk_cells_ua` | 0.0 |
 | read pair | | access | `i_stk_read_pair_ua` | 164.4 |
 | holder, active, no load | 1 | midop | `i_stk_holder_ua` | 22.4 |
-| rail switch (vhok sense and VMAX) | 1 | midop | `i_stk_railsw_ua` | 0.91 |
+| rail switch, all from VDDH | 1 | midop | `i_stk_railsw_ua` | 0.91 |
 | midref | 1 | midop | `i_stk_midref_ua` | 0.012 |
 | wells | 1 | midop | `i_stk_wells_ua` | 0.000 |
 | quiescent blocks | | midop | `i_stk_quiescent_ua` | 23.3 |
