@@ -70,7 +70,9 @@ xswle wle0   wle0u wle0ub vdd 0 vstk_lwle vmid_lwle lsu
 xspre pre0_n pre0u pre0ub vdd 0 vstk_lpre vmid_lpre lsu
 xssae sae0   sae0u sae0ub vdd 0 vstk_lsae vmid_lsae lsu
 xsden den0   den0u den0ub vdd 0 vstk_lden vmid_lden lsu
-xsd   d      du    dub    vdd 0 vstk_ldat vmid_ldat lsu
+xweu  we a3 0 0 vdd vdd weu sky130_fd_sc_hd__and2_4
+xgd   d weu 0 0 vdd vdd dg sky130_fd_sc_hd__and2_1
+xsd   dg     du    dub    vdd 0 vstk_ldat vmid_ldat lsu
 xinv  d 0 0 vdd vdd db sky130_fd_sc_hd__inv_1
 
 * ---- row 0 drivers and their 16-column word lines
@@ -177,8 +179,9 @@ vbus   bus_s   0 PWL(0 0 248n 0 248.1n {vdd} 277n {vdd} 277.1n 0 548n 0 548.1n {
 rbusd  bus_s   busd 1k
 rbusa  bus_s   busa 1k
 
-* ---- data bit
-xsbd  busd bdu bdub vdd 0 vstk_bd vmid_bd lsu
+* ---- data bit, through the upper write gate as in a slice
+xgbd  busd weu 0 0 vdd vdd busdg sky130_fd_sc_hd__and2_1
+xsbd  busdg bdu bdub vdd 0 vstk_bd vmid_bd lsu
 xwdb  vstk_bd vstk_bd bdu bdub vmid_bd vmid_bd wd_hi
 
 * ---- address bit, WLE low as between accesses

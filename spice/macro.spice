@@ -13,7 +13,7 @@
 .subckt slice VSTK VMID VSS VDD
 + W0_0 W0_1 W0_2 W0_3 W0_4 W0_5 W0_6 W0_7
 + W1_0 W1_1 W1_2 W1_3 W1_4 W1_5 W1_6 W1_7
-+ PRE0_N PRE1_N SAE0 SAE1 SAED0 DEN0 DEN1 SEL D Q
++ PRE0_N PRE1_N SAE0 SAE1 SAED0 DEN0 DEN1 SEL D WEU Q
 
 * ---- stacked column
 xcol VSTK VMID VSS VDD
@@ -22,7 +22,10 @@ xcol VSTK VMID VSS VDD
 + PRE0_N PRE1_N SAE0 SAE1 SAED0 bl0 blb0 bl1 blb1 q0 q1 column
 
 * ---- upper write path, shifted to VMID..VSTK
-xshift D du dub VDD VSS VSTK VMID lsu
+* D reaches the shifter only in an upper write. Ungated, every bus edge cost
+* about 0.2 pC from VSTK and put half of it into VMID (notes/data_shift_gating.md).
+xgate  D WEU VSS VSS VDD VDD dg sky130_fd_sc_hd__and2_1
+xshift dg du dub VDD VSS VSTK VMID lsu
 xwdhi  bl0 blb0 du dub DEN0 VMID wd_hi
 
 * ---- lower write path
@@ -62,6 +65,9 @@ xcmmh vstk vmid sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=2 m=2
 * ---- CSTK, thick-oxide gate under MIM, about 40 pF
 xcsg  VSS vstk VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=20 W=20 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=24 m=24
 xcsm  vstk VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=12 m=12
+
+* ---- upper write select, before the data shifters
+xweu  WE a3 VSS VSS VDD VDD weu sky130_fd_sc_hd__and2_4
 
 * ---- access timer
 xctl  EN WE a3 acc TSAE0 TSAE1 wle0 wle1 pre0_n pre1_n den0 den1 sae0 sae1 VDD VSS ctl
@@ -129,40 +135,41 @@ xwsd  sae0   sae0df VSS ctlwire
 xwd0  den0u  den0f  VSS ctlwire
 xwd1  den1   den1f  VSS ctlwire
 xwsel a3     a3f    VSS ctlwire
+xwweu weu    weuf   VSS ctlwire
 
 * ---- sixteen bit slices
 xb0  vstk vmid VSS VDD wh0 wh1 wh2 wh3 wh4 wh5 wh6 wh7 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7
-+ pre0u pre1_n sae0u sae1 sae0 den0u den1 a3 D0 Q0 slice
++ pre0u pre1_n sae0u sae1 sae0 den0u den1 a3 D0 weu Q0 slice
 xb1  vstk vmid VSS VDD wh0 wh1 wh2 wh3 wh4 wh5 wh6 wh7 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7
-+ pre0u pre1_n sae0u sae1 sae0 den0u den1 a3 D1 Q1 slice
++ pre0u pre1_n sae0u sae1 sae0 den0u den1 a3 D1 weu Q1 slice
 xb2  vstk vmid VSS VDD wh0 wh1 wh2 wh3 wh4 wh5 wh6 wh7 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7
-+ pre0u pre1_n sae0u sae1 sae0 den0u den1 a3 D2 Q2 slice
++ pre0u pre1_n sae0u sae1 sae0 den0u den1 a3 D2 weu Q2 slice
 xb3  vstk vmid VSS VDD wh0 wh1 wh2 wh3 wh4 wh5 wh6 wh7 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7
-+ pre0u pre1_n sae0u sae1 sae0 den0u den1 a3 D3 Q3 slice
++ pre0u pre1_n sae0u sae1 sae0 den0u den1 a3 D3 weu Q3 slice
 xb4  vstk vmid VSS VDD wh0 wh1 wh2 wh3 wh4 wh5 wh6 wh7 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7
-+ pre0u pre1_n sae0u sae1 sae0 den0u den1 a3 D4 Q4 slice
++ pre0u pre1_n sae0u sae1 sae0 den0u den1 a3 D4 weu Q4 slice
 xb5  vstk vmid VSS VDD wh0 wh1 wh2 wh3 wh4 wh5 wh6 wh7 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7
-+ pre0u pre1_n sae0u sae1 sae0 den0u den1 a3 D5 Q5 slice
++ pre0u pre1_n sae0u sae1 sae0 den0u den1 a3 D5 weu Q5 slice
 xb6  vstk vmid VSS VDD wh0 wh1 wh2 wh3 wh4 wh5 wh6 wh7 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7
-+ pre0u pre1_n sae0u sae1 sae0 den0u den1 a3 D6 Q6 slice
++ pre0u pre1_n sae0u sae1 sae0 den0u den1 a3 D6 weu Q6 slice
 xb7  vstk vmid VSS VDD wh0 wh1 wh2 wh3 wh4 wh5 wh6 wh7 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7
-+ pre0u pre1_n sae0u sae1 sae0 den0u den1 a3 D7 Q7 slice
++ pre0u pre1_n sae0u sae1 sae0 den0u den1 a3 D7 weu Q7 slice
 xb8  vstk vmid VSS VDD whf0 whf1 whf2 whf3 whf4 whf5 whf6 whf7 wlf0 wlf1 wlf2 wlf3 wlf4 wlf5 wlf6 wlf7
-+ pre0f pre1f sae0f sae1f sae0df den0f den1f a3f D8 Q8 slice
++ pre0f pre1f sae0f sae1f sae0df den0f den1f a3f D8 weuf Q8 slice
 xb9  vstk vmid VSS VDD whf0 whf1 whf2 whf3 whf4 whf5 whf6 whf7 wlf0 wlf1 wlf2 wlf3 wlf4 wlf5 wlf6 wlf7
-+ pre0f pre1f sae0f sae1f sae0df den0f den1f a3f D9 Q9 slice
++ pre0f pre1f sae0f sae1f sae0df den0f den1f a3f D9 weuf Q9 slice
 xb10 vstk vmid VSS VDD whf0 whf1 whf2 whf3 whf4 whf5 whf6 whf7 wlf0 wlf1 wlf2 wlf3 wlf4 wlf5 wlf6 wlf7
-+ pre0f pre1f sae0f sae1f sae0df den0f den1f a3f D10 Q10 slice
++ pre0f pre1f sae0f sae1f sae0df den0f den1f a3f D10 weuf Q10 slice
 xb11 vstk vmid VSS VDD whf0 whf1 whf2 whf3 whf4 whf5 whf6 whf7 wlf0 wlf1 wlf2 wlf3 wlf4 wlf5 wlf6 wlf7
-+ pre0f pre1f sae0f sae1f sae0df den0f den1f a3f D11 Q11 slice
++ pre0f pre1f sae0f sae1f sae0df den0f den1f a3f D11 weuf Q11 slice
 xb12 vstk vmid VSS VDD whf0 whf1 whf2 whf3 whf4 whf5 whf6 whf7 wlf0 wlf1 wlf2 wlf3 wlf4 wlf5 wlf6 wlf7
-+ pre0f pre1f sae0f sae1f sae0df den0f den1f a3f D12 Q12 slice
++ pre0f pre1f sae0f sae1f sae0df den0f den1f a3f D12 weuf Q12 slice
 xb13 vstk vmid VSS VDD whf0 whf1 whf2 whf3 whf4 whf5 whf6 whf7 wlf0 wlf1 wlf2 wlf3 wlf4 wlf5 wlf6 wlf7
-+ pre0f pre1f sae0f sae1f sae0df den0f den1f a3f D13 Q13 slice
++ pre0f pre1f sae0f sae1f sae0df den0f den1f a3f D13 weuf Q13 slice
 xb14 vstk vmid VSS VDD whf0 whf1 whf2 whf3 whf4 whf5 whf6 whf7 wlf0 wlf1 wlf2 wlf3 wlf4 wlf5 wlf6 wlf7
-+ pre0f pre1f sae0f sae1f sae0df den0f den1f a3f D14 Q14 slice
++ pre0f pre1f sae0f sae1f sae0df den0f den1f a3f D14 weuf Q14 slice
 xb15 vstk vmid VSS VDD whf0 whf1 whf2 whf3 whf4 whf5 whf6 whf7 wlf0 wlf1 wlf2 wlf3 wlf4 wlf5 wlf6 wlf7
-+ pre0f pre1f sae0f sae1f sae0df den0f den1f a3f D15 Q15 slice
++ pre0f pre1f sae0f sae1f sae0df den0f den1f a3f D15 weuf Q15 slice
 
 * ---- wells of both windows
 xwells vstk vmid VSS wells
