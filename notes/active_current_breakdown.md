@@ -60,3 +60,7 @@ edges a cycle give 125 uA, three quarters of the row.
 The row is met with 28 uA to spare, so nothing was changed. If the margin is needed, the data
 shifters can be gated by the write, so that D is shifted only on write cycles. That would remove
 most of their 101 uA, less what the holder draws back as the net load on VMID falls.
+
+The data shifters were then gated by the upper write select (`notes/data_shift_gating.md`). The
+access bench at tt gave 0.99 uA for them and 64.1 uA for the read pair, and the pattern bench
+111.3 uA for `i_vddh_ua`.

@@ -32,3 +32,20 @@ their schematics).
 At tt the read pair fell from 164.4 to 64.1 uA and the net current into VMID from 47.0 to
 20.5 uA. The upper address shifters still switch with the bus (23.5 uA at tt), because the upper
 rows need A0 to A2 in every upper access.
+
+The whole pattern bench at tt (`signoff sim`, `--samples 0`, started 06:54 UTC, 50 CPU minutes,
+schematic leaves with the extracted column) gave the figures below against the clean-clone whole
+run started 02:04 UTC on the same day.
+
+| Figure | Before | After |
+|---|---|---|
+| `errors` | 0 | 0 |
+| `i_vddh_ua` | 171.7 | 111.3 |
+| `mid_read_mv` | 86 | 47.7 |
+| `mid_read_after_wake` (mV) | | 46.9 |
+| `t_wake_ns` | 362 | 362.2 |
+| `mid_sleep_mv` | | -33.4 |
+
+The bus charge into VMID had been the larger part of the read excursion, so this is the fourth
+attempt at `mid_reads` and the first that removes a source of charge rather than sinking it
+faster.
