@@ -130,15 +130,36 @@ proc bus_points {accesses field bit} {
     return $points
 }
 
+# ---- host with digital RDY sampling and a single wake read
+# The kit flip-flop that sampled RDY cost time points at every CLK edge, and
+# the host read the wake word two or three times while it waited.
+proc host_once {} {
+    puts ".subckt host_once clk enp rdy wake en vdd vss"
+    puts ".model host_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)"
+    puts ".model host_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p)"
+    puts ".model host_flop d_dff(clk_delay=300p set_delay=300p reset_delay=300p rise_delay=10p fall_delay=10p)"
+    puts ".model host_not d_inverter(rise_delay=10p fall_delay=10p)"
+    puts ".model host_and d_and(rise_delay=10p fall_delay=10p)"
+    puts "ain     \[clk rdy en wake\] \[d_clk d_rdy d_en d_wake\] host_adc"
+    puts "asample d_rdy d_clk null null d_ready null host_flop"
+    puts "aenfall d_en d_en_fall host_not"
+    puts "aclear  d_wake d_clear host_not"
+    puts "aonce   d_wake d_en_fall null d_clear d_done d_open host_flop"
+    puts "apass   \[d_ready d_open\] d_pass host_and"
+    puts "aout    \[d_pass\] \[pass\] host_dac"
+    puts "xgate   enp pass vss vss vdd vdd en sky130_fd_sc_hd__and2_1"
+    puts ".ends host_once"
+}
+
 # ---- stand-in macro for the tests of the checks
 # Q takes each read's data 5 ns after EN, the wake read's data 400 ns after
 # the wake request, VMID sits 40 mV high during reads (60 mV in the peak
 # phase) and 100 mV high during writes, and VDDH feeds 33 kOhm (100 uA).
 proc stand_in {} {
     global accesses flips peak reads_before_sleep t_slp_rise t_slp_fall wake_word wake_bit edge t_vddh_fall t_vddh_on sleep_mv
-    puts ".subckt host clk enp rdy en vdd vss"
+    puts ".subckt host_once clk enp rdy wake en vdd vss"
     puts "ben en vss V=(v(enp) > 0.9 && v(rdy) > 0.9) ? 1.8 : 0"
-    puts ".ends host"
+    puts ".ends host_once"
     puts ".subckt macro vddh vdd vss clk rst_n slp rdy asleep en we a0 a1 a2 a3 [join [lmap b [lsearch -all [lrepeat 16 x] x] {string cat d $b}]] [join [lmap b [lsearch -all [lrepeat 16 x] x] {string cat q $b}]] tsae0 tsae1 tib0 tib1"
     puts "rload vddh vss 33k"
     puts "vstk vstk vss 3.3"
@@ -187,7 +208,7 @@ if {!$fake} {
     puts ".include \$ROOT/spice/wires.spice"
     puts ".include \$ROOT/spice/macro.spice"
     puts ".include \$ROOT/spice/seq_rtl.spice"
-    puts ".include \$ROOT/benches/host.spice"
+    host_once
 } else {
     puts ".param vdd=1.8 vddh=3.3"
     stand_in
@@ -206,6 +227,7 @@ puts "vslp  slp_s  0 PWL(0 0 ${t_slp_rise}n 0 [expr {$t_slp_rise + $edge}]n {vdd
 puts "rslp  slp_s  slp 1k"
 puts ""
 puts "* ---- host: EN pulses every cycle, passed only while the sampled RDY is high"
+puts "* In the wake window only the first pulse that passes reaches the macro."
 set starts {}
 foreach a $accesses {lappend starts [lindex $a 0]}
 # pulses while waiting for RDY after the wake request
@@ -218,7 +240,8 @@ foreach t [lsort -real $starts] {
 }
 puts "venp  enp_s  0 [pwl $en_points]"
 puts "renp  enp_s  enp 1k"
-puts "xhost clk enp rdy en vdd 0 host"
+puts "vwake wake 0 PWL(0 0 ${t_slp_fall}n 0 [expr {$t_slp_fall + $edge}]n {vdd} [expr {$t_resume - 30}]n {vdd} [expr {$t_resume - 30 + $edge}]n 0)"
+puts "xhost clk enp rdy wake en vdd 0 host_once"
 puts ""
 puts "* ---- address, data, write enable through 1 kOhm"
 # the wake read: A held at the wake word from the sleep request on
@@ -262,8 +285,10 @@ puts ""
 puts ".save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)"
 puts ".save v(vdd) v(rdy) v(asleep) v(slp) v(en) v(middev) v(midsign) i(vvddh) v(xdut.vstk) v(xdut.vmid)"
 puts ""
-puts "* ---- d_cosim makes ngspice cut trtol to 1, which doubles the time points; keep the analog default"
-puts ".option xtrtol=7"
+puts "* ---- time step"
+puts "* d_cosim makes ngspice cut trtol to 1. Twice the analog default saves 15 % of"
+puts "* the iterations and moved the VDDH current by 0.1 % (notes/pattern_bench_cost.md)."
+puts ".option xtrtol=14"
 puts ""
 puts ".control"
 puts "set num_threads=1"
