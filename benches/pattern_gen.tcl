@@ -154,7 +154,8 @@ proc host_once {} {
 # ---- stand-in macro for the tests of the checks
 # Q takes each read's data 5 ns after EN, the wake read's data 400 ns after
 # the wake request, VMID sits 40 mV high during reads (60 mV in the peak
-# phase) and 100 mV high during writes, and VDDH feeds 33 kOhm (100 uA).
+# phase) and 100 mV high during writes. VDDH feeds 33 kOhm (100 uA) and a
+# 2 mA spike 0.5 ns wide every 50 ns (20 uA on average).
 proc stand_in {} {
     global accesses flips peak reads_before_sleep t_slp_rise t_slp_fall wake_word wake_bit edge t_vddh_fall t_vddh_on sleep_mv
     puts ".subckt host_once clk enp rdy wake en vdd vss"
@@ -162,6 +163,7 @@ proc stand_in {} {
     puts ".ends host_once"
     puts ".subckt macro vddh vdd vss clk rst_n slp rdy asleep en we a0 a1 a2 a3 [join [lmap b [lsearch -all [lrepeat 16 x] x] {string cat d $b}]] [join [lmap b [lsearch -all [lrepeat 16 x] x] {string cat q $b}]] tsae0 tsae1 tib0 tib1"
     puts "rload vddh vss 33k"
+    puts "ispike vddh vss PULSE(0 2m 3n 10p 10p 0.49n 50n)"
     puts "vstk vstk vss 3.3"
     set mid {0 1.65}
     foreach a $accesses {
@@ -278,12 +280,19 @@ for {set b 0} {$b < 16} {incr b} {
     puts "cq$b q$b 0 10f"
 }
 puts ""
+puts "* ---- VDDH charge, integrated by the solver's own rule"
+puts "* A trapezoidal average of i(vvddh) over the accepted points read 4 to 7 %"
+puts "* low on the current spikes under Gear's method (notes/vddh_current_average.md)."
+puts "bqdd  0 qvddh I=-i(vvddh)"
+puts "cqdd  qvddh 0 1n"
+puts ".ic v(qvddh)=0"
+puts ""
 puts "* ---- mid-rail deviation probe"
 puts "bmid  middev 0 V=abs(v(xdut.vmid) - 0.5*v(xdut.vstk))"
 puts "bmids midsign 0 V=v(xdut.vmid) - 0.5*v(xdut.vstk)"
 puts ""
 puts ".save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)"
-puts ".save v(vdd) v(rdy) v(asleep) v(slp) v(en) v(middev) v(midsign) i(vvddh) v(xdut.vstk) v(xdut.vmid)"
+puts ".save v(vdd) v(rdy) v(asleep) v(slp) v(en) v(middev) v(midsign) i(vvddh) v(xdut.vstk) v(xdut.vmid) v(qvddh)"
 puts ""
 puts "* ---- time step"
 puts "* d_cosim makes ngspice cut trtol to 1. Twice the analog default saves 15 % of"
@@ -327,8 +336,11 @@ puts "let t_wake_ns = t_q * 1e9 - [expr {$t_slp_fall + $edge / 2}]"
 puts ""
 puts "* ---- VDDH current over the alternating reads, mid-rail excursion over reads"
 set alt [dict get $phases read_alternate]
-puts "meas tran i_alt avg i(vvddh) from=[lindex $alt 0]n to=[expr {[lindex $alt end] + $cycle}]n"
-puts "let i_vddh_ua = -i_alt * 1e6"
+set alt_from [lindex $alt 0]
+set alt_to [expr {[lindex $alt end] + $cycle}]
+puts "meas tran q_alt_from find v(qvddh) at=${alt_from}n"
+puts "meas tran q_alt_to find v(qvddh) at=${alt_to}n"
+puts "let i_vddh_ua = 1e6 * (q_alt_to - q_alt_from) / [expr {$alt_to - $alt_from}]"
 set names {}
 foreach phase {read_alternate read_burst read_after_wake} {
     set times [dict get $phases $phase]

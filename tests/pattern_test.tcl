@@ -26,7 +26,7 @@ source [file join [file dirname [file normalize [info script]]] expect.tcl]
 set clean [figures [run_case clean]]
 expect pattern_clean_errors  $clean errors      0     0
 expect pattern_wake_400ns    $clean t_wake_ns   399   401
-expect pattern_vddh_100ua    $clean i_vddh_ua   99    101
+expect pattern_vddh_120ua    $clean i_vddh_ua   119   121
 expect pattern_mid_40mv      $clean mid_read_mv 39.5  40.5
 
 expect pattern_sleep_centred $clean mid_sleep_mv -0.5 0.5
