@@ -23,9 +23,11 @@ directly.
 
 The charge drawn did not change, and the printed figure reads 4 % to 7 % below it.
 
-## Open
+## Fix
 
-`i_vddh_ua` should be taken from the integrated charge, with tests of its own, and the figure
-will then rise by about 4 % at tt (about 179 uA against the limit of 200 uA). Until then the
-clock alignment, which saves 8 % of the pattern bench's iterations, is not taken
-(`notes/pattern_bench_cost.md`).
+`i_vddh_ua` is now the charge that a 1 nF integrator (B source driven by `-i(vvddh)`, `.ic` at
+0) gathers over the alternating reads, divided by their span. The stand-in macro of
+`tests/pattern_test.tcl` draws 100 uA through a resistor and 2 mA spikes 0.5 ns wide every 50 ns,
+and the figure must read 120 uA. The figure is expected to rise by about 4 % at tt against the
+trapezoidal average. The clock alignment, which saves 8 % of the pattern bench's iterations, is
+still not taken, because it was not run with the new figure (`notes/pattern_bench_cost.md`).
