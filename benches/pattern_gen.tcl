@@ -9,6 +9,8 @@
 # asleep, so the checks
 # below can be tested without transistors.
 
+source [file join [file dirname [file normalize [info script]]] stimulus.tcl]
+
 set fake  0
 set peak  none
 set sleep_mv 0
@@ -97,21 +99,6 @@ foreach op $after_wake {
     incr k
 }
 
-# ---- PWL writer: a list of (time value) breakpoints with finite edges
-proc pwl {points} {
-    global edge
-    set text "PWL("
-    set level [lindex $points 1]
-    append text "0 [lindex $points 1]"
-    foreach {t v} [lrange $points 2 end] {
-        if {$v ne $level} {
-            append text " ${t}n $level [expr {$t + $edge}]n $v"
-            set level $v
-        }
-    }
-    return "$text)"
-}
-proc level {bit} { return [expr {$bit ? "{vdd}" : "0"}] }
 
 # address, data and WE: valid from setup before EN to hold after it, garbage between
 proc bus_points {accesses field bit} {
@@ -263,16 +250,10 @@ puts "vwe   we_s 0 [pwl [lsort -real -stride 2 -index 0 $we_points]]"
 puts "rwe   we_s we 1k"
 puts ""
 puts "* ---- trims at their defaults (TSAE 01, TIB 01)"
-puts "rtsae0 tsae0 vdd 1k"
-puts "rtsae1 tsae1 0   1k"
-puts "rtib0  tib0  vdd 1k"
-puts "rtib1  tib1  0   1k"
+trims
 puts ""
 puts "* ---- macro, Q loaded by a flip-flop input and 10 fF"
-set qs {}
-set ds {}
-for {set b 0} {$b < 16} {incr b} {lappend qs q$b; lappend ds d$b}
-puts "xdut vddh vdd 0 clk rst_n slp rdy asleep en we a0 a1 a2 a3 [join $ds] [join $qs] tsae0 tsae1 tib0 tib1 macro"
+macro_instance
 for {set b 0} {$b < 16} {incr b} {
     if {!$fake} {
         puts "xqload$b clk q$b 0 0 vdd vdd qload$b sky130_fd_sc_hd__dfxtp_1"

@@ -11,6 +11,7 @@
 # mhon, mlon, vstk or asleep_late for wake_novddh, no_fall or asleep for abort).
 
 source [file join [file dirname [file normalize [info script]]] start_state.tcl]
+source [file join [file dirname [file normalize [info script]]] stimulus.tcl]
 
 set usage "usage: seqcase_gen.tcl wake_novddh|abort \[-fake \[-rdy NS\] \[-fault NAME\] FLIPS\]"
 set case [lindex $argv 0]
@@ -87,20 +88,6 @@ foreach word {9 6} {
 }
 set t_end [expr {[lindex $reads end 0] + $cycle}]
 
-# ---- PWL writer: a list of (time value) breakpoints with finite edges
-proc pwl {points} {
-    global edge
-    set level [lindex $points 1]
-    set text "PWL(0 $level"
-    foreach {t v} [lrange $points 2 end] {
-        if {$v ne $level} {
-            append text " ${t}n $level [expr {$t + $edge}]n $v"
-            set level $v
-        }
-    }
-    return "$text)"
-}
-proc level {bit} { return [expr {$bit ? "{vdd}" : "0"}] }
 
 # ---- stand-in macro for the tests of the checks
 # Plain levels at 1.8 V and 3.3 V, with the sequencer's steps at fixed
@@ -240,16 +227,10 @@ puts "* ---- write enable and data idle, trims at their defaults"
 set idle {we}
 for {set b 0} {$b < 16} {incr b} {lappend idle d$b}
 foreach name $idle {puts "r$name $name 0 1k"}
-puts "rtsae0 tsae0 vdd 1k"
-puts "rtsae1 tsae1 0   1k"
-puts "rtib0  tib0  vdd 1k"
-puts "rtib1  tib1  0   1k"
+trims
 puts ""
 puts "* ---- macro, Q loaded by 10 fF"
-set qs {}
-set ds {}
-for {set b 0} {$b < 16} {incr b} {lappend qs q$b; lappend ds d$b}
-puts "xdut vddh vdd 0 clk rst_n slp rdy asleep en we a0 a1 a2 a3 [join $ds] [join $qs] tsae0 tsae1 tib0 tib1 macro"
+macro_instance
 for {set b 0} {$b < 16} {incr b} {puts "cq$b q$b 0 10f"}
 puts ""
 

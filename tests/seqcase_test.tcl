@@ -23,6 +23,13 @@ proc figures {deck} {
 
 source [file join [file dirname [file normalize [info script]]] expect.tcl]
 
+# ---- a deck without one saved vector voids the figures that need it
+proc expect_missing {bench name vector voided} {
+    set deck [run_case $bench missing_$name]
+    edit_deck $deck " v\\($vector\\)" {}
+    expect_void ${bench}_missing_${name}_fails [figures $deck] $voided
+}
+
 # ============================================================================
 # wake_novddh
 # ============================================================================
@@ -54,20 +61,13 @@ set early [figures [run_case wake_novddh asleep_late -fault asleep_late]]
 expect_void wake_novddh_vddh_before_asleep_voids $early {stayed_asleep errors}
 
 # ---- a missing output or probe voids its figure
-set deck [run_case wake_novddh missing_q]
-edit_deck $deck { v\(q7\)} {}
-expect_void wake_novddh_missing_q_fails [figures $deck] {errors}
-set deck [run_case wake_novddh missing_vstk]
-edit_deck $deck { v\(xdut\.vstk\)} {}
-expect_void wake_novddh_missing_vstk_fails [figures $deck] {stayed_asleep}
-set deck [run_case wake_novddh missing_en]
-edit_deck $deck { v\(en\)} {}
-expect_void wake_novddh_missing_en_fails [figures $deck] {errors}
-set deck [run_case wake_novddh missing_rdy]
-edit_deck $deck { v\(rdy\)} {}
-expect_void wake_novddh_missing_rdy_fails [figures $deck] {errors stayed_asleep t_wake_vddh_ns}
+expect_missing wake_novddh q    q7        {errors}
+expect_missing wake_novddh vstk xdut.vstk {stayed_asleep}
+expect_missing wake_novddh en   en        {errors}
+expect_missing wake_novddh rdy  rdy       {errors stayed_asleep t_wake_vddh_ns}
 
 # ---- a garbled deck gives no figure
+set deck [run_case wake_novddh garbled]
 set handle [open $deck]
 set text [read $handle]
 close $handle
@@ -104,12 +104,6 @@ set flipped [figures [run_case abort flipped 0:0 1:9]]
 expect abort_flips_counted $flipped errors 2 2
 
 # ---- a missing output or probe voids its figure
-set deck [run_case abort missing_q]
-edit_deck $deck { v\(q12\)} {}
-expect_void abort_missing_q_fails [figures $deck] {errors}
-set deck [run_case abort missing_asleep]
-edit_deck $deck { v\(asleep\)} {}
-expect_void abort_missing_asleep_fails [figures $deck] {rdy_back}
-set deck [run_case abort missing_rdy]
-edit_deck $deck { v\(rdy\)} {}
-expect_void abort_missing_rdy_fails [figures $deck] {errors rdy_back t_back_ns}
+expect_missing abort q      q12    {errors}
+expect_missing abort asleep asleep {rdy_back}
+expect_missing abort rdy    rdy    {errors rdy_back t_back_ns}

@@ -1,0 +1,36 @@
+# ============================================================================
+# stimulus.tcl  sources and macro instance of the whole-macro decks
+# ============================================================================
+# Sourced by the pattern, sleep and sequencer-case generators.
+
+# ---- PWL writer: a list of (time value) breakpoints with finite edges
+proc pwl {points} {
+    global edge
+    set level [lindex $points 1]
+    set text "PWL(0 $level"
+    foreach {t v} [lrange $points 2 end] {
+        if {$v ne $level} {
+            append text " ${t}n $level [expr {$t + $edge}]n $v"
+            set level $v
+        }
+    }
+    return "$text)"
+}
+proc level {bit} { return [expr {$bit ? "{vdd}" : "0"}] }
+
+# ---- trims at their defaults (TSAE 01, TIB 01)
+proc trims {} {
+    puts "rtsae0 tsae0 vdd 1k"
+    puts "rtsae1 tsae1 0   1k"
+    puts "rtib0  tib0  vdd 1k"
+    puts "rtib1  tib1  0   1k"
+}
+
+# ---- the macro as xdut, with the bus and Q pins by name
+set qs {}
+set ds {}
+for {set b 0} {$b < 16} {incr b} {lappend qs q$b; lappend ds d$b}
+proc macro_instance {} {
+    global qs ds
+    puts "xdut vddh vdd 0 clk rst_n slp rdy asleep en we a0 a1 a2 a3 [join $ds] [join $qs] tsae0 tsae1 tib0 tib1 macro"
+}
