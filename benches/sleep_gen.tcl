@@ -28,7 +28,7 @@ set t_vddh  1300.0 ;# VDDH starts to fall here, after ASLEEP
 set t_end   2000.0
 set t_from  1600.0 ;# currents over whole CLK periods from here to the end
 set t_quiet  200.0 ;# after the clock stops at t_end, the current without it
-set t_settle 2000000.0 ;# the sleep state settles with CLK stopped until here
+set t_settle 100000000.0 ;# the sleep state settles with CLK stopped until here
 set t_init     2.0 ;# the starting state is released here
 
 # ---- data that unbalances VMID: upper cells hold 0, lower cells hold 1
@@ -156,10 +156,17 @@ puts ".save $saves"
 puts ""
 puts ".control"
 puts "set num_threads=1"
-# The quiet sleep runs to 2 ms with steps of up to 20 us. Against a copy that
-# stopped at 2 us with steps of at most 2 ns, VMID agreed within 0.1 mV and the
-# current over the CLK window within 6 %, and the whole run took less time.
-puts "tran 0.1n [expr {$t_settle + 1}]n 0 20u"
+# The quiet sleep runs to 100 ms with steps of up to 500 us, in the same CPU
+# time as 2 ms with steps of up to 20 us. Against a copy that stopped at 2 us
+# with steps of at most 2 ns, VMID agreed within 0.1 mV and the current over
+# the CLK window within 6 %.
+puts "tran 0.1n [expr {$t_settle + 1}]n 0 500u"
+if {!$fake} {
+    # The settled state is an operating point that benches/sleep_op.tcl finds
+    # from these node voltages. Newton converged from the state at 100 ms at
+    # 27 C, and not from the state at 2 ms.
+    puts "wrnodev sleep_state.ic"
+}
 puts "meas tran vdd_at find v(vdd) at=1n"
 puts ""
 puts "* ---- active before the sleep request, then sleep reached"
@@ -177,22 +184,24 @@ puts "meas tran i_late avg i(vvdd) from=[expr {($t_from + $t_end) / 2}]n to=${t_
 puts "let i_early_ua = -i_early * 1e6"
 puts "let i_late_ua = -i_late * 1e6"
 puts ""
-puts "* ---- settled sleep: the current without the clock, and the clock's share"
+puts "* ---- the clock's share: the current with CLK against the current just after it stops"
 puts "meas tran i_quiet avg i(vvdd) from=${t_end}n to=[expr {$t_end + $t_quiet}]n"
-puts "meas tran i_settled avg i(vvdd) from=[expr {0.9 * $t_settle}]n to=${t_settle}n"
-puts "meas tran mid_settled avg v(middev) from=[expr {0.9 * $t_settle}]n to=${t_settle}n"
 puts "let i_clock_ua = (i_quiet - i_avg) * 1e6"
-puts "let i_settled_ua = -i_settled * 1e6"
-puts "let i_vdd_ua = i_settled_ua + i_clock_ua"
-puts "let mid_settled_mv = 1000 * mid_settled"
+puts "let i_quiet_ua = -i_quiet * 1e6"
 puts ""
-puts "* ---- worst offset from ASLEEP through the settled state"
+puts "* ---- the last tenth of the run, beside the operating point"
+puts "meas tran i_end avg i(vvdd) from=[expr {0.9 * $t_settle}]n to=${t_settle}n"
+puts "meas tran mid_end avg v(middev) from=[expr {0.9 * $t_settle}]n to=${t_settle}n"
+puts "let i_end_ua = -i_end * 1e6"
+puts "let mid_end_mv = 1000 * mid_end"
+puts ""
+puts "* ---- worst offset from ASLEEP to the end of the run"
 puts "meas tran mid_high max v(middev) from=\$&t_asleep to=${t_settle}n"
 puts "meas tran mid_low min v(middev) from=\$&t_asleep to=${t_settle}n"
 puts "if abs(mid_high) ge abs(mid_low)"
-puts "  let mid_offset_mv = 1000 * mid_high"
+puts "  let mid_entry_mv = 1000 * mid_high"
 puts "else"
-puts "  let mid_offset_mv = 1000 * mid_low"
+puts "  let mid_entry_mv = 1000 * mid_low"
 puts "end"
 puts ""
 puts "* ---- every cell still holds its data"
@@ -223,13 +232,13 @@ puts "  if checked = $count and lost = 0"
 puts "    if t_asleep ge ${t_vddh}e-9"
 puts "      echo \"VDDH removed before ASLEEP rose at \$&t_asleep s\""
 puts "    else"
-puts "      echo \"i_vdd_ua = \$&i_vdd_ua\""
 puts "      echo \"i_vdd_early_ua = \$&i_early_ua\""
 puts "      echo \"i_vdd_late_ua = \$&i_late_ua\""
-puts "      echo \"i_vdd_settled_ua = \$&i_settled_ua\""
+puts "      echo \"i_vdd_quiet_ua = \$&i_quiet_ua\""
 puts "      echo \"i_vdd_clock_ua = \$&i_clock_ua\""
-puts "      echo \"mid_settled_mv = \$&mid_settled_mv\""
-puts "      echo \"mid_offset_mv = \$&mid_offset_mv\""
+puts "      echo \"i_vdd_end_ua = \$&i_end_ua\""
+puts "      echo \"mid_end_mv = \$&mid_end_mv\""
+puts "      echo \"mid_entry_mv = \$&mid_entry_mv\""
 puts "    end"
 puts "  end"
 puts "end"
