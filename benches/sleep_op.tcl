@@ -332,10 +332,8 @@ proc op_deck {netlist trailer state} {
         }
     }
     # Newton alone, with room: the stepping fallbacks did not converge in the
-    # sleep state at 27 C, and Newton took 224 iterations there. At 0 C the
-    # body nodes of some devices have no conductance left and the matrix went
-    # singular, so every node gets 1e15 ohm to ground, a few pA in all.
-    lappend lines ".option gmin=1e-15 rshunt=1e15 itl1=1000 gminsteps=0 srcsteps=0"
+    # sleep state at 27 C, and Newton took 224 iterations there.
+    lappend lines ".option gmin=1e-15 itl1=1000 gminsteps=0 srcsteps=0"
     lappend lines "" ".control" "op" "rusage totiter"
     set prints "v(xdut.vmid) v(xdut.vstk) i(vvdd) i(vvddh)"
     foreach source [sense_sources $sensed] {
