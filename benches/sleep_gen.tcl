@@ -162,9 +162,8 @@ puts "set num_threads=1"
 # the CLK window within 6 %.
 puts "tran 0.1n [expr {$t_settle + 1}]n 0 500u"
 if {!$fake} {
-    # The settled state is an operating point that benches/sleep_op.tcl finds
-    # from these node voltages. Newton converged from the state at 100 ms at
-    # 27 C, and not from the state at 2 ms.
+    # node voltages at 100 ms, from which benches/sleep_op.tcl finds the
+    # operating point of the sleep state (outside CI, notes/sleep_settled_op.md)
     puts "wrnodev sleep_state.ic"
 }
 puts "meas tran vdd_at find v(vdd) at=1n"
@@ -199,10 +198,11 @@ puts "* ---- worst offset from ASLEEP to the end of the run"
 puts "meas tran mid_high max v(middev) from=\$&t_asleep to=${t_settle}n"
 puts "meas tran mid_low min v(middev) from=\$&t_asleep to=${t_settle}n"
 puts "if abs(mid_high) ge abs(mid_low)"
-puts "  let mid_entry_mv = 1000 * mid_high"
+puts "  let mid_offset_mv = 1000 * mid_high"
 puts "else"
-puts "  let mid_entry_mv = 1000 * mid_low"
+puts "  let mid_offset_mv = 1000 * mid_low"
 puts "end"
+puts "let i_vdd_ua = i_end_ua + i_clock_ua"
 puts ""
 puts "* ---- every cell still holds its data"
 puts "let lost = 0"
@@ -232,13 +232,14 @@ puts "  if checked = $count and lost = 0"
 puts "    if t_asleep ge ${t_vddh}e-9"
 puts "      echo \"VDDH removed before ASLEEP rose at \$&t_asleep s\""
 puts "    else"
+puts "      echo \"i_vdd_ua = \$&i_vdd_ua\""
 puts "      echo \"i_vdd_early_ua = \$&i_early_ua\""
 puts "      echo \"i_vdd_late_ua = \$&i_late_ua\""
 puts "      echo \"i_vdd_quiet_ua = \$&i_quiet_ua\""
 puts "      echo \"i_vdd_clock_ua = \$&i_clock_ua\""
 puts "      echo \"i_vdd_end_ua = \$&i_end_ua\""
 puts "      echo \"mid_end_mv = \$&mid_end_mv\""
-puts "      echo \"mid_entry_mv = \$&mid_entry_mv\""
+puts "      echo \"mid_offset_mv = \$&mid_offset_mv\""
 puts "    end"
 puts "  end"
 puts "end"

@@ -2,11 +2,10 @@
 # ============================================================================
 # sleep_op.tcl  settled sleep state of the macro from an operating point
 # ============================================================================
-# Runs after each run of the sleep deck (post), in $SIGNOFF_DIR or RUN_DIR:
-# tclsh benches/sleep_op.tcl ?RUN_DIR?
+# tclsh benches/sleep_op.tcl RUN_DIR         op of a finished sleep run's folder
 # tclsh benches/sleep_op.tcl -deck RUN_DIR   writes RUN_DIR/op.sp and stops
-# The folder holds run.sp, run.log and the sleep_state.ic that the deck
-# writes at the end of its transient.
+# RUN_DIR is a folder that signoff sim wrote for the sleep bench, holding
+# run.sp, run.log and the sleep_state.ic that the deck writes at 100 ms.
 
 # ---- rails that get a sense source in every block's supply pins
 set sensed_rails {vstk vmid vdd}
@@ -462,16 +461,16 @@ proc settled_figures {printed ties sources slices} {
     return $figures
 }
 
-# ---- figures of the sleep rows
+# ---- the sleep rows' figures with the operating point as the settled state
 # The offset is the larger of the transient's worst from ASLEEP on and the
 # settled offset, whatever their signs, and the current is the settled
 # current plus the clock's share.
 proc sleep_figures {entry settled} {
-    set entry_mv   [number $entry mid_entry_mv]
+    set entry_mv   [number $entry mid_offset_mv]
     set settled_mv [number $settled mid_settled_mv]
     set offset [expr {abs($entry_mv) >= abs($settled_mv) ? $entry_mv : $settled_mv}]
     set current [expr {[number $settled i_vdd_settled_ua] + [number $entry i_vdd_clock_ua]}]
-    return [dict create mid_offset_mv $offset i_vdd_ua $current]
+    return [dict create mid_offset_op_mv $offset i_vdd_op_ua $current]
 }
 
 # ---- an operating point that ngspice found by a fallback is not one
@@ -515,7 +514,7 @@ proc main {argv} {
         error "usage: tclsh benches/sleep_op.tcl ?-deck? ?RUN_DIR?"
     }
     set entry [printed_values [read_text $dir/run.log]]
-    number $entry mid_entry_mv
+    number $entry mid_offset_mv
     number $entry i_vdd_clock_ua
     lassign [split_run [read_text $dir/run.sp]] netlist trailer
     set state [read_state $dir/sleep_state.ic]

@@ -28,8 +28,7 @@ proc case_dir {name} {
 proc run_post {dir} {
     global root env
     set env(SPICE_USERINIT_DIR) $dir
-    set env(SIGNOFF_DIR) $dir
-    set failed [catch {exec tclsh $root/benches/sleep_op.tcl 2>@1} output]
+    set failed [catch {exec tclsh $root/benches/sleep_op.tcl $dir 2>@1} output]
     set figures {}
     foreach line [split $output \n] {
         if {[regexp {^([a-z_0-9]+) = (\S+)$} $line -> name value]} {
@@ -74,17 +73,17 @@ expect sleep_op_mid_column     $known i_mid_column_pa   -2010   -1990
 expect sleep_op_mid_periphery  $known i_mid_periphery_pa 1990    2010
 expect sleep_op_ties_idle      $known tie_max_uv         0       1
 expect sleep_op_iterations     $known op_iterations      1       100
-expect sleep_op_offset_settled $known mid_offset_mv      99.9    100.1
-expect sleep_op_current_row    $known i_vdd_ua           800.49  800.52
+expect sleep_op_offset_settled $known mid_offset_op_mv   99.9    100.1
+expect sleep_op_current_row    $known i_vdd_op_ua        800.49  800.52
 
 # ---- the larger offset wins in either order and with either sign
 set settled [dict create mid_settled_mv 30 i_vdd_settled_ua 0.02]
-set entry   [dict create mid_entry_mv -45 i_vdd_clock_ua 0.13]
-expect sleep_op_entry_wins   [sleep_figures $entry $settled] mid_offset_mv -45.01 -44.99
-expect sleep_op_sum_current  [sleep_figures $entry $settled] i_vdd_ua 0.1499 0.1501
+set entry   [dict create mid_offset_mv -45 i_vdd_clock_ua 0.13]
+expect sleep_op_entry_wins   [sleep_figures $entry $settled] mid_offset_op_mv -45.01 -44.99
+expect sleep_op_sum_current  [sleep_figures $entry $settled] i_vdd_op_ua 0.1499 0.1501
 set settled [dict create mid_settled_mv -45 i_vdd_settled_ua 0.02]
-set entry   [dict create mid_entry_mv 30 i_vdd_clock_ua 0.13]
-expect sleep_op_settled_wins [sleep_figures $entry $settled] mid_offset_mv -45.01 -44.99
+set entry   [dict create mid_offset_mv 30 i_vdd_clock_ua 0.13]
+expect sleep_op_settled_wins [sleep_figures $entry $settled] mid_offset_op_mv -45.01 -44.99
 
 # ---- an operating point found by a fallback, or not finished, fails
 proc expect_log_error {case log} {
@@ -102,36 +101,36 @@ if {[catch {check_op_log "Using KLU\nTotal iterations = 45\n"} count] || $count 
 # ---- a latch held only by its tie fails, in the array and in the sequencer
 set dir [case_dir forced]
 edit_file $dir/sleep_state.ic {(xb1\.q0\) = )0} {\11.8}
-expect_failure sleep_op_forced_tie_fails [run_post $dir] {mid_offset_mv i_vdd_ua}
+expect_failure sleep_op_forced_tie_fails [run_post $dir] {mid_offset_op_mv i_vdd_op_ua}
 set dir [case_dir forced_flop]
 edit_file $dir/sleep_state.ic {(v\(xdut\.hba\) = )1.8} {\10}
-expect_failure sleep_op_forced_flop_fails [run_post $dir] {mid_offset_mv i_vdd_ua}
+expect_failure sleep_op_forced_flop_fails [run_post $dir] {mid_offset_op_mv i_vdd_op_ua}
 
 # ---- a block whose supply is not sensed fails the sum of shares
 set dir [case_dir unsensed]
 edit_file $dir/run.sp {xhold vstk vmid VSS holder} {xhold vstk vmid VSS holder
 rside VDD VSS 1meg}
-expect_failure sleep_op_unsensed_block_fails [run_post $dir] {mid_offset_mv i_vdd_ua}
+expect_failure sleep_op_unsensed_block_fails [run_post $dir] {mid_offset_op_mv i_vdd_op_ua}
 
 # ---- missing or garbled inputs fail
 set dir [case_dir no_state]
 file delete $dir/sleep_state.ic
-expect_failure sleep_op_missing_state_fails [run_post $dir] {mid_offset_mv i_vdd_ua}
+expect_failure sleep_op_missing_state_fails [run_post $dir] {mid_offset_op_mv i_vdd_op_ua}
 set dir [case_dir no_entry]
-edit_file $dir/run.log {mid_entry_mv = -40\n} {}
-expect_failure sleep_op_missing_entry_fails [run_post $dir] {mid_offset_mv i_vdd_ua}
+edit_file $dir/run.log {mid_offset_mv = -40\n} {}
+expect_failure sleep_op_missing_entry_fails [run_post $dir] {mid_offset_op_mv i_vdd_op_ua}
 set dir [case_dir garbled_entry]
 edit_file $dir/run.log {i_vdd_clock_ua = 0.5} {i_vdd_clock_ua = 0.5x}
-expect_failure sleep_op_garbled_entry_fails [run_post $dir] {mid_offset_mv i_vdd_ua}
+expect_failure sleep_op_garbled_entry_fails [run_post $dir] {mid_offset_op_mv i_vdd_op_ua}
 set dir [case_dir garbled_state]
 edit_file $dir/sleep_state.ic {(xb0\.q1\) = )1.8} {\1high}
-expect_failure sleep_op_garbled_state_fails [run_post $dir] {mid_offset_mv i_vdd_ua}
+expect_failure sleep_op_garbled_state_fails [run_post $dir] {mid_offset_op_mv i_vdd_op_ua}
 set dir [case_dir no_node]
 edit_file $dir/sleep_state.ic {\.ic v\(xdut\.xb1\.xcol\.xupper3_qb\) = 1\.8\n} {}
-expect_failure sleep_op_missing_node_fails [run_post $dir] {mid_offset_mv i_vdd_ua}
+expect_failure sleep_op_missing_node_fails [run_post $dir] {mid_offset_op_mv i_vdd_op_ua}
 set dir [case_dir no_marker]
 edit_file $dir/run.sp {vvdd vdd 0 \{vdd\}} {vsupply vdd 0 {vdd}}
-expect_failure sleep_op_missing_deck_fails [run_post $dir] {mid_offset_mv i_vdd_ua}
+expect_failure sleep_op_missing_deck_fails [run_post $dir] {mid_offset_op_mv i_vdd_op_ua}
 set dir [case_dir op_fails]
 edit_file $dir/run.sp {rbottom VMID VSS  1.25k} {rbottom VMID VSS  1.25k badparam=}
-expect_failure sleep_op_simulation_error_fails [run_post $dir] {mid_offset_mv i_vdd_ua}
+expect_failure sleep_op_simulation_error_fails [run_post $dir] {mid_offset_op_mv i_vdd_op_ua}
