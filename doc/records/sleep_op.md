@@ -23,7 +23,7 @@ points' values.
 | 45 to 50 ms | +7.21 | 15.28 | +3.96 | 279.46 |
 | 90 to 100 ms | +6.38 | 15.28 | +2.49 | 279.46 |
 | op from 2 ms, nodeset on every node | not converged | | +1.03 | 279.46 |
-| op from 100 ms, 131 nodesets, no floor | +2.61 | 15.28 | | |
+| op from 100 ms, 134 nodesets, no floor | +2.61 | 15.28 | | |
 | op from 100 ms, 134 nodesets, 1e15 ohm floor | not converged | | +0.89 | 279.48 |
 
 The current is settled by 2 ms at both temperatures, and the operating points agree with it
