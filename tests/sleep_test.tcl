@@ -4,6 +4,8 @@
 # ============================================================================
 # The generator's stand-in macro steps VMID by known offsets, draws 1 uA
 # from VDD and flips chosen cells; each case runs through plain ngspice.
+# The operating point of the sleep state comes from sleep_op.tcl, whose
+# checks are in sleep_op_test.tcl.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set work $root/build/tests/sleep
@@ -24,23 +26,23 @@ source [file join [file dirname [file normalize [info script]]] expect.tcl]
 
 # ---- known answers; the larger offset wins whatever its sign and order
 set negative [figures [run_case negative "1150:-30 1250:50 1350:-60" ""]]
-expect sleep_current_settled_plus_clock $negative i_vdd_ua 1.49 1.51
-expect sleep_current_settled_1ua $negative i_vdd_settled_ua 0.99 1.01
-expect sleep_current_clock_half_ua $negative i_vdd_clock_ua 0.49 0.51
-expect sleep_offset_negative $negative mid_offset_mv -60.5 -59.5
-expect sleep_offset_settled  $negative mid_settled_mv -60.5 -59.5
-expect sleep_cells_kept      $negative cells_lost    0     0
+expect sleep_clock_share_half_ua $negative i_vdd_clock_ua 0.49 0.51
+expect sleep_current_quiet_1ua   $negative i_vdd_quiet_ua 0.99 1.01
+expect sleep_current_end_1ua     $negative i_vdd_end_ua   0.99 1.01
+expect sleep_current_end_plus_clock $negative i_vdd_ua    1.49 1.51
+expect sleep_offset_negative     $negative mid_offset_mv  -60.5 -59.5
+expect sleep_cells_kept          $negative cells_lost     0     0
 expect sleep_current_late_with_clock $negative i_vdd_late_ua 1.49 1.51
 set positive [figures [run_case positive "1150:-20 1300:70" ""]]
-expect sleep_offset_positive $positive mid_offset_mv 69.5  70.5
+expect sleep_offset_positive $positive mid_offset_mv 69.5 70.5
 
-# ---- an offset reached only in the settled state counts, in either order
+# ---- an offset reached only late in the run counts, in either order
 set settled [figures [run_case settled "1150:20 1000000:-45" ""]]
 expect sleep_offset_settled_worst $settled mid_offset_mv -45.5 -44.5
-expect sleep_offset_settled_late  $settled mid_settled_mv -45.5 -44.5
+expect sleep_offset_settled_end   $settled mid_end_mv   -45.5 -44.5
 set entry [figures [run_case entry "1150:50 1000000:-15" ""]]
 expect sleep_offset_entry_worst   $entry mid_offset_mv 49.5 50.5
-expect sleep_offset_entry_settled $entry mid_settled_mv -15.5 -14.5
+expect sleep_offset_entry_end     $entry mid_end_mv  -15.5 -14.5
 
 # ---- offsets before ASLEEP do not count
 set early [figures [run_case early "900:90 1050:20 1300:-10" ""]]
