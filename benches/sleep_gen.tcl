@@ -18,6 +18,7 @@ if {[llength $argv] >= 1 && [lindex $argv 0] eq "-fake"} {
 }
 
 source [file join [file dirname [file normalize [info script]]] start_state.tcl]
+source [file join [file dirname [file normalize [info script]]] stimulus.tcl]
 
 # ---- timing (ns)
 set cycle     50.0
@@ -117,16 +118,10 @@ set bus {}
 foreach name {en we a0 a1 a2 a3} {lappend bus $name}
 for {set b 0} {$b < 16} {incr b} {lappend bus d$b}
 foreach name $bus {puts "r$name $name 0 1k"}
-puts "rtsae0 tsae0 vdd 1k"
-puts "rtsae1 tsae1 0   1k"
-puts "rtib0  tib0  vdd 1k"
-puts "rtib1  tib1  0   1k"
+trims
 puts ""
 puts "* ---- macro, Q loaded by 10 fF"
-set qs {}
-set ds {}
-for {set b 0} {$b < 16} {incr b} {lappend qs q$b; lappend ds d$b}
-puts "xdut vddh vdd 0 clk rst_n slp rdy asleep en we a0 a1 a2 a3 [join $ds] [join $qs] tsae0 tsae1 tib0 tib1 macro"
+macro_instance
 for {set b 0} {$b < 16} {incr b} {puts "cq$b q$b 0 10f"}
 puts ""
 
