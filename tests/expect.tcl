@@ -38,6 +38,14 @@ proc expect_void {case figures names} {
     puts "PASS $case"
 }
 
+# ---- whole text of a file
+proc read_text {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
 # ---- one edit to a written deck, which must match
 proc edit_deck {deck pattern replacement} {
     set handle [open $deck]

@@ -8,13 +8,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 set work $root/build/tests/leakage
 file mkdir $work
-
-proc read_text {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
+source [file join [file dirname [file normalize [info script]]] expect.tcl]
 
 proc write_deck {name edits} {
     global root work
@@ -39,8 +33,6 @@ proc write_deck {name edits} {
 proc figures {deck} {
     return [deck_figures $deck {ratio|cells_held}]
 }
-
-source [file join [file dirname [file normalize [info script]]] expect.tcl]
 
 proc expect_missing {case figures name} {
     if {[dict exists $figures $name]} {

@@ -6,13 +6,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 set work $root/build/tests/midop
 file mkdir $work
-
-proc read_text {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
+source [file join [file dirname [file normalize [info script]]] expect.tcl]
 
 # ---- the bench deck on stand-in blocks, with edits
 proc write_deck {name edits} {
@@ -39,8 +33,6 @@ proc write_deck {name edits} {
 proc figures {deck} {
     return [deck_figures $deck {i_stk_\w+_ua|cells_held}]
 }
-
-source [file join [file dirname [file normalize [info script]]] expect.tcl]
 
 # ---- known answers, each block apart
 set nominal [figures [write_deck nominal {}]]

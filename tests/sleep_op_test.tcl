@@ -38,18 +38,6 @@ proc run_post {dir} {
     return [list $failed $figures]
 }
 
-proc edit_file {path pattern replacement} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    if {![regsub $pattern $text $replacement text]} {
-        error "edit_file: no match for $pattern"
-    }
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
-
 proc expect_failure {case result names} {
     lassign $result failed figures
     if {!$failed} {
@@ -100,15 +88,15 @@ if {[catch {check_op_log "Using KLU\nTotal iterations = 45\n"} count] || $count 
 
 # ---- a latch held only by its tie fails, in the array and in the sequencer
 set dir [case_dir forced]
-edit_file $dir/sleep_state.ic {(xb1\.q0\) = )0} {\11.8}
+edit_deck $dir/sleep_state.ic {(xb1\.q0\) = )0} {\11.8}
 expect_failure sleep_op_forced_tie_fails [run_post $dir] {mid_offset_op_mv i_vdd_op_ua}
 set dir [case_dir forced_flop]
-edit_file $dir/sleep_state.ic {(v\(xdut\.hba\) = )1.8} {\10}
+edit_deck $dir/sleep_state.ic {(v\(xdut\.hba\) = )1.8} {\10}
 expect_failure sleep_op_forced_flop_fails [run_post $dir] {mid_offset_op_mv i_vdd_op_ua}
 
 # ---- a block whose supply is not sensed fails the sum of shares
 set dir [case_dir unsensed]
-edit_file $dir/run.sp {xhold vstk vmid VSS holder} {xhold vstk vmid VSS holder
+edit_deck $dir/run.sp {xhold vstk vmid VSS holder} {xhold vstk vmid VSS holder
 rside VDD VSS 1meg}
 expect_failure sleep_op_unsensed_block_fails [run_post $dir] {mid_offset_op_mv i_vdd_op_ua}
 
@@ -117,20 +105,20 @@ set dir [case_dir no_state]
 file delete $dir/sleep_state.ic
 expect_failure sleep_op_missing_state_fails [run_post $dir] {mid_offset_op_mv i_vdd_op_ua}
 set dir [case_dir no_entry]
-edit_file $dir/run.log {mid_offset_mv = -40\n} {}
+edit_deck $dir/run.log {mid_offset_mv = -40\n} {}
 expect_failure sleep_op_missing_entry_fails [run_post $dir] {mid_offset_op_mv i_vdd_op_ua}
 set dir [case_dir garbled_entry]
-edit_file $dir/run.log {i_vdd_clock_ua = 0.5} {i_vdd_clock_ua = 0.5x}
+edit_deck $dir/run.log {i_vdd_clock_ua = 0.5} {i_vdd_clock_ua = 0.5x}
 expect_failure sleep_op_garbled_entry_fails [run_post $dir] {mid_offset_op_mv i_vdd_op_ua}
 set dir [case_dir garbled_state]
-edit_file $dir/sleep_state.ic {(xb0\.q1\) = )1.8} {\1high}
+edit_deck $dir/sleep_state.ic {(xb0\.q1\) = )1.8} {\1high}
 expect_failure sleep_op_garbled_state_fails [run_post $dir] {mid_offset_op_mv i_vdd_op_ua}
 set dir [case_dir no_node]
-edit_file $dir/sleep_state.ic {\.ic v\(xdut\.xb1\.xcol\.xupper3_qb\) = 1\.8\n} {}
+edit_deck $dir/sleep_state.ic {\.ic v\(xdut\.xb1\.xcol\.xupper3_qb\) = 1\.8\n} {}
 expect_failure sleep_op_missing_node_fails [run_post $dir] {mid_offset_op_mv i_vdd_op_ua}
 set dir [case_dir no_marker]
-edit_file $dir/run.sp {vvdd vdd 0 \{vdd\}} {vsupply vdd 0 {vdd}}
+edit_deck $dir/run.sp {vvdd vdd 0 \{vdd\}} {vsupply vdd 0 {vdd}}
 expect_failure sleep_op_missing_deck_fails [run_post $dir] {mid_offset_op_mv i_vdd_op_ua}
 set dir [case_dir op_fails]
-edit_file $dir/run.sp {rbottom VMID VSS  1.25k} {rbottom VMID VSS  1.25k badparam=}
+edit_deck $dir/run.sp {rbottom VMID VSS  1.25k} {rbottom VMID VSS  1.25k badparam=}
 expect_failure sleep_op_simulation_error_fails [run_post $dir] {mid_offset_op_mv i_vdd_op_ua}
