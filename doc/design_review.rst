@@ -222,15 +222,17 @@ its finding stays open in ``signoff/pending``.
      - high
      - The sleep bench removes VDDH after ASLEEP, averages the VDD
        current over whole CLK periods, then stops CLK and runs the sleep
-       state on to 2 ms. ``mid_offset_mv`` is the worst offset from ASLEEP
-       to 2 ms, and ``i_vdd_ua`` the current at 2 ms plus the clock's share.
-       The settled state comes from that transient, not from an operating
-       point: an operating point of the whole macro started from the
-       transient's node voltages lost the cells and the rail switch state
-       in gmin stepping (331 s), and the blocks' shares of the settled
-       current are *not yet* printed.
-     - ``sleep`` bench at every corner and temperature; the operating
-       point and the shares stay in ``signoff/pending``.
+       state on to 100 ms. ``mid_offset_mv`` is the worst offset from
+       ASLEEP to 100 ms, and ``i_vdd_ua`` the current over the last 10 ms
+       plus the clock's share. ``benches/sleep_op.tcl`` finds the operating
+       point of the sleep state from a finished run, with every bistable
+       node tied to its rail and every block's pins sensed, and prints the
+       blocks' shares and the periphery's current into VMID. It converged
+       at tt 27 C and 70 C, within 4 mV and 0.02 nA of the transient, but
+       not at 0 C with the same options (``notes/sleep_settled_op.md``).
+     - ``sleep`` bench at every corner and temperature;
+       ``doc/records/sleep_op.md`` (outside CI). The operating point as
+       the bench's settled state stays in ``signoff/pending``.
    * - R15
      - The access bench's load columns had their bit lines on the ideal
        VSTK source and reported 3.8 pC per read.
@@ -263,9 +265,11 @@ its finding stays open in ``signoff/pending``.
        90 minutes at the cold corners.
      - high
      - The cold corners crawled from the sleep state that R20 left, now
-       fixed. ``bypass=1`` moved the active current by 9 % and was not
-       taken, and unclocked Q-load flops gained nothing
-       (``notes/pattern_bench_cost.md``). The budget is still missed.
+       fixed. A looser truncation tolerance, one wake read and RDY sampled
+       by XSPICE gates brought the pattern bench to about 39 CPU minutes at
+       tt and 37 at slow_cold. ``bypass=1`` moved the active current by
+       9 % and was not taken (``notes/pattern_bench_cost.md``). The budget
+       is still missed after three recorded attempts.
      - CPU minutes of the whole run in the README; ``bench-cpu-budget``
        pending.
    * - R19
@@ -308,7 +312,11 @@ its finding stays open in ``signoff/pending``.
      - 0.5 pC per upper read is out of reach, and 150 uA of the active
        current was unexplained.
      - medium
-     - The read budget is 1.0 to 1.2 pC per upper access (0.90 pC at tt
-       and 1.02 pC at fast_hot on the access bench). The active current
-       by block is *not yet* printed.
-     - ``access`` ``q_read_pc`` by block; ``pattern`` ``mid_read_mv``.
+     - The read budget is 1.0 to 1.2 pC per upper access (0.92 pC at tt
+       and 1.05 pC at fast_hot on the access bench). The access and midop
+       benches print the active current by block
+       (``notes/active_current_breakdown.md``). The 16 upper data shifters
+       took 101 uA, because every bus edge switched them, and are now
+       gated by the upper write select (``notes/data_shift_gating.md``).
+     - ``access`` ``q_read_pc`` and ``i_stk_*_ua``; ``midop``
+       ``i_stk_*_ua``; ``pattern`` ``mid_read_mv`` and ``i_vddh_ua``.
