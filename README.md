@@ -34,35 +34,38 @@ come next, and every row or part that is not met or not built stands in `signoff
 
 ## 2 Results
 
-The clean-clone `.ci/run` started at 02:04 UTC on 2026-12-25 with the present design ended in `SIGNOFF PASS` for the column and `SIGNOFF OPEN` for the macro, with every failing row on the pending list, in about 85 minutes. It gave 0 bit errors at every corner, `mid_reads` 77 to 99 mV (pending), `sleep_current` 0.154 uA at 27 C and 0.425 uA at 70 C (tt), `mid_sleep` within 26 mV at every corner and in the 20 mismatch samples, access 3.17 ns at slow_cold, and the wake_novddh and abort rows met at tt, slow_cold and fast_hot. The table below was written before that run.
-
-The holder was changed after the last whole run (its string capacitor moved to the middle node,
-and the active bias got its own master, servo and sink, `notes/sleep_entry_drift.md`). The
-figures below come from single-bench runs of `signoff sim` at the named corners on
-2026-12-24 and 25 with the present design, where the holder bears on them, and otherwise from
-the whole `signoff run` of `.ci/run` on a clean clone started at 19:32 UTC on 2026-12-24. The
-macro simulates the column from its Magic extraction (capacitance only) and every other block
-from its schematic. `signoff/pending` lists each row and part that is not met or not built.
+The figures below come from the clean-clone `.ci/run` started at 02:04 UTC on 2026-12-25 and
+from single-bench runs of `signoff sim` later that day, each named in the table. The data
+shifters were gated by the upper write select after that whole run (`notes/data_shift_gating.md`),
+so every pattern figure comes from the single runs with the gate in place. The macro simulates the
+column from its Magic extraction (capacitance only) and every other block from its schematic.
+`signoff/pending` lists each row and part that is not met or not built.
 
 | Row | Limit | Figure | Corner | Source | Status |
 |---|---|---|---|---|---|
-| function | 0 bit errors, every corner | 0 | slow_cold | pattern, single run 00:10 UTC, extracted column | met there; other corners in the next whole run |
-| mid_reads | at most 75 mV | 105 mV (first reads after wake; 49 mV alternating, 66 mV in bursts) | slow_cold | same run | missed, pending |
-| wake | at most 500 ns | 413 ns | slow_cold | same run | met |
-| active_current | at most 200 uA | 161.7 uA | slow_cold | same run | met |
-| mid_sleep | within 75 mV | -16.6 mV (tt, 27 C), +16.2 to +22.1 mV (slow_cold), -18.1 mV (fs_hot) | tt, slow_cold, fs_hot | sleep, single runs, extracted column | met |
-| sleep_current | at most 2 uA | 0.154 uA at 27 C (tt); 0.12 to 0.15 uA at slow_cold | tt, slow_cold | same runs | met (stretch 1 uA met) |
+| function | 0 bit errors, every corner | 0 at every corner | all five | pattern, single runs 06:54 to 08:40 UTC, extracted column | met |
+| mid_reads | at most 75 mV | 47.7 (tt), 65.1 (slow_cold), 60.9 (fast_hot), 74.0 (sf_cold), 69.6 (fs_hot) mV | all five | same runs | met, 1 mV to spare at sf_cold |
+| wake | at most 500 ns | 413 ns | slow_cold | same runs | met |
+| active_current | at most 200 uA | 111.3 uA | tt | pattern, single run 06:54 UTC, trapezoidal average (reads 4 to 7 % low, `notes/vddh_current_average.md`) | met |
+| mid_sleep | within 75 mV | within 26 mV | every corner, 20 mismatch samples | sleep, whole run 02:04 UTC, extracted column | met |
+| sleep_current | at most 2 uA | 0.154 uA at 27 C, 0.425 uA at 70 C | tt | same run | met (stretch 1 uA met) |
 | mid_sleep_holder_mismatch | within 75 mV, mean +/- 3 sigma | +12.0 mV | tt | midop, single run, schematic | met |
 | mid_active_holder_mismatch | within 75 mV, mean +/- 3 sigma | -28.8 mV | tt | same | met |
 | holder_phase_margin | at least 45 degrees | 78.1 to 78.6 degrees | tt, slow_cold, fast_hot | stability, single runs, schematic | met |
 | holder_stability_active / sleep | at most 10 % | 1.1 % / 4.2 % | slow_cold | same | met |
 | leakage_ratio | at most 0.5 | 0.446 (0.396 at 70 C) | tt, 27 C | leakage, single run, schematic | met |
-| access | at most 6 ns | 3.17 ns (2.05 ns at tt) | slow_cold | whole run, extracted column | met |
-| read_mismatch | 0 errors, 20 samples | 0 in every sample | tt | whole run, extracted column | met |
+| access | at most 6 ns | 3.19 ns (2.06 ns at tt) | slow_cold | access, single runs 06:50 UTC, extracted column | met |
+| read_mismatch | 0 errors, 20 samples | 0 in every sample | tt | whole run 02:04 UTC, extracted column | met |
 | hold_snm | at least 90 mV, mean - 3 sigma | 143 mV | fs_hot, 70 C, 1.62 V | whole run, schematic | met |
 | bias_startup | at most 1000 us | 962 us | slow_cold | whole run, schematic | met |
 | bitline_load (column.toml) | at most 159 fF | 9.91 fF | tt | column bench, extracted | met |
 | model_access, logic, flow rows | | not built | | | pending |
+
+The pattern bench now takes the VDDH current from the charge integrated by the solver's own rule,
+which reads about 4 % above the trapezoidal average of the runs above. The access and midop
+benches print the active VDDH current by block. At tt the read pair took 64.1 uA (the upper
+address shifters 23.6, the control shifters 25.5, precharge and sa_hi 12.5, the row drivers 1.6
+and the gated data shifters 1.0) and the holder, rail switch and midref 23.3 uA without load (`notes/active_current_breakdown.md`).
 
 The column is clean in Magic and KLayout DRC, matches its schematic in Netgen LVS, and
 `signoff run signoff/column.toml` ended in `SIGNOFF PASS` in the last whole run. Its planted
@@ -71,17 +74,18 @@ inputs exchanged) is caught by `mid_sleep_holder_mismatch` (-516 mV at tt in a s
 
 The sleep bench enters sleep from VDDH, removes VDDH 150 ns after ASLEEP, averages the VDD
 current over whole CLK periods from 250 to 650 ns after that, then stops CLK and lets the sleep
-state settle to 2 ms. `mid_offset_mv` is the worst offset from ASLEEP to 2 ms, and `i_vdd_ua` the
-current at 2 ms (15 nA at tt, 27 C) plus the clock's share (0.14 uA). Against a copy that stopped
-at 2 us with steps of at most 2 ns, VMID agreed within 0.1 mV and the current over the CLK
-window within 6 %. The settled state comes from this transient, not from an operating point of
-the whole macro, which did not converge, and the blocks' shares of it are not printed yet.
+state settle to 100 ms. `mid_offset_mv` is the worst offset from ASLEEP to 100 ms, and `i_vdd_ua`
+the current over the last 10 ms plus the clock's share. `benches/sleep_op.tcl` finds the
+operating point of the sleep state from a finished run, outside CI, with the blocks' shares and
+the periphery's net current into VMID. At tt it agreed with the transient within 4 mV and
+0.02 nA at 27 C and 70 C, where the columns, omux and ctl drew most of the 15 nA and 279 nA
+(`doc/records/sleep_op.md`). It did not converge at 0 C with the same options, so the bench keeps
+the transient (`sleep-settled-op`).
 
-The pattern bench took 60 to 68 minutes a corner in the last whole run and 78 minutes at
-slow_cold in the single run above (`notes/pattern_bench_cost.md`, `bench-cpu-budget`). Its read
-excursions came from the holder's slow start and from the writes' residue, not from the reads
-themselves (`notes/mid_reads_write_residual.md`); the remaining miss is the wake's rail step,
-which the active loop at slow_cold has not removed by the first read.
+The pattern bench took 39.4 CPU minutes at tt and 37.2 at slow_cold with its present settings,
+against 15 (`notes/pattern_bench_cost.md`, `bench-cpu-budget`). Its worst read excursion now
+falls on the first one-window read after eight upper and eight lower writes, where VMID still
+carries the writes' residue.
 
 The short benches (snm, stability, midop, startup, leakage and column) also ran once outside CI
 at eight crossings of the ranges, with slow devices at the high supplies, fast devices at the low

@@ -49,3 +49,19 @@ run started 02:04 UTC on the same day.
 The bus charge into VMID had been the larger part of the read excursion, so this is the fourth
 attempt at `mid_reads` and the first that removes a source of charge rather than sinking it
 faster.
+
+The other corners ran in single runs started between 07:46 and 07:58 UTC (same netlists, before
+the pattern deck's solver and host changes of `notes/pattern_bench_cost.md`). `mid_reads` is met
+at every corner, with 1 mV to spare at sf_cold.
+
+| Corner | errors | `mid_read_mv` before | after | worst phase | `i_vddh_ua` | `t_wake_ns` |
+|---|---|---|---|---|---|---|
+| tt | 0 | 86 | 47.7 | alternating, bursts and after wake within 1 mV | 111.3 | 362.2 |
+| slow_cold | 0 | 98 | 65.1 | first burst read | 97.9 | 413.2 |
+| fast_hot | 0 | 77 | 60.9 | alternating | 131.1 | 361.7 |
+| sf_cold | 0 | 99 | 74.0 | first burst read | 94.8 | 362.9 |
+| fs_hot | 0 | 93 | 69.6 | first burst read | 105.7 | 362.7 |
+
+The first read of the one-window bursts follows eight upper and eight lower writes, and VMID still
+carries their residue there. The upper writes still switch the data shifters of the bits written
+as 1, which the gate does not avoid.
