@@ -34,35 +34,40 @@ come next, and every row or part that is not met or not built stands in `signoff
 
 ## 2 Results
 
-The figures below come from the clean-clone `.ci/run` started at 02:04 UTC on 2026-12-25 and
-from single-bench runs of `signoff sim` later that day, each named in the table. The data
-shifters were gated by the upper write select after that whole run (`notes/data_shift_gating.md`),
-so every pattern figure comes from the single runs with the gate in place. The macro simulates the
-column from its Magic extraction (capacitance only) and every other block from its schematic.
-`signoff/pending` lists each row and part that is not met or not built.
+The figures below come from the clean-clone `.ci/run` started at 08:47 UTC on 2026-12-25, which
+ended in `SIGNOFF PASS` for the column and `SIGNOFF OPEN` for the macro, with every failing row on
+the pending list, in 71 minutes of wall time with 7 jobs. The macro simulates the column from its
+Magic extraction (capacitance only) and every other block from its schematic. `signoff/pending`
+lists each row and part that is not met or not built.
 
-| Row | Limit | Figure | Corner | Source | Status |
+| Row | Limit | Figure | Corner | View | Status |
 |---|---|---|---|---|---|
-| function | 0 bit errors, every corner | 0 at every corner | all five | pattern, single runs 06:54 to 08:40 UTC, extracted column | met |
-| mid_reads | at most 75 mV | 47.7 (tt), 65.1 (slow_cold), 60.9 (fast_hot), 74.0 (sf_cold), 69.6 (fs_hot) mV | all five | same runs | met, 1 mV to spare at sf_cold |
-| wake | at most 500 ns | 413 ns | slow_cold | same runs | met |
-| active_current | at most 200 uA | 111.3 uA | tt | pattern, single run 06:54 UTC, trapezoidal average (reads 4 to 7 % low, `notes/vddh_current_average.md`) | met |
-| mid_sleep | within 75 mV | within 26 mV | every corner, 20 mismatch samples | sleep, whole run 02:04 UTC, extracted column | met |
-| sleep_current | at most 2 uA | 0.154 uA at 27 C, 0.425 uA at 70 C | tt | same run | met (stretch 1 uA met) |
-| mid_sleep_holder_mismatch | within 75 mV, mean +/- 3 sigma | +12.0 mV | tt | midop, single run, schematic | met |
-| mid_active_holder_mismatch | within 75 mV, mean +/- 3 sigma | -28.8 mV | tt | same | met |
-| holder_phase_margin | at least 45 degrees | 78.1 to 78.6 degrees | tt, slow_cold, fast_hot | stability, single runs, schematic | met |
-| holder_stability_active / sleep | at most 10 % | 1.1 % / 4.2 % | slow_cold | same | met |
-| leakage_ratio | at most 0.5 | 0.446 (0.396 at 70 C) | tt, 27 C | leakage, single run, schematic | met |
-| access | at most 6 ns | 3.19 ns (2.06 ns at tt) | slow_cold | access, single runs 06:50 UTC, extracted column | met |
-| read_mismatch | 0 errors, 20 samples | 0 in every sample | tt | whole run 02:04 UTC, extracted column | met |
-| hold_snm | at least 90 mV, mean - 3 sigma | 143 mV | fs_hot, 70 C, 1.62 V | whole run, schematic | met |
-| bias_startup | at most 1000 us | 962 us | slow_cold | whole run, schematic | met |
-| bitline_load (column.toml) | at most 159 fF | 9.91 fF | tt | column bench, extracted | met |
+| function | 0 bit errors, every corner | 0 at every corner | all five | extracted column | met |
+| mid_reads | at most 75 mV | 51.1 (tt), 65.0 (slow_cold), 61.1 (fast_hot), 74.4 (sf_cold), 69.9 (fs_hot) mV | all five | extracted column | met, 0.6 mV to spare at sf_cold |
+| wake | at most 500 ns | 413.3 ns | slow_cold | extracted column | met |
+| active_current | at most 200 uA | 116.2 uA | tt | extracted column | met |
+| access | at most 6 ns | 3.19 ns (stretch 4 ns met) | slow_cold | extracted column | met |
+| read_mismatch | 0 errors, 20 samples | 0 in every sample | tt | extracted column | met |
+| hold_snm | at least 90 mV, mean - 3 sigma | 143.2 mV | fs_hot, 70 C, 1.62 V | schematic | met |
+| mid_sleep | within 75 mV | -25.2 to +17.8 mV | every corner | extracted column | met |
+| mid_sleep_mismatch | within 75 mV, mean +/- 3 sigma | -55.7 mV | tt | extracted column | met |
+| sleep_current | at most 2 uA | 0.154 uA at 27 C, 0.425 uA at 70 C (stretch 1 uA met) | tt | extracted column | met |
+| leakage_ratio | at most 0.5 | 0.447 (0.396 at 70 C) | tt | schematic | met |
+| holder_phase_margin | at least 45 degrees | 76.5 degrees | sf_cold | schematic | met |
+| holder_stability_active / sleep | at most 10 % | 0.10 % / 0.85 % | fast_hot / sf_cold | schematic | met |
+| mid_sleep / active_holder_mismatch | within 75 mV, mean +/- 3 sigma | +13.0 / -29.2 mV | slow_cold / fs_hot | schematic | met |
+| bias_startup | at most 1000 us | 962 us | slow_cold | schematic | met |
+| wake_novddh, abort (project rows) | data kept, stayed asleep, RDY back | met | tt, slow_cold, fast_hot | extracted column | met |
+| bitline_load (column.toml) | at most 159 fF | 9.91 fF | tt | extracted column | met |
 | model_access, logic, flow rows | | not built | | | pending |
 
+The whole-macro benches took, in wall time of single-threaded runs in that whole run, 39 to 46
+minutes for the pattern bench at each corner, 4.8 to 6.1 minutes a sleep run, 8 to 8.4 for
+wake_novddh, 4.6 to 4.8 for abort and 2.2 to 3.2 for access, against 15 for the pattern bench and
+3 for the others (`bench-cpu-budget`).
+
 The pattern bench now takes the VDDH current from the charge integrated by the solver's own rule,
-which reads about 4 % above the trapezoidal average of the runs above. The access and midop
+which reads about 4 % above a trapezoidal average (111.3 uA at tt in a single run before the change). The access and midop
 benches print the active VDDH current by block. At tt the read pair took 64.1 uA (the upper
 address shifters 23.6, the control shifters 25.5, precharge and sa_hi 12.5, the row drivers 1.6
 and the gated data shifters 1.0) and the holder, rail switch and midref 23.3 uA without load (`notes/active_current_breakdown.md`).
@@ -82,10 +87,9 @@ the periphery's net current into VMID. At tt it agreed with the transient within
 (`doc/records/sleep_op.md`). It did not converge at 0 C with the same options, so the bench keeps
 the transient (`sleep-settled-op`).
 
-The pattern bench took 39.4 CPU minutes at tt and 37.2 at slow_cold with its present settings,
-against 15 (`notes/pattern_bench_cost.md`, `bench-cpu-budget`). Its worst read excursion now
-falls on the first one-window read after eight upper and eight lower writes, where VMID still
-carries the writes' residue.
+The gated data shifters (`notes/data_shift_gating.md`) brought `mid_reads` within its limit at
+every corner. Its worst read excursion now falls on the first one-window read after eight upper
+and eight lower writes, where VMID still carries the writes' residue.
 
 The short benches (snm, stability, midop, startup, leakage and column) also ran once outside CI
 at eight crossings of the ranges, with slow devices at the high supplies, fast devices at the low
