@@ -165,11 +165,12 @@ xl15 vdd 0 wluf wllf pre0f pre1f  sae0f sae1f sae0df den0f den1f du dub d db vmi
 * Address and data shifters switched as the pattern bench's bus
 * ============================================================================
 * The pattern bench drives A and D to the inverse of their valid value
-* between accesses, so their shifters switch in every read, while the bench
-* above holds them. One data shifter with the write driver it feeds in a
-* slice, and one address shifter with four row gates on each output, switch
-* 2 ns before EN rises and 2 ns after it falls in both read cycles of the
-* breakdown. Their supplies are their own, so no figure above sees them.
+* between accesses, while the bench above holds them. One data shifter
+* behind its slice's upper-write gate, with the write driver it feeds, and
+* one address shifter with four row gates on each output see that bus 2 ns
+* before EN rises and 2 ns after it falls in both read cycles of the
+* breakdown. In reads only the address shifter switches. Their supplies are
+* their own, so no figure above sees them.
 
 vstkbd vstk_bd 0 {vddh}
 vstkba vstk_ba 0 {vddh}

@@ -141,7 +141,9 @@ let q_read_lo_rest_pc = q_read_lo_rest_pc - q_read_lo_lsu_sae_pc - q_read_lo_lsu
 * load columns, 16 data shifters, and the bus shifters by transition. Their
 * charge per transition is the mean of a rise and a fall in each window,
 * and in the alternating reads every data bit switches 1.5 times a cycle
-* and the row address bits 1.5, 1.75 and 1.875 times.
+* and the row address bits 1.5, 1.75 and 1.875 times. The data bus reaches
+* its shifter through the upper-write gate, so in reads that term holds only
+* what the gate lets through.
 let su_tot = 1
 let sl_tot = 1
 let su_col = 1

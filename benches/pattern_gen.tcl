@@ -99,7 +99,6 @@ foreach op $after_wake {
     incr k
 }
 
-
 # address, data and WE: valid from setup before EN to hold after it, garbage between
 proc bus_points {accesses field bit} {
     global setup hold high
@@ -144,11 +143,11 @@ proc host_once {} {
 # phase) and 100 mV high during writes. VDDH feeds 33 kOhm (100 uA) and a
 # 2 mA spike 0.5 ns wide every 50 ns (20 uA on average).
 proc stand_in {} {
-    global accesses flips peak reads_before_sleep t_slp_rise t_slp_fall wake_word wake_bit edge t_vddh_fall t_vddh_on sleep_mv
+    global qs ds accesses flips peak reads_before_sleep t_slp_rise t_slp_fall wake_word wake_bit edge t_vddh_fall t_vddh_on sleep_mv
     puts ".subckt host_once clk enp rdy wake en vdd vss"
     puts "ben en vss V=(v(enp) > 0.9 && v(rdy) > 0.9) ? 1.8 : 0"
     puts ".ends host_once"
-    puts ".subckt macro vddh vdd vss clk rst_n slp rdy asleep en we a0 a1 a2 a3 [join [lmap b [lsearch -all [lrepeat 16 x] x] {string cat d $b}]] [join [lmap b [lsearch -all [lrepeat 16 x] x] {string cat q $b}]] tsae0 tsae1 tib0 tib1"
+    puts ".subckt macro vddh vdd vss clk rst_n slp rdy asleep en we a0 a1 a2 a3 [join $ds] [join $qs] tsae0 tsae1 tib0 tib1"
     puts "rload vddh vss 33k"
     puts "ispike vddh vss PULSE(0 2m 3n 10p 10p 0.49n 50n)"
     puts "vstk vstk vss 3.3"

@@ -88,7 +88,6 @@ foreach word {9 6} {
 }
 set t_end [expr {[lindex $reads end 0] + $cycle}]
 
-
 # ---- stand-in macro for the tests of the checks
 # Plain levels at 1.8 V and 3.3 V, with the sequencer's steps at fixed
 # times near those of the transistor run.
