@@ -10,6 +10,7 @@
 # below can be tested without transistors.
 
 source [file join [file dirname [file normalize [info script]]] stimulus.tcl]
+source [file join [file dirname [file normalize [info script]]] start_state.tcl]
 
 set fake  0
 set peak  none
@@ -37,28 +38,41 @@ set hold       2.0
 set edge       0.1
 set sample    24.0 ;# Q is taken just before EN falls
 set t_start   700.0
+set t_init      2.0 ;# the starting state is released here
 
 # ---- data
+# Partner words r and r + 8 share a pair row and always hold complementary
+# data, so a write that also opened the other window's row would show.
+proc partner {word value} {
+    return [expr {$word >= 8 ? (~$value) & 0xFFFF : $value}]
+}
 proc checker {word} {
     # bit b of word w is (b + w) mod 2, so neighbours differ in both directions
-    return [expr {($word % 2) ? 0xAAAA : 0x5555}]
+    return [partner $word [expr {($word % 2) ? 0xAAAA : 0x5555}]]
 }
+proc inverse {word} { return [expr {(~[checker $word]) & 0xFFFF}] }
 proc unique {word} {
     # every word distinct, every bit toggles across words
-    set nibble [expr {$word & 0xF}]
-    set inverse [expr {(~$word) & 0xF}]
-    return [expr {($nibble << 12) | ($inverse << 8) | ($nibble << 4) | $inverse}]
+    set row [expr {$word & 7}]
+    set other [expr {(~$row) & 0xF}]
+    return [partner $word [expr {($row << 12) | ($other << 8) | ($row << 4) | $other}]]
 }
 
 set alternate {0 8 1 9 2 10 3 11 4 12 5 13 6 14 7 15}
-set bursts    {8 9 10 11 12 13 14 15 0 1 2 3 4 5 6 7}
+set upper     {8 9 10 11 12 13 14 15}
+set lower     {0 1 2 3 4 5 6 7}
 set scramble  {5 12 3 10 15 0 9 6 1 14 7 2 11 4 13 8}
 
+# Each one-window write burst flips every bit it writes, and the other window
+# is read straight after it, partner words first.
 set ops {}
 foreach w $alternate {lappend ops [list W $w [checker $w] write_checker]}
 foreach w $alternate {lappend ops [list R $w [checker $w] read_alternate]}
-foreach w $bursts    {lappend ops [list W $w [expr {(~[checker $w]) & 0xFFFF}] write_inverse]}
-foreach w $bursts    {lappend ops [list R $w [expr {(~[checker $w]) & 0xFFFF}] read_burst]}
+foreach w $upper     {lappend ops [list W $w [inverse $w] write_upper]}
+foreach w $lower     {lappend ops [list R $w [checker $w] read_lower_after_upper_writes]}
+foreach w $lower     {lappend ops [list W $w [inverse $w] write_lower]}
+foreach w $upper     {lappend ops [list R $w [inverse $w] read_upper_after_lower_writes]}
+foreach w $lower     {lappend ops [list R $w [inverse $w] read_lower_burst]}
 foreach w $scramble  {lappend ops [list W $w [unique $w] write_unique]}
 lappend ops [list R 3 [unique 3] read_unique]
 
@@ -260,6 +274,16 @@ for {set b 0} {$b < 16} {incr b} {
     puts "cq$b q$b 0 10f"
 }
 puts ""
+
+# ---- every cell starts with the inverse of its first write
+# Cell index 0..7 is upper row r (word r + 8), 8..15 lower row r (word r).
+proc start_value {slice index} {
+    set word [expr {$index < 8 ? $index + 8 : $index - 8}]
+    return [expr {(~[checker $word] >> $slice) & 1}]
+}
+if {!$fake} {
+    start_state $t_init $edge start_value 0
+}
 puts "* ---- VDDH charge, integrated by the solver's own rule"
 puts "* A trapezoidal average of i(vvddh) over the accepted points read 4 to 7 %"
 puts "* low on the current spikes under Gear's method (notes/vddh_current_average.md)."
@@ -281,6 +305,10 @@ puts ".option xtrtol=14"
 puts ""
 puts ".control"
 puts "set num_threads=1"
+puts "* No transient operating point: a failed one leaves the start state"
+puts "* undefined, so the run fails instead. Direct Newton on the whole macro"
+puts "* does not converge, and gmin stepping does."
+puts "optran 0 1 1 0 0 0"
 puts "tran 0.05n ${t_end}n 0 5n"
 puts "meas tran vdd_at find v(vdd) at=1n"
 puts "let half = 0.5 * vdd_at"
@@ -322,7 +350,7 @@ puts "meas tran q_alt_from find v(qvddh) at=${alt_from}n"
 puts "meas tran q_alt_to find v(qvddh) at=${alt_to}n"
 puts "let i_vddh_ua = 1e6 * (q_alt_to - q_alt_from) / [expr {$alt_to - $alt_from}]"
 set names {}
-foreach phase {read_alternate read_burst read_after_wake} {
+foreach phase {read_alternate read_lower_after_upper_writes read_upper_after_lower_writes read_lower_burst read_after_wake} {
     set times [dict get $phases $phase]
     puts "meas tran mid_$phase max v(middev) from=[lindex $times 0]n to=[expr {[lindex $times end] + $high + 15}]n"
     lappend names "\$&mid_$phase"

@@ -11,8 +11,9 @@ set start_root [file dirname [file dirname [file normalize [info script]]]]
 # named as in the column's extraction (xupper1_q), which the macro simulates;
 # the schematic's xupper1.q is not reached. The three flip-flops without reset
 # hold the break-before-make state, because left free the operating point
-# finds both rail switches open and VSTK floating.
-proc start_state {t_init edge value} {
+# finds both rail switches open and VSTK floating. A deck that runs the
+# sequencer as RTL has no such flops and passes FLOPS 0.
+proc start_state {t_init edge value {flops 1}} {
     global start_root
     puts "* ---- starting state, set through switches that open at ${t_init} ns"
     puts "vinit init 0 PWL(0 \{vdd\} ${t_init}n \{vdd\} [expr {$t_init + $edge}]n 0)"
@@ -37,19 +38,21 @@ proc start_state {t_init edge value} {
     # rail switch and its interlock flops
     puts "sinit$count xdut.vstk vdd init 0 init_switch"
     incr count
-    set handle [open [file join $start_root build seq seq_cells.spice]]
-    set netlist [read $handle]
-    close $handle
-    foreach {net q} {n_mh_off 1 n_mh_off_d 1 n_ml_off 0} {
-        if {![regexp -line "^X(\\S+) .* $net sky130_fd_sc_hd__dfxtp_1\$" $netlist -> flop]} {
-            puts stderr "[file tail $::argv0]: no dfxtp drives $net in build/seq/seq_cells.spice"
-            exit 1
+    if {$flops} {
+        set handle [open [file join $start_root build seq seq_cells.spice]]
+        set netlist [read $handle]
+        close $handle
+        foreach {net q} {n_mh_off 1 n_mh_off_d 1 n_ml_off 0} {
+            if {![regexp -line "^X(\\S+) .* $net sky130_fd_sc_hd__dfxtp_1\$" $netlist -> flop]} {
+                puts stderr "[file tail $::argv0]: no dfxtp drives $net in build/seq/seq_cells.spice"
+                exit 1
+            }
+            set flop xdut.xseq.[string tolower x$flop]
+            puts "sinit$count $flop.a_891_413# [expr {$q ? "vdd" : "0"}] init 0 init_switch"
+            incr count
+            puts "sinit$count $flop.a_1059_315# [expr {$q ? "0" : "vdd"}] init 0 init_switch"
+            incr count
         }
-        set flop xdut.xseq.[string tolower x$flop]
-        puts "sinit$count $flop.a_891_413# [expr {$q ? "vdd" : "0"}] init 0 init_switch"
-        incr count
-        puts "sinit$count $flop.a_1059_315# [expr {$q ? "0" : "vdd"}] init 0 init_switch"
-        incr count
     }
     puts ".nodeset v(xdut.vmid)=\{vdd/2\} v(xdut.vref)=\{vdd/2\}"
     puts ""

@@ -47,6 +47,20 @@ set early [figures [run_case early -peak read_alternate]]
 expect pattern_peak_first $early mid_read_mv 59.5 60.5
 set late [figures [run_case late -peak read_after_wake]]
 expect pattern_peak_last $late mid_read_mv 59.5 60.5
+set after_writes [figures [run_case after_writes -peak read_upper_after_lower_writes]]
+expect pattern_peak_after_write_burst $after_writes mid_read_mv 59.5 60.5
+
+# ---- a failed operating point gives no figure
+# A current source into a lone capacitor has no DC solution, and the deck
+# allows no transient operating point in its place.
+set deck [run_case no_op]
+edit_deck $deck {\* ---- supplies} "ibad bad 0 1u\ncbad bad 0 1p\n* ---- supplies"
+set no_op [figures $deck]
+if {[dict size $no_op] == 0} {
+    puts "PASS pattern_failed_op_fails"
+} else {
+    puts "FAIL pattern_failed_op_fails ([dict keys $no_op])"
+}
 
 # ---- a missing output voids the read checks
 set deck [run_case missing]
