@@ -13,7 +13,7 @@ CONFIGS    := $(filter-out %.limits.toml,$(CONFIGS))
 LEAVES     := $(basename $(notdir $(wildcard cells/*.sch)))
 LEAF_NETS  := $(addprefix $(BUILD)/cells/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: all cells vvp synth layout picture seq-check lsu-check crossings sim test clean
+.PHONY: all cells vvp synth layout picture seq-check lsu-check crossings pattern-crossings sim test clean
 
 all: cells vvp synth layout
 
@@ -76,26 +76,35 @@ lsu-check: cells
 	  grep -E '^(---- [a-z]|power-up|delay|IN high|static current)' doc/records/lsu-check.log; } > doc/records/lsu-check.txt
 	rm -f doc/records/lsu-check.log
 
-# ---- short benches at the crossings of the ranges
-# One signoff sim at a time; a run that fails is written down, and the make
-# fails after the record is written.
-CROSSINGS  := doc/records/crossings.toml
+# ---- benches at the crossings of the ranges
+# A run that fails is written down, and the make fails after the record is
+# written. The record is the .md beside the configuration. The third argument
+# is & to start every run at once, or ; for one at a time.
 LIMITS     := signoff/khastack.limits.toml signoff/khastack.toml signoff/column.toml
 
-crossings: all
-	rm -rf $(BUILD)/crossings
-	@mkdir -p $(BUILD)/crossings
-	date -u '+%Y-%m-%d %H:%M UTC' > $(BUILD)/crossings/started
-	tclsh benches/crossings.tcl runs $(CROSSINGS) > $(BUILD)/crossings/runs
-	@TIMEFORMAT='cpu = %U s'; while read bench corner; do \
-	  echo "---- $$bench $$corner"; \
-	  out=$(BUILD)/crossings/$$bench.$$corner; log=$$out.log; \
-	  { time signoff sim $(CROSSINGS) $$bench --corner $$corner --samples 0 --out $$out < /dev/null; } > $$log 2>&1; \
+define run_crossings
+	rm -rf $(BUILD)/$(1)
+	@mkdir -p $(BUILD)/$(1)
+	date -u '+%Y-%m-%d %H:%M UTC' > $(BUILD)/$(1)/started
+	tclsh benches/crossings.tcl runs $(2) > $(BUILD)/$(1)/runs
+	@TIMEFORMAT='cpu = %U s'; while read bench corner; do { \
+	  out=$(BUILD)/$(1)/$$bench.$$corner; log=$$out.log; \
+	  { time signoff sim $(2) $$bench --corner $$corner --samples 0 --out $$out < /dev/null; } > $$log 2>&1; \
 	  echo "exit = $$?" >> $$log; \
 	  grep -s '^\* .*, extracted by Magic$$' $$out/spec/$$bench/$$corner/cells.spice >> $$log; \
-	  grep "^$$bench $$corner: " $$log || tail -3 $$log; \
-	done < $(BUILD)/crossings/runs
-	tclsh benches/crossings.tcl record $(CROSSINGS) $(BUILD)/crossings doc/records/crossings.md $(LIMITS)
+	  echo "---- $$bench $$corner"; grep "^$$bench $$corner: " $$log || tail -3 $$log; \
+	} $(3) done < $(BUILD)/$(1)/runs; wait
+	tclsh benches/crossings.tcl record $(2) $(BUILD)/$(1) $(basename $(2)).md $(LIMITS)
+endef
+
+# Short benches of every block at eight crossings
+crossings: all
+	$(call run_crossings,crossings,doc/records/crossings.toml,;)
+
+# The whole pattern bench at the two crossings that bound mid_reads, both at
+# once, about 50 CPU minutes a run
+pattern-crossings: all
+	$(call run_crossings,pattern_crossings,doc/records/pattern_crossings.toml,&)
 
 # ---- pattern bench at typical
 sim: all

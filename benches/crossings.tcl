@@ -195,13 +195,13 @@ proc record {config logs output limit_paths} {
         }
     }
 
-    set text "# Short benches at the crossings of the ranges\n\n"
+    set text "# Benches at the crossings of the ranges\n\n"
     append text "The sign-off corners slow_cold and fast_hot pair slow devices with the cold end and the low\n"
     append text "supplies, and fast devices with the hot end and the high supplies. The crossings pair them the\n"
     append text "other way, set the passives against the devices, and split VDD from VDDH. Each bench ran once\n"
     append text "at each crossing without mismatch, by\n`signoff sim $config BENCH --corner CROSSING --samples 0`. This record is\n"
     append text "not a sign-off, and CI does not run it.\n\n"
-    append text "The record was written by `make crossings` from the run started $started. The\n"
+    append text "The record was written by `make [string map {_ -} [file rootname [file tail $output]]]` from the run started $started. The\n"
     append text "[expr {[llength $benches] * [llength $corner_names]}] runs took [format %.0f $total_cpu] CPU seconds in all, one run at a time.\n\n"
 
     append text "## 1 Crossings\n\n"
