@@ -138,6 +138,9 @@ N 600 -160 600 -120 {lab=VMID}
 C {lab_pin.sym} 600 -120 0 0 {name=l10 sig_type=std_logic lab=VMID}
 N -120 -160 300 -160 {lab=BL}
 N 660 -160 780 -160 {lab=BLB}
+C {lab_pin.sym} -60 -210 0 0 {name=l24 sig_type=std_logic lab=XL}
+C {lab_pin.sym} 1020 -210 0 1 {name=l25 sig_type=std_logic lab=XR}
+C {lab_pin.sym} 340 -90 0 0 {name=l26 sig_type=std_logic lab=TAIL}
 N 340 -130 340 -90 {lab=TAIL}
 N 340 -90 620 -90 {lab=TAIL}
 N 620 -90 620 -130 {lab=TAIL}
@@ -323,4 +326,30 @@ N 3040 -150 3060 -150 {lab=YR}
 C {lab_pin.sym} 3060 -150 0 1 {name=l23 sig_type=std_logic lab=YR}
 N 2980 -370 2980 70 {lab=RB}
 N 2980 -50 2860 -50 {lab=RB}
-
+T {MNDL, MNDR 2/0.15 (two fingers each),
+the drawn input-pair dummies, X to
+TAIL and off on VMID, so XL and XR
+see the same gate edges; minimum L
+to fit the cell width} 40 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 80 0 0 {name=MNDL W=2 L=0.15 nf=1 mult=1
+ad="0" pd="0" as="'2*0.29'" ps="'2*(1+2*0.29)'"
+nrd="'0.29/2'" nrs="'0.29/2'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 120 50 160 50 {lab=XL}
+C {lab_pin.sym} 160 50 0 1 {name=l27 sig_type=std_logic lab=XL}
+N 120 110 160 110 {lab=TAIL}
+C {lab_pin.sym} 160 110 0 1 {name=l28 sig_type=std_logic lab=TAIL}
+N 80 80 60 80 {lab=VMID}
+C {lab_pin.sym} 60 80 0 0 {name=l29 sig_type=std_logic lab=VMID}
+N 120 80 140 80 {lab=VMID}
+C {lab_pin.sym} 140 80 0 1 {name=l30 sig_type=std_logic lab=VMID}
+C {sky130_fd_pr/nfet_01v8.sym} 300 80 0 0 {name=MNDR W=2 L=0.15 nf=1 mult=1
+ad="0" pd="0" as="'0.3'" ps="'2*0.3'"
+nrd="'0.29/2'" nrs="'0.29/2'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 320 50 360 50 {lab=XR}
+N 320 110 360 110 {lab=TAIL}
+C {lab_pin.sym} 360 50 0 1 {name=l31 sig_type=std_logic lab=XR}
+C {lab_pin.sym} 360 110 0 1 {name=l34 sig_type=std_logic lab=TAIL}
+N 280 80 260 80 {lab=VMID}
+C {lab_pin.sym} 260 80 0 0 {name=l32 sig_type=std_logic lab=VMID}
+N 320 80 340 80 {lab=VMID}
+C {lab_pin.sym} 340 80 0 1 {name=l33 sig_type=std_logic lab=VMID}

@@ -115,6 +115,9 @@ N 600 -160 600 -120 {lab=VSS}
 C {lab_pin.sym} 600 -120 0 0 {name=l10 sig_type=std_logic lab=VSS}
 N -120 -160 300 -160 {lab=BL}
 N 660 -160 780 -160 {lab=BLB}
+C {lab_pin.sym} -60 -210 0 0 {name=l32 sig_type=std_logic lab=XL}
+C {lab_pin.sym} 1020 -210 0 1 {name=l33 sig_type=std_logic lab=XR}
+C {lab_pin.sym} 340 -90 0 0 {name=l34 sig_type=std_logic lab=TAIL}
 N 340 -130 340 -90 {lab=TAIL}
 N 340 -90 620 -90 {lab=TAIL}
 N 620 -90 620 -130 {lab=TAIL}
@@ -201,4 +204,30 @@ N 1200 -50 1180 -50 {lab=OUTN}
 C {lab_pin.sym} 1180 -50 0 0 {name=l30 sig_type=std_logic lab=OUTN}
 N 1960 -50 1980 -50 {lab=OUTP}
 C {lab_pin.sym} 1980 -50 0 1 {name=l31 sig_type=std_logic lab=OUTP}
-
+T {MNDL, MNDR 2/0.15 (two fingers each),
+the drawn input-pair dummies, X to
+TAIL and off on VSS, so XL and XR
+see the same gate edges; minimum L
+to fit the cell width} 40 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 80 0 0 {name=MNDL W=2 L=0.15 nf=1 mult=1
+ad="0" pd="0" as="'2*0.29'" ps="'2*(1+2*0.29)'"
+nrd="'0.29/2'" nrs="'0.29/2'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 120 50 160 50 {lab=XL}
+C {lab_pin.sym} 160 50 0 1 {name=l35 sig_type=std_logic lab=XL}
+N 120 110 160 110 {lab=TAIL}
+C {lab_pin.sym} 160 110 0 1 {name=l36 sig_type=std_logic lab=TAIL}
+N 80 80 60 80 {lab=VSS}
+C {lab_pin.sym} 60 80 0 0 {name=l37 sig_type=std_logic lab=VSS}
+N 120 80 140 80 {lab=VSS}
+C {lab_pin.sym} 140 80 0 1 {name=l38 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 300 80 0 0 {name=MNDR W=2 L=0.15 nf=1 mult=1
+ad="0" pd="0" as="'0.3'" ps="'2*0.3'"
+nrd="'0.29/2'" nrs="'0.29/2'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 320 50 360 50 {lab=XR}
+N 320 110 360 110 {lab=TAIL}
+C {lab_pin.sym} 360 50 0 1 {name=l39 sig_type=std_logic lab=XR}
+C {lab_pin.sym} 360 110 0 1 {name=l42 sig_type=std_logic lab=TAIL}
+N 280 80 260 80 {lab=VSS}
+C {lab_pin.sym} 260 80 0 0 {name=l40 sig_type=std_logic lab=VSS}
+N 320 80 340 80 {lab=VSS}
+C {lab_pin.sym} 340 80 0 1 {name=l41 sig_type=std_logic lab=VSS}

@@ -27,6 +27,8 @@ set eq_l      0.15
 
 set sa_in_w   1.0   ;# StrongARM input finger, two per side
 set sa_in_l   0.3
+set xr_span_hi 2.3  ;# XR track length over the input pair, upper core
+set xr_span_lo 0.9  ;# the same, lower core
 set sa_x_w    1.0   ;# cross-coupled NMOS
 set sa_x_l    0.15
 set sa_px_w   1.0   ;# cross-coupled PMOS
@@ -153,7 +155,8 @@ proc via3 {x y} {
 # ---- finger rows
 # A row is one diffusion strip with vertical gates, drawn from nets
 # {n0 g0 n1 g1 ... nk}. Facing +1 puts the gate contacts above the strip,
-# -1 below it. Element k of the row is found again with pin_x.
+# -1 below it. Element k of the row is found again with pin_x. A list of
+# lengths, one a gate, may stand in place of l.
 
 array set kinds {
     n  {ndiff nfet ndc}
@@ -167,6 +170,7 @@ proc fet_row {name kind x0 y0 w l nets facing {contacts all} {sd 0.34}} {
     set x $x0
     set count [llength $nets]
     set ::strips($name) [list $y0 $w $facing $l]
+    set lengths $l
     for {set k 0} {$k < $count} {incr k} {
         if {$k % 2 == 0} {
             set len [expr {($k == 0 || $k == $count - 1) ? 0.29 : $sd}]
@@ -183,6 +187,7 @@ proc fet_row {name kind x0 y0 w l nets facing {contacts all} {sd 0.34}} {
             set ::pins($name,$k) $cx
             set x [expr {$x + $len}]
         } else {
+            set l [lindex $lengths [expr {min(($k - 1) / 2, [llength $lengths] - 1)}]]
             rect $fet $x $y0 [expr {$x + $l}] [expr {$y0 + $w}]
             rect poly $x [expr {$y0 - 0.13}] [expr {$x + $l}] $y0
             rect poly $x [expr {$y0 + $w}] [expr {$x + $l}] [expr {$y0 + $w + 0.13}]
@@ -503,34 +508,48 @@ proc core_shift {stacked} {
 # and smaller reset devices.
 proc sense_core {stacked well_x1} {
     global bl_x cell_w sa_in_w sa_in_l sa_x_w sa_x_l sa_px_w sa_px_l sa_pr_w sa_hpr_w \
-        sa_pr_l riser_x sa_lo_w sa_lo_l sa_hi_t_w sa_hi_t_l
+        sa_pr_l riser_x xr_span_hi xr_span_lo sa_lo_w sa_lo_l sa_hi_t_w sa_hi_t_l
     set r $riser_x
     set blb_x [expr {$cell_w - $bl_x}]
 
-    # ---- input pair, common centroid with shorted dummies at both ends
-    fet_row in n 0.76 1.61 $sa_in_w $sa_in_l {XL XL XL BL TAIL BLB XR BLB TAIL BL XL XL XL} -1
+    # ---- input pair, common centroid, a dummy beside each X diffusion
+    # Each dummy runs from an X diffusion to TAIL and is held off by the low
+    # rail, so XL and XR see the same diffusions and dummy gate edges.
+    # The dummies are minimum length to fit the cell width; the middle two
+    # share one gate contact on a poly bar, too close for one each.
+    set du_l 0.15
+    fet_row in n 0.76 1.61 $sa_in_w [list $du_l $sa_in_l $sa_in_l $du_l $du_l $sa_in_l $sa_in_l $du_l] \
+        {TAIL LOW XL BL TAIL BLB XR LOW TAIL LOW XR BLB TAIL BL XL LOW TAIL} -1 {1 3 5 11 13 15} 0.3
     rect m1 [expr {$bl_x - 0.115}] -0.1 [expr {$bl_x + 0.115}] 0.4
     rect m1 [expr {$blb_x - 0.115}] -0.1 [expr {$blb_x + 0.115}] 0.82
     gate_to in 3 0.4
-    gate_to in 9 0.4
-    track 0.4 $bl_x [pin_x in 9]
+    gate_to in 13 0.4
+    track 0.4 $bl_x [pin_x in 13]
     gate_to in 5 0.82
-    gate_to in 7 0.82
+    gate_to in 11 0.82
     track 0.82 [pin_x in 5] $blb_x
-
-    # dummy gates tied to their own drains, so each dummy is shorted
-    foreach k {1 11} {
-        set x [pin_x in $k]
-        gate_to in $k 1.24
-        rect m1 [expr {$x - 0.115}] 1.24 [expr {$x + 0.115}] 2.36
+    set bar_y [gate_y in]
+    rect poly [expr {[pin_x in 7] - $du_l / 2.0}] [expr {$bar_y - 0.165}] [expr {[pin_x in 9] + $du_l / 2.0}] [expr {$bar_y + 0.165}]
+    foreach k {7 9} {
+        rect poly [expr {[pin_x in $k] - $du_l / 2.0}] $bar_y [expr {[pin_x in $k] + $du_l / 2.0}] 1.61
     }
-    sd_to in 4 1.86 1
-    sd_to in 8 1.86
-    track 1.86 [pin_x in 4] [pin_x in 8]
-    foreach k {0 2 10 12} {sd_to in $k 2.36}
-    track 2.36 [pin_x in 0] [pin_x in 12]
-    via1 [dict get $r XL] 2.36 y
-    sd_to in 6 2.96 1
+    licon pc [pin_x in 8] $bar_y y
+    mcon [pin_x in 8] $bar_y x
+    foreach k {1 15} {gate_to in $k $bar_y}
+    track $bar_y 0.45 [pin_x in 15]
+    foreach k {0 4 8 12 16} {sd_to in $k 1.86}
+    track 1.86 [pin_x in 0] [pin_x in 16]
+
+    # XR runs over the diffusion, where it crosses the TAIL contacts, and
+    # XL above it, where it crosses nothing. The XL riser runs under strap
+    # B and XR's does not, and the span of the XR track balances that.
+    set xr_track_y 2.36
+    set xr_span [expr {$stacked ? $xr_span_hi : $xr_span_lo}]
+    set xl_track_y 2.96
+    foreach k {6 10} {sd_to in $k $xr_track_y}
+    track $xr_track_y [expr {3.0 - $xr_span / 2.0}] [expr {3.0 + $xr_span / 2.0}]
+    foreach k {2 14} {sd_to in $k $xl_track_y}
+    track $xl_track_y [pin_x in 2] [pin_x in 14]
 
     # ---- tail: two fingers, or the stack of two devices
     if {$stacked} {
@@ -560,8 +579,8 @@ proc sense_core {stacked well_x1} {
     fet_row mnxl n 4.025 $y $sa_x_w $sa_x_l {OUTN OUTP XL} 1 {}
     sd_to mnxr 0 [expr {$y + 0.25}] 1
     sd_to mnxl 2 [expr {$y + 0.25}] 1
-    riser [dict get $r XR] 2.96 [expr {$y + 0.25}]
-    riser [dict get $r XL] 2.36 [expr {$y + 0.25}]
+    riser [dict get $r XR] $xr_track_y [expr {$y + 0.25}]
+    riser [dict get $r XL] $xl_track_y [expr {$y + 0.25}]
     sd_to mnxr 2 [expr {$y + 0.75}]
     track [expr {$y + 0.75}] [dict get $r OUTP] [pin_x mnxr 2]
     sd_to mnxl 0 [expr {$y + 0.75}]
