@@ -1,9 +1,11 @@
 * ============================================================================
-* column_meas.spice  bit-line load from charge and voltage step
+* column_meas.spice  bit-line and X-node loads from charge and voltage step
 * ============================================================================
-* Each bit line is read at 6.5 ns and 7.5 ns; the charge its test source
-* took in between, over the fall, is its load. A line that did not fall by
-* at least 10 mV gives no figure.
+* Each bit line is read at 6.5 ns and 7.5 ns, and each X node at 9.3 ns
+* and 9.8 ns. The charge its test source took in between, over the fall,
+* is its load. A node that did not fall by at least 10 mV gives no figure,
+* nor does an X node that fell by more than 0.4 V, where its cross-coupled
+* NMOS starts to conduct and the load is no longer its own.
 
 .control
 meas tran va_bl0  find v(bl0)  at=6.5n
@@ -44,5 +46,55 @@ if falls = 4
   end
 else
   echo "bit-line load not measured: a bit line did not fall"
+end
+
+* ---- X nodes of both sense amplifiers
+meas tran va_sahi_xl find v(pull_sahi_xl) at=9.3n
+meas tran vb_sahi_xl find v(pull_sahi_xl) at=9.8n
+meas tran q_sahi_xl  integ i(vpull_sahi_xl) from=9.3n to=9.8n
+meas tran va_sahi_xr find v(pull_sahi_xr) at=9.3n
+meas tran vb_sahi_xr find v(pull_sahi_xr) at=9.8n
+meas tran q_sahi_xr  integ i(vpull_sahi_xr) from=9.3n to=9.8n
+meas tran va_salo_xl find v(pull_salo_xl) at=9.3n
+meas tran vb_salo_xl find v(pull_salo_xl) at=9.8n
+meas tran q_salo_xl  integ i(vpull_salo_xl) from=9.3n to=9.8n
+meas tran va_salo_xr find v(pull_salo_xr) at=9.3n
+meas tran vb_salo_xr find v(pull_salo_xr) at=9.8n
+meas tran q_salo_xr  integ i(vpull_salo_xr) from=9.3n to=9.8n
+
+let fall_sahi_xl = va_sahi_xl - vb_sahi_xl
+let fall_sahi_xr = va_sahi_xr - vb_sahi_xr
+let fall_salo_xl = va_salo_xl - vb_salo_xl
+let fall_salo_xr = va_salo_xr - vb_salo_xr
+let x_falls = (fall_sahi_xl gt 0.01) + (fall_sahi_xr gt 0.01) + (fall_salo_xl gt 0.01) + (fall_salo_xr gt 0.01)
+let x_shallow = (fall_sahi_xl lt 0.4) + (fall_sahi_xr lt 0.4) + (fall_salo_xl lt 0.4) + (fall_salo_xr lt 0.4)
+let x_charges = (q_sahi_xl gt 0) + (q_sahi_xr gt 0) + (q_salo_xl gt 0) + (q_salo_xr gt 0)
+
+if x_falls = 4
+  if x_shallow = 4
+    if x_charges = 4
+      let c_sahi_xl_ff = 1e15 * q_sahi_xl / fall_sahi_xl
+      let c_sahi_xr_ff = 1e15 * q_sahi_xr / fall_sahi_xr
+      let c_salo_xl_ff = 1e15 * q_salo_xl / fall_salo_xl
+      let c_salo_xr_ff = 1e15 * q_salo_xr / fall_salo_xr
+      compose sahi_pair values $&c_sahi_xl_ff $&c_sahi_xr_ff
+      compose salo_pair values $&c_salo_xl_ff $&c_salo_xr_ff
+      let sahi_pct = 100 * abs(c_sahi_xl_ff - c_sahi_xr_ff) / vecmin(sahi_pair)
+      let salo_pct = 100 * abs(c_salo_xl_ff - c_salo_xr_ff) / vecmin(salo_pair)
+      compose pair_pcts values $&sahi_pct $&salo_pct
+      let sa_x_mismatch_pct = vecmax(pair_pcts)
+      echo "c_sahi_xl_ff = $&c_sahi_xl_ff"
+      echo "c_sahi_xr_ff = $&c_sahi_xr_ff"
+      echo "c_salo_xl_ff = $&c_salo_xl_ff"
+      echo "c_salo_xr_ff = $&c_salo_xr_ff"
+      echo "sa_x_mismatch_pct = $&sa_x_mismatch_pct"
+    else
+      echo "X-node load not measured: a test source took no charge"
+    end
+  else
+    echo "X-node load not measured: an X node fell too far"
+  end
+else
+  echo "X-node load not measured: an X node did not fall"
 end
 .endc
