@@ -29,7 +29,7 @@ set t_vddh  1300.0 ;# VDDH starts to fall here, after ASLEEP
 set t_end   2000.0
 set t_from  1600.0 ;# currents over whole CLK periods from here to the end
 set t_quiet  200.0 ;# after the clock stops at t_end, the current without it
-set t_settle 100000000.0 ;# the sleep state settles with CLK stopped until here
+set t_settle 3000000000.0 ;# the sleep state settles with CLK stopped until here
 set t_init     2.0 ;# the starting state is released here
 
 # ---- data that unbalances VMID: upper cells hold 0, lower cells hold 1
@@ -151,11 +151,10 @@ puts ".save $saves"
 puts ""
 puts ".control"
 puts "set num_threads=1"
-# The quiet sleep runs to 100 ms with steps of up to 500 us, in the same CPU
-# time as 2 ms with steps of up to 20 us. Against a copy that stopped at 2 us
-# with steps of at most 2 ns, VMID agreed within 0.1 mV and the current over
-# the CLK window within 6 %.
-puts "tran 0.1n [expr {$t_settle + 1}]n 0 500u"
+# The quiet sleep runs to 3 s, five time constants of the sleep loop at
+# slow_cold, with steps of up to 10 ms. Its cost is in the active and entry
+# phases, so the long tail adds little (notes/sleep_settled_op.md).
+puts "tran 0.1n [expr {$t_settle + 1}]n 0 10m"
 if {!$fake} {
     # node voltages at 100 ms, from which benches/sleep_op.tcl finds the
     # operating point of the sleep state (outside CI, notes/sleep_settled_op.md)

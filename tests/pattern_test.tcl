@@ -61,6 +61,8 @@ if {[dict size $no_op] == 0} {
 } else {
     puts "FAIL pattern_failed_op_fails ([dict keys $no_op])"
 }
+edit_deck $deck {optran 0 1 1 0 0 0} {* no optran}
+expect pattern_transient_op_would_pass [figures $deck] errors 0 0
 
 # ---- a missing output voids the read checks
 set deck [run_case missing]

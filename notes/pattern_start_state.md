@@ -22,8 +22,8 @@ Nothing defined the 512 storage nodes or told a failed operating point from a go
 - `optran 0 1 1 0 0 0` in the control section turns the transient operating point off. Direct
   Newton is skipped, gmin and source stepping stay, and an operating point that they do not find
   is an ngspice error that voids the run. `tests/pattern_test.tcl` checks that a stand-in deck
-  with a node that has no DC solution gives no figure, and that it gives figures when the
-  `optran` line is taken out.
+  with a node that has no DC solution gives no figure, and that the same deck without the
+  `optran` line gives its figures through a transient operating point.
 
 Copies of the deck stopped at 40 ns, run by `signoff sim` at tt and sf_cold with `--samples 0`
 (schematic leaves, extracted column), found the operating point by true gmin stepping at tt and
