@@ -18,18 +18,26 @@ vstk  vstk 0 {vddh}
 vmid  vmid 0 {vddh/2}
 
 * ---- access controls through 1 kOhm
-* EN rises every 50 ns from 100 ns. Upper window: write 1, read, write 0,
-* read, write 1, read; then the lower window the same. Inputs change 2 ns
-* before EN rises.
-ven  en_s  0 PULSE(0 {vdd} 100n 0.1n 0.1n 24.9n 50n 12)
+* EN rises every 50 ns from 100 ns. Inputs change 2 ns before EN rises.
+*   100 write word 8 = 1     150 read word 8
+*   200 write word 8 = 0     250 read word 8
+*   300 write word 8 = 1     350 read word 8
+*   400 write word 0 = 1     450 read word 0
+*   500 write word 0 = 0     550 read word 0
+*   600 write word 0 = 1     650 read word 0
+*   700 write word 8 = 0     750 read word 0, its partner, still 1
+*   800 write word 0 = 1     850 read word 8, its partner, still 0
+ven  en_s  0 PULSE(0 {vdd} 100n 0.1n 0.1n 24.9n 50n 16)
 ren  en_s  en 1k
 vwe  we_s  0 PWL(0 {vdd} 148n {vdd} 148.1n 0 198n 0 198.1n {vdd} 248n {vdd} 248.1n 0
 + 298n 0 298.1n {vdd} 348n {vdd} 348.1n 0 398n 0 398.1n {vdd} 448n {vdd} 448.1n 0
-+ 498n 0 498.1n {vdd} 548n {vdd} 548.1n 0 598n 0 598.1n {vdd} 648n {vdd} 648.1n 0)
++ 498n 0 498.1n {vdd} 548n {vdd} 548.1n 0 598n 0 598.1n {vdd} 648n {vdd} 648.1n 0
++ 698n 0 698.1n {vdd} 748n {vdd} 748.1n 0 798n 0 798.1n {vdd} 848n {vdd} 848.1n 0)
 rwe  we_s  we 1k
-vd   d_s   0 PWL(0 {vdd} 198n {vdd} 198.1n 0 298n 0 298.1n {vdd} 498n {vdd} 498.1n 0 598n 0 598.1n {vdd})
+vd   d_s   0 PWL(0 {vdd} 198n {vdd} 198.1n 0 298n 0 298.1n {vdd} 498n {vdd} 498.1n 0 598n 0 598.1n {vdd}
++ 698n {vdd} 698.1n 0 798n 0 798.1n {vdd})
 rd   d_s   d 1k
-va3  a3_s  0 PWL(0 {vdd} 398n {vdd} 398.1n 0)
+va3  a3_s  0 PWL(0 {vdd} 398n {vdd} 398.1n 0 698n 0 698.1n {vdd} 748n {vdd} 748.1n 0 848n 0 848.1n {vdd})
 ra3  a3_s  a3 1k
 racc acc   vdd 1k
 rts0 tsae0 vdd 1k
@@ -197,6 +205,7 @@ xrba6 baub vstk_ba vstk_ba vmid_ba wlba6 vstk_ba vmid_ba wld_hi
 xrba7 baub vstk_ba vstk_ba vmid_ba wlba7 vstk_ba vmid_ba wld_hi
 
 .save v(vdd) v(vstk) v(vmid) v(wlu) v(wll) v(q) i(vmid)
++ v(bl0) v(blb0) v(bl1) v(blb1) v(sae0u) v(sae1)
 + i(vqcol) i(vqcell) i(vqpre) i(vqsa) i(vqwd) i(vqrow) i(vqlsae) i(vqlpre) i(vqlwle) i(vqlden) i(vqldat)
 + i(vstk) i(vscol) i(vscell) i(vspre) i(vssa) i(vsrow) i(vslsae) i(vslpre) i(vslwle) i(vslden) i(vsldat)
 + i(vstkbd) i(vstkba) i(vmidbd) i(vmidba)
@@ -205,7 +214,7 @@ xrba7 baub vstk_ba vstk_ba vmid_ba wlba7 vstk_ba vmid_ba wld_hi
 set num_threads=1
 * The access time scattered by 17 ps at slow_cold, with no trend, across
 * step limits of 0.1 to 1 ns, so the 1 ns limit is kept for its cost.
-tran 0.01n 700n 0 1n
+tran 0.01n 900n 0 1n
 .endc
 
 .include $ROOT/benches/access_meas.spice

@@ -2,11 +2,16 @@
 * access_meas.spice  read checks and access time of the access bench
 * ============================================================================
 * Reads at 150, 250, 350 ns (upper window) and 450, 550, 650 ns (lower)
-* expect 1, 0, 1. Access time is word line 50 % to Q 50 %, on the reads
-* whose Q must move: 250 (fall) and 350 (rise) ns upper, 550 and 650 ns lower.
+* expect 1, 0, 1. The read of word 0 at 750 ns expects 1 after word 8 was
+* written 0, and the read of word 8 at 850 ns expects 0 after word 0 was
+* written 1, so a write that reaches its partner word counts as an error.
+* Access time is word line 50 % to Q 50 %, on the reads whose Q must move:
+* 250 (fall) and 350 (rise) ns upper, 550 and 650 ns lower.
 * Charges into VMID and from VSTK are taken over the read cycles at 250 and
 * 550 ns, from 1 ns before EN rises until 3 ns before the next cycle's data
-* changes.
+* changes. Charges of a write are taken over the writes of 1 at 300 and
+* 600 ns, from 1 ns before their inputs change until 1 ns after the next
+* cycle's inputs change, since the upper write select falls there.
 
 .control
 meas tran vdd_at  find v(vdd)  at=1n
@@ -17,14 +22,23 @@ let uhalf = 0.5 * (vstk_at + vmid_at)
 let lhalf = 0.5 * vmid_at
 
 * ---- read data, taken before EN falls
+* A read that fails to measure keeps 1 kV and voids the error count.
+let samples = 0
+foreach read 1 3 5 7 9 11 13 15
+  let s$read = 1e3
+end
 meas tran s1 find v(q) at=174n
 meas tran s3 find v(q) at=274n
 meas tran s5 find v(q) at=374n
 meas tran s7 find v(q) at=474n
 meas tran s9 find v(q) at=574n
 meas tran s11 find v(q) at=674n
-let errors = -1
+meas tran s13 find v(q) at=774n
+meas tran s15 find v(q) at=874n
+let samples = (s1 lt 100) + (s3 lt 100) + (s5 lt 100) + (s7 lt 100)
+let samples = samples + (s9 lt 100) + (s11 lt 100) + (s13 lt 100) + (s15 lt 100)
 let errors = abs((s1 gt half) - 1) + abs((s3 gt half) - 0) + abs((s5 gt half) - 1) + abs((s7 gt half) - 1) + abs((s9 gt half) - 0) + abs((s11 gt half) - 1)
+let errors = errors + abs((s13 gt half) - 1) + abs((s15 gt half) - 0)
 
 * ---- word line to Q
 meas tran w3  when v(wlu)=uhalf rise=1 from=250n
@@ -41,8 +55,10 @@ let a9 = q9 - w9
 let a11 = q11 - w11
 let timed = 0
 let timed = (a3 gt -1) + (a5 gt -1) + (a9 gt -1) + (a11 gt -1)
-compose access values $&a3 $&a5 $&a9 $&a11
-let t_access_ns = 1e9 * vecmax(access)
+* compose would read a negative entry as a subtraction from the one before
+let upper_worst = 0.5 * (a3 + a5 + abs(a3 - a5))
+let lower_worst = 0.5 * (a9 + a11 + abs(a9 - a11))
+let t_access_ns = 0.5e9 * (upper_worst + lower_worst + abs(upper_worst - lower_worst))
 
 * ---- charge into VMID over one read cycle of each window
 * Each block reaches VMID through its own sense source, so the blocks add up
@@ -132,6 +148,123 @@ let q_read_rest_pc = q_read_pc - q_read_column_pc - q_read_cells_pc - q_read_pre
 let q_read_rest_pc = q_read_rest_pc - q_read_lsu_sae_pc - q_read_lsu_pre_pc - q_read_lsu_wle_pc - q_read_lsu_den_pc - q_read_lsu_data_pc
 let q_read_lo_rest_pc = q_read_lo_pc - q_read_lo_column_pc - q_read_lo_cells_pc - q_read_lo_precharge_pc - q_read_lo_sense_pc - q_read_lo_write_pc - q_read_lo_rows_pc
 let q_read_lo_rest_pc = q_read_lo_rest_pc - q_read_lo_lsu_sae_pc - q_read_lo_lsu_pre_pc - q_read_lo_lsu_wle_pc - q_read_lo_lsu_den_pc - q_read_lo_lsu_data_pc
+
+* ---- charge into VMID over one write of each window
+* The same sense sources as the reads, over the writes of 1 at 300 and 600 ns.
+let qw_up = 1
+let qw_lo = 1
+let qw_up_col = 1
+let qw_up_cell = 1
+let qw_up_pre = 1
+let qw_up_sa = 1
+let qw_up_wd = 1
+let qw_up_row = 1
+let qw_up_lsae = 1
+let qw_up_lpre = 1
+let qw_up_lwle = 1
+let qw_up_lden = 1
+let qw_up_ldat = 1
+let qw_lo_col = 1
+let qw_lo_cell = 1
+let qw_lo_pre = 1
+let qw_lo_sa = 1
+let qw_lo_wd = 1
+let qw_lo_row = 1
+let qw_lo_lsae = 1
+let qw_lo_lpre = 1
+let qw_lo_lwle = 1
+let qw_lo_lden = 1
+let qw_lo_ldat = 1
+meas tran qw_up integ i(vmid) from=297n to=349n
+meas tran qw_lo integ i(vmid) from=597n to=649n
+meas tran qw_up_col integ i(vqcol) from=297n to=349n
+meas tran qw_up_cell integ i(vqcell) from=297n to=349n
+meas tran qw_up_pre integ i(vqpre) from=297n to=349n
+meas tran qw_up_sa integ i(vqsa) from=297n to=349n
+meas tran qw_up_wd integ i(vqwd) from=297n to=349n
+meas tran qw_up_row integ i(vqrow) from=297n to=349n
+meas tran qw_up_lsae integ i(vqlsae) from=297n to=349n
+meas tran qw_up_lpre integ i(vqlpre) from=297n to=349n
+meas tran qw_up_lwle integ i(vqlwle) from=297n to=349n
+meas tran qw_up_lden integ i(vqlden) from=297n to=349n
+meas tran qw_up_ldat integ i(vqldat) from=297n to=349n
+meas tran qw_lo_col integ i(vqcol) from=597n to=649n
+meas tran qw_lo_cell integ i(vqcell) from=597n to=649n
+meas tran qw_lo_pre integ i(vqpre) from=597n to=649n
+meas tran qw_lo_sa integ i(vqsa) from=597n to=649n
+meas tran qw_lo_wd integ i(vqwd) from=597n to=649n
+meas tran qw_lo_row integ i(vqrow) from=597n to=649n
+meas tran qw_lo_lsae integ i(vqlsae) from=597n to=649n
+meas tran qw_lo_lpre integ i(vqlpre) from=597n to=649n
+meas tran qw_lo_lwle integ i(vqlwle) from=597n to=649n
+meas tran qw_lo_lden integ i(vqlden) from=597n to=649n
+meas tran qw_lo_ldat integ i(vqldat) from=597n to=649n
+let wcharged = 0
+let wcharged = wcharged + (abs(qw_up) lt 0.5) + (abs(qw_lo) lt 0.5) + (abs(qw_up_col) lt 0.5) + (abs(qw_up_cell) lt 0.5)
+let wcharged = wcharged + (abs(qw_up_pre) lt 0.5) + (abs(qw_up_sa) lt 0.5) + (abs(qw_up_wd) lt 0.5) + (abs(qw_up_row) lt 0.5)
+let wcharged = wcharged + (abs(qw_up_lsae) lt 0.5) + (abs(qw_up_lpre) lt 0.5) + (abs(qw_up_lwle) lt 0.5) + (abs(qw_up_lden) lt 0.5)
+let wcharged = wcharged + (abs(qw_up_ldat) lt 0.5) + (abs(qw_lo_col) lt 0.5) + (abs(qw_lo_cell) lt 0.5) + (abs(qw_lo_pre) lt 0.5)
+let wcharged = wcharged + (abs(qw_lo_sa) lt 0.5) + (abs(qw_lo_wd) lt 0.5) + (abs(qw_lo_row) lt 0.5) + (abs(qw_lo_lsae) lt 0.5)
+let wcharged = wcharged + (abs(qw_lo_lpre) lt 0.5) + (abs(qw_lo_lwle) lt 0.5) + (abs(qw_lo_lden) lt 0.5) + (abs(qw_lo_ldat) lt 0.5)
+let q_write_pc = 1e12 * qw_up
+let q_write_column_pc = 1e12 * qw_up_col
+let q_write_cells_pc = 1e12 * qw_up_cell
+let q_write_precharge_pc = 1e12 * qw_up_pre
+let q_write_sense_pc = 1e12 * qw_up_sa
+let q_write_write_pc = 1e12 * qw_up_wd
+let q_write_rows_pc = 1e12 * qw_up_row
+let q_write_lsu_sae_pc = 1e12 * qw_up_lsae
+let q_write_lsu_pre_pc = 1e12 * qw_up_lpre
+let q_write_lsu_wle_pc = 1e12 * qw_up_lwle
+let q_write_lsu_den_pc = 1e12 * qw_up_lden
+let q_write_lsu_data_pc = 1e12 * qw_up_ldat
+let q_write_lo_pc = 1e12 * qw_lo
+let q_write_lo_column_pc = 1e12 * qw_lo_col
+let q_write_lo_cells_pc = 1e12 * qw_lo_cell
+let q_write_lo_precharge_pc = 1e12 * qw_lo_pre
+let q_write_lo_sense_pc = 1e12 * qw_lo_sa
+let q_write_lo_write_pc = 1e12 * qw_lo_wd
+let q_write_lo_rows_pc = 1e12 * qw_lo_row
+let q_write_lo_lsu_sae_pc = 1e12 * qw_lo_lsae
+let q_write_lo_lsu_pre_pc = 1e12 * qw_lo_lpre
+let q_write_lo_lsu_wle_pc = 1e12 * qw_lo_lwle
+let q_write_lo_lsu_den_pc = 1e12 * qw_lo_lden
+let q_write_lo_lsu_data_pc = 1e12 * qw_lo_ldat
+let q_write_rest_pc = q_write_pc - q_write_column_pc - q_write_cells_pc - q_write_precharge_pc - q_write_sense_pc - q_write_write_pc - q_write_rows_pc
+let q_write_rest_pc = q_write_rest_pc - q_write_lsu_sae_pc - q_write_lsu_pre_pc - q_write_lsu_wle_pc - q_write_lsu_den_pc - q_write_lsu_data_pc
+let q_write_lo_rest_pc = q_write_lo_pc - q_write_lo_column_pc - q_write_lo_cells_pc - q_write_lo_precharge_pc - q_write_lo_sense_pc - q_write_lo_write_pc - q_write_lo_rows_pc
+let q_write_lo_rest_pc = q_write_lo_rest_pc - q_write_lo_lsu_sae_pc - q_write_lo_lsu_pre_pc - q_write_lo_lsu_wle_pc - q_write_lo_lsu_den_pc - q_write_lo_lsu_data_pc
+
+* ---- bit-line split at the strobe
+* BL minus BLB at the 50 % point of the strobe that fires each window's sense
+* amplifier (the shifted SAE0 at the column, SAE1), signed so that a split
+* toward the stored value is positive. Each window's worst of its read of 0
+* and its read of 1 is kept. A missed crossing leaves 1 kV, which is refused.
+let bu3 = 1e3
+let bbu3 = 1e3
+let bu5 = 1e3
+let bbu5 = 1e3
+let bl9 = 1e3
+let bbl9 = 1e3
+let bl11 = 1e3
+let bbl11 = 1e3
+meas tran bu3  find v(bl0)  when v(sae0u)=uhalf rise=1 from=250n
+meas tran bbu3 find v(blb0) when v(sae0u)=uhalf rise=1 from=250n
+meas tran bu5  find v(bl0)  when v(sae0u)=uhalf rise=1 from=350n
+meas tran bbu5 find v(blb0) when v(sae0u)=uhalf rise=1 from=350n
+meas tran bl9  find v(bl1)  when v(sae1)=half rise=1 from=550n
+meas tran bbl9 find v(blb1) when v(sae1)=half rise=1 from=550n
+meas tran bl11  find v(bl1)  when v(sae1)=half rise=1 from=650n
+meas tran bbl11 find v(blb1) when v(sae1)=half rise=1 from=650n
+let strobed = 0
+let strobed = (bu3 lt 100) + (bbu3 lt 100) + (bu5 lt 100) + (bbu5 lt 100)
+let strobed = strobed + (bl9 lt 100) + (bbl9 lt 100) + (bl11 lt 100) + (bbl11 lt 100)
+let split_u3 = 1e3 * (bbu3 - bu3)
+let split_u5 = 1e3 * (bu5 - bbu5)
+let split_l9 = 1e3 * (bbl9 - bl9)
+let split_l11 = 1e3 * (bl11 - bbl11)
+let split_sae_hi_mv = 0.5 * (split_u3 + split_u5 - abs(split_u3 - split_u5))
+let split_sae_lo_mv = 0.5 * (split_l9 + split_l11 - abs(split_l9 - split_l11))
 
 * ---- VSTK current by block over a pair of reads, upper then lower
 * Each block's charge from VSTK over both read cycles is divided by the
@@ -242,8 +375,10 @@ let i_stk_rest_ua = -1e6 * (su_tot + sl_tot + sensed) / pair
 let i_mid_net_ua = (q_up + q_lo + 15 * (qu_ldat + ql_ldat)) / pair
 let i_mid_net_ua = 1e6 * (i_mid_net_ua + (16 * 1.5 * (mb_du + mb_dl) + (1.5 + 1.75 + 1.875) * (mb_au + mb_al)) / (4 * cycle))
 
-if errors ge 0
+if samples = 8
   echo "errors = $&errors"
+else
+  echo "read data incomplete"
 end
 if timed = 4
   echo "t_access_ns = $&t_access_ns"
@@ -279,6 +414,42 @@ if charged = 24
   echo "q_read_lo_rest_pc = $&q_read_lo_rest_pc"
 else
   echo "charges into VMID incomplete"
+end
+if wcharged = 24
+  echo "q_write_pc = $&q_write_pc"
+  echo "q_write_column_pc = $&q_write_column_pc"
+  echo "q_write_cells_pc = $&q_write_cells_pc"
+  echo "q_write_precharge_pc = $&q_write_precharge_pc"
+  echo "q_write_sense_pc = $&q_write_sense_pc"
+  echo "q_write_write_pc = $&q_write_write_pc"
+  echo "q_write_rows_pc = $&q_write_rows_pc"
+  echo "q_write_lsu_sae_pc = $&q_write_lsu_sae_pc"
+  echo "q_write_lsu_pre_pc = $&q_write_lsu_pre_pc"
+  echo "q_write_lsu_wle_pc = $&q_write_lsu_wle_pc"
+  echo "q_write_lsu_den_pc = $&q_write_lsu_den_pc"
+  echo "q_write_lsu_data_pc = $&q_write_lsu_data_pc"
+  echo "q_write_rest_pc = $&q_write_rest_pc"
+  echo "q_write_lo_pc = $&q_write_lo_pc"
+  echo "q_write_lo_column_pc = $&q_write_lo_column_pc"
+  echo "q_write_lo_cells_pc = $&q_write_lo_cells_pc"
+  echo "q_write_lo_precharge_pc = $&q_write_lo_precharge_pc"
+  echo "q_write_lo_sense_pc = $&q_write_lo_sense_pc"
+  echo "q_write_lo_write_pc = $&q_write_lo_write_pc"
+  echo "q_write_lo_rows_pc = $&q_write_lo_rows_pc"
+  echo "q_write_lo_lsu_sae_pc = $&q_write_lo_lsu_sae_pc"
+  echo "q_write_lo_lsu_pre_pc = $&q_write_lo_lsu_pre_pc"
+  echo "q_write_lo_lsu_wle_pc = $&q_write_lo_lsu_wle_pc"
+  echo "q_write_lo_lsu_den_pc = $&q_write_lo_lsu_den_pc"
+  echo "q_write_lo_lsu_data_pc = $&q_write_lo_lsu_data_pc"
+  echo "q_write_lo_rest_pc = $&q_write_lo_rest_pc"
+else
+  echo "charges of the writes incomplete"
+end
+if strobed = 8
+  echo "split_sae_hi_mv = $&split_sae_hi_mv"
+  echo "split_sae_lo_mv = $&split_sae_lo_mv"
+else
+  echo "splits at the strobe incomplete"
 end
 if drawn = 34
   echo "i_stk_cells_ua = $&i_stk_cells_ua"
