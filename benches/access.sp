@@ -78,8 +78,6 @@ xswle wle0   wle0u wle0ub vdd 0 vstk_lwle vmid_lwle lsu
 xspre pre0_n pre0u pre0ub vdd 0 vstk_lpre vmid_lpre lsu
 xssae sae0   sae0u sae0ub vdd 0 vstk_lsae vmid_lsae lsu
 xsden den0   den0u den0ub vdd 0 vstk_lden vmid_lden lsu
-* Data reaches the upper drivers through the upper write select, as in a
-* slice, so in a lower write DEN0 pulls BL0 of every column to VMID.
 xweu  we a3 0 0 vdd vdd weu sky130_fd_sc_hd__and2_4
 xgd   d weu 0 0 vdd vdd dg sky130_fd_sc_hd__and2_1
 xsd   dg     du    dub    vdd 0 vstk_ldat vmid_ldat lsu

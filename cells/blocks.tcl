@@ -174,21 +174,16 @@ inverter  O1   O1B      O1   {VDD VSS}  1.0   2.0
 nor2      O2   {E C4}   O2B  {VDD VSS}  0.42  1.68
 inverter  O2   O2B      O2   {VDD VSS}  1.0   2.0
 
-# ---- firing table of each half
-# A read fires the word line and precharge release of the addressed pair row
-# in both windows, so the other window takes back the bit-line and word-line
-# charge; SAE follows A3. A write fires precharge release and DEN in both
-# windows with the same data, and holds the other window's word lines off, so
-# its bit lines return the charge of the write without touching the partner
-# word. WX is low only in a write to the other half.
-nand      WX0  {WE A3B}  WX0  {VDD VSS}  0.84  0.84
-nand      WX1  {WE A3}   WX1  {VDD VSS}  0.84  0.84
+# ---- drivers for each half
+# The word line and precharge of the addressed pair row fire in both windows on
+# every cycle, so the lower window takes back the bit-line and word-line charge
+# that the upper one leaves in VMID. Sensing and write enables follow A3.
 foreach {half address} {0 A3 1 A3B} {
-    nand           WL$half  [list E E1 K WX$half]   WLB$half  {VDD VSS}  5.3  1.5  {series of 4, widened for the window load}
+    nand           WL$half  {E E1 K}                WLB$half  {VDD VSS}  4.0  1.5
     window_driver  WL$half  WLB$half  WLE$half
     nand           SA$half  [list S RD $address]    SAB$half  {VDD VSS}  3.0  2.0
     window_driver  SA$half  SAB$half  SAE$half
-    nand           DE$half  {O1 WE}                 DEB$half  {VDD VSS}  3.0  2.0  {series of 2, widened}
+    nand           DE$half  [list O1 WE $address]   DEB$half  {VDD VSS}  3.0  2.0
     window_driver  DE$half  DEB$half  DEN$half
     inverter       PB$half  O2  PRB$half  {VDD VSS}  3.0  6.0
     inverter       PR$half  PRB$half  PRE${half}_N  {VDD VSS}  8.0  16.0  -pmos pfet_01v8_hvt \

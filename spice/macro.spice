@@ -24,17 +24,11 @@ xcol VSTK VMID VSS VDD
 * ---- upper write path, shifted to VMID..VSTK
 * D reaches the shifter only in an upper write. Ungated, every bus edge cost
 * about 0.2 pC from VSTK and put half of it into VMID (notes/data_shift_gating.md).
-* A lower write fires DEN0 as well, with every upper word line off, and the
-* driver then pulls BL0 to VMID whatever D is. Either bit line returns the
-* same charge (0.36 pC over 16 columns at tt, as much as the lower write's
-* own bit line), so D stays off the shifter (notes/write_charge_cancel.md).
 xgate  D WEU VSS VSS VDD VDD dg sky130_fd_sc_hd__and2_1
 xshift dg du dub VDD VSS VSTK VMID lsu
 xwdhi  bl0 blb0 du dub DEN0 VMID wd_hi
 
 * ---- lower write path
-* An upper write fires DEN1 with the same data and every lower word line off,
-* so the lower bit lines take back the upper write's bit-line charge.
 xinv   D VSS VSS VDD VDD db sky130_fd_sc_hd__inv_1
 xwdlo  bl1 blb1 D db DEN1 VSS wd_lo
 
