@@ -95,3 +95,14 @@ left with the remaining 0.9 to 1.3 pC per upper write.
 
 Not run: the pattern bench and the other whole-macro benches. The access bench does not show the
 -90.5 mV of the lower write burst, because its lower write leaves almost no charge.
+
+## 5 Decision
+
+The firing table was taken out again, because it added charge and cancelled none. ctl fires the
+partner row's word line and precharge release in both windows on every access, reads and writes
+alike, and DEN and SAE only in the addressed window. DEN never fires in the other window, so a
+write cannot reach the partner word, and the access bench's partner reads (0 errors at tt,
+sf_cold and fs_hot) and the pattern bench's complementary partner words check it. The remaining
+charge, at most 1.28 pC per upper write at fs_hot with VDDH 3.6 V, is carried by the active
+holder, which is sized for a sustained train of such accesses at 20 MHz (the stability bench's
+load train).
