@@ -13,8 +13,8 @@ vqra     vstka  hrefa  0
 xrefa    hrefa 0 vrefa midref
 xholda   hsta vmida 0 vdda vrefa sensea hbaa tib0a tib1a iba holder
 vsensea  vmida  sensea  0
-xcmidla  vmida 0     sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=8 m=8
-xcmidha  vstka vmida sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=8 m=8
+xcmida   vstka vmida 0 cmid
+xcwella  vstka vmida 0 cmidwells
 xpa1     vstka vmida 0 vstka vstka vmida vmida vmida 0 pair
 xpa2     vstka vmida 0 vstka vstka vmida vmida vmida 0 pair
 xpa3     vstka vmida 0 vstka vstka vmida vmida vmida 0 pair
@@ -30,8 +30,8 @@ xnbiass  vstks 0 ibs nbias
 xrefs    vstks 0 vrefs midref
 xholds   hsts vmids 0 vstks vrefs senses hbas tib0s tib1s ibs holder
 vsenses  vmids  senses  0
-xcmidls  vmids 0     sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=8 m=8
-xcmidhs  vstks vmids sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=8 m=8
+xcmids   vstks vmids 0 cmid
+xcwells  vstks vmids 0 cmidwells
 xps1     vstks vmids 0 vstks vstks vmids vmids vmids 0 pair
 xps2     vstks vmids 0 vstks vstks vmids vmids vmids 0 pair
 xps3     vstks vmids 0 vstks vstks vmids vmids vmids 0 pair

@@ -12,9 +12,10 @@ vtib1    tib1   0  0
 xnbias   vbias 0 ibias nbias
 xmidref  vdd 0 vref midref
 xholder  vdd vmid 0 vdd vref vmid hba tib0 tib1 ibias holder
-xcmidl   vmid 0   sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=8 m=8
-xcmidh   vdd vmid sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=8 m=8
+xcmid    vdd vmid 0 cmid
+xcwell   vdd vmid 0 cmidwells
 
+.include $ROOT/spice/wires.spice
 .option gmin=1e-15 abstol=1e-16
 
 * Start from zero on every node, so that the bias has to come up by itself.

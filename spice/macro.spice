@@ -54,13 +54,9 @@ xref  vstk VSS vref midref
 xbias VDD VSS ibias nbias
 xhold vstk vmid VSS VDD vref vmid hba TIB0 TIB1 ibias holder
 
-* ---- CMID, split evenly so VMID follows VSTK/2 through a rail step
-* MOS gate capacitance under MIM: about 13 pF of gate and 1.6 pF of MIM
-* each side. Gates sit on VMID, inverted in both states.
-xcml  VSS vmid VSS VSS sky130_fd_pr__nfet_01v8 L=20 W=20 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=4 m=4
-xcmh  vstk vmid vstk vstk sky130_fd_pr__pfet_01v8 L=20 W=20 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=4 m=4
-xcmml vmid VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=2 m=2
-xcmmh vstk vmid sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=2 m=2
+* ---- CMID, both halves the same nfet at VSTK/2, with its wells
+xcmid  vstk vmid VSS cmid
+xcmidw vstk vmid VSS cmidwells
 
 * ---- CSTK, thick-oxide gate under MIM, about 40 pF
 xcsg  VSS vstk VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=20 W=20 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=24 m=24

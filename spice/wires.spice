@@ -48,3 +48,12 @@ xpwdn  VMID VSTK sky130_fd_pr__diode_pw2nd_05v5 area=600 perim=140 rs_int=0
 xdnsub VSS  VSTK sky130_fd_pr__model__parasitic__diode_ps2dn area=700 perim=150
 xnwsub VSS  VMID sky130_fd_pr__model__parasitic__diode_ps2dn area=250 perim=200
 .ends wells
+
+* ---- well junctions of CMID's upper half
+* MNHI sits in an isolated p-well on VMID inside its own deep n-well on VSTK:
+* ten 20/10 gates with their diffusion and a tap ring, about 2700 um2 of
+* p-well, 3200 um2 of deep n-well. Cards as in wells above.
+.subckt cmidwells VSTK VMID VSS
+xpwdn  VMID VSTK sky130_fd_pr__diode_pw2nd_05v5 area=2700 perim=280 rs_int=0
+xdnsub VSS  VSTK sky130_fd_pr__model__parasitic__diode_ps2dn area=3200 perim=300
+.ends cmidwells
