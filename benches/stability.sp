@@ -13,13 +13,26 @@ xrefa    vstka 0 vrefa midref
 xholda   hsta vmida 0 vdda vrefa sensea hbaa tib0a tib1a iba holder
 vtiana   vmida  sensea  dc 0 ac 0
 itiana   0      sensea  dc 0 ac 0
-xcmidla  vmida 0     sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=8 m=8
-xcmidha  vstka vmida sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=8 m=8
+xcmida   vstka vmida 0 cmid
+xcwella  vstka vmida 0 cmidwells
 xpa1     vstka vmida 0 vstka vstka vmida vmida vmida 0 pair
 xpa2     vstka vmida 0 vstka vstka vmida vmida vmida 0 pair
 xpa3     vstka vmida 0 vstka vstka vmida vmida vmida 0 pair
 xpa4     vstka vmida 0 vstka vstka vmida vmida vmida 0 pair
 istepa   0 vmida dc 0 pulse(0 0 1e6 1 1 1e6 2e6)
+
+* ---- one-window access train on the active copy
+* Sixteen accesses at 20 MHz from 1 us, each putting q_access into VMID
+* in three lobes shaped after an upper read at fast_hot in the access bench:
+* 0.75 from 0.3 to 2.7 ns after EN rises, then -0.29 and +0.54 from 25.85
+* to 27 ns, as EN falls. The control block sets the lobes, and the mirror
+* image for the other sign; until then they idle.
+.param q_access = 1.02p
+.csparam q_access = q_access
+vtrain   vmida  trn  0
+itra     0 trn  dc 0 pulse(0 0 1e6 1 1 1e6 2e6)
+itrb     0 trn  dc 0 pulse(0 0 1e6 1 1 1e6 2e6)
+itrc     0 trn  dc 0 pulse(0 0 1e6 1 1 1e6 2e6)
 
 * ---- sleep copy, VSTK at VDD, HBA low
 vstks    vstks  0  {vdd}
@@ -32,8 +45,8 @@ xrefs    vstks 0 vrefs midref
 xholds   hsts vmids 0 vstks vrefs senses hbas tib0s tib1s ibs holder
 vtians   vmids  senses  dc 0 ac 0
 itians   0      senses  dc 0 ac 0
-xcmidls  vmids 0     sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=8 m=8
-xcmidhs  vstks vmids sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=8 m=8
+xcmids   vstks vmids 0 cmid
+xcwells  vstks vmids 0 cmidwells
 xps1     vstks vmids 0 vstks vstks vmids vmids vmids 0 pair
 xps2     vstks vmids 0 vstks vstks vmids vmids vmids 0 pair
 xps3     vstks vmids 0 vstks vstks vmids vmids vmids 0 pair
@@ -66,6 +79,7 @@ rkls4   xps4.xl.q   0      1k
 .nodeset v(vmids)={vdd/2} v(vrefs)={vdd/2} v(xholds.gn)={vdd/2+0.2} v(xholds.gp)={vdd/2-0.45}
 
 .include $ROOT/spice/pair.spice
+.include $ROOT/spice/wires.spice
 .option gmin=1e-15 abstol=1e-16 itl1=1000
 
 * Loop gain by Tian's method at the servo input: run 1 injects a voltage
@@ -141,6 +155,7 @@ foreach code 4 0 1 2 3
     echo "pm_sleep_deg = $&pm"
     echo "fu_sleep_hz = $&fu"
     echo "dc_gain_sleep = $&gain0"
+    echo "f_cross_sleep_hz = $&fu"
     set fusleep = "$&fu"
   else
     echo "pm_active_deg_tib$tib = $&pm"
@@ -213,5 +228,75 @@ foreach which 0 1
   alter @isteps[pulse] = [ 0 0 1e6 1 1 1e6 2e6 ]
   alter @istepa[pulse] = [ 0 0 1e6 1 1 1e6 2e6 ]
 end
+* ---- access train, both signs, default trim
+* The run lasts twenty active loop periods after the last access, so that a
+* string integrator that winds up shows its late peak. The charge taken from
+* vtrain over the train is checked against 16 q_access before any figure.
+* Vectors live in each run's plot, so the worst is carried in variables.
+let stop = 1.8e-6 + 20 / $fuactive
+set tstop = "$&stop"
+set worst = 0
+set worstafter = 0
+foreach sign 1 -1
+  let lobe_a = $sign * 0.75 * q_access / 1.7e-9
+  let lobe_b = -$sign * 0.29 * q_access / 0.1e-9
+  let lobe_c = $sign * 0.54 * q_access / 0.725e-9
+  set amp_a = "$&lobe_a"
+  set amp_b = "$&lobe_b"
+  set amp_c = "$&lobe_c"
+  alter @itra[pulse] = [ 0 $amp_a 1.0003e-6 0.6e-9 0.8e-9 1.0e-9 50e-9 16 ]
+  alter @itrb[pulse] = [ 0 $amp_b 1.02585e-6 0.1e-9 0.1e-9 1e-12 50e-9 16 ]
+  alter @itrc[pulse] = [ 0 $amp_c 1.02605e-6 0.2e-9 0.25e-9 0.5e-9 50e-9 16 ]
+  tran 0.1n $tstop 0 1n
+  let offset = v(vmida) - 0.5 * v(vstka)
+  let base = offset[0]
+  let last = offset[length(time) - 1]
+  let qin = 0
+  let hi = 10
+  let lo = 10
+  let thi = -1
+  let tlo = -1
+  meas tran qin integ i(vtrain) from=0.99e-6 to=1.8e-6
+  meas tran hi max offset from=1e-6 to=$tstop
+  meas tran lo min offset from=1e-6 to=$tstop
+  meas tran thi max_at offset from=1e-6 to=$tstop
+  meas tran tlo min_at offset from=1e-6 to=$tstop
+  let want = -16 * $sign * q_access
+  if abs(qin - want) gt 0.05 * abs(want)
+    echo "the train put $&qin C through vtrain, not $&want, so no train figures"
+    quit 1
+  end
+  if (abs(hi) gt 5) or (abs(lo) gt 5) or (thi lt 0) or (tlo lt 0)
+    echo "a train measurement failed, so no train figures"
+    quit 1
+  end
+  let peak = hi
+  let tpeak = thi
+  if abs(lo) gt abs(hi)
+    let peak = lo
+    let tpeak = tlo
+  end
+  let peak_mv = 1e3 * peak
+  let after_ns = 1e9 * (tpeak - 1.8e-6)
+  let base_mv = 1e3 * base
+  let end_mv = 1e3 * last
+  if $sign > 0
+    echo "train_up_mv = $&peak_mv"
+    echo "train_up_after_ns = $&after_ns"
+    echo "train_up_end_mv = $&end_mv"
+  else
+    echo "train_down_mv = $&peak_mv"
+    echo "train_down_after_ns = $&after_ns"
+    echo "train_down_end_mv = $&end_mv"
+  end
+  if abs(peak_mv) gt abs($worst)
+    set worst = "$&peak_mv"
+    set worstafter = "$&after_ns"
+  end
+  set base = "$&base_mv"
+end
+echo "train_base_mv = $base"
+echo "train_mv = $worst"
+echo "train_after_ns = $worstafter"
 .endc
 .end

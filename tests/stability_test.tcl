@@ -108,3 +108,28 @@ expect_missing stability_no_crossing_fails $flat pm_min_deg
 # ---- a missing probe source fails
 set missing [run missing $base {{itians 0 senses dc 0 ac 0\n} {}}]
 expect_missing stability_missing_probe_fails $missing pm_min_deg
+
+# ---- access train on the active copy
+# Over the 800 ns train the stand-in's slow loop barely acts, so VMID charges
+# R2 || C2 (2 us) towards 20.4 uA x 1 kOhm: 6.73 mV at the end of the train,
+# reached at the last access's late lobe, 23 ns before the train ends.
+set train [run train $base]
+expect stability_train_up_known      $train train_up_mv 6.3 7.0
+expect stability_train_down_known    $train train_down_mv -7.0 -6.3
+expect stability_train_peak_edge     $train train_up_after_ns -25 -20
+expect stability_f_cross_sleep       $train f_cross_sleep_hz [expr {[lindex [two_pole 100 1e3 2e5] 1] * 0.98}] [expr {[lindex [two_pole 100 1e3 2e5] 1] * 1.02}]
+
+# ---- twice the charge gives twice the excursion
+set double [run train_double $base {{q_access = 1.02p} {q_access = 2.04p}}]
+expect stability_train_charge_scales $double train_up_mv 12.6 14.0
+
+# ---- the worst sign in both orders, on a VMID that rests 20 mV off centre
+set high [run train_high $base {{mida_offset = 0} {mida_offset = 0.02}}]
+expect stability_train_worst_up      $high train_mv 25.5 27.5
+expect stability_train_base_high     $high train_base_mv 19 21
+set low [run train_low $base {{mida_offset = 0} {mida_offset = -0.02}}]
+expect stability_train_worst_down    $low train_mv -27.5 -25.5
+
+# ---- a train that never reaches VMID fails
+set lost [run train_lost $base {{itra   0 trn} {itra   0 nowhere}}]
+expect_missing stability_train_lost_fails $lost train_mv
