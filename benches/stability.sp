@@ -239,13 +239,13 @@ set worst = 0
 set worstafter = 0
 foreach sign 1 -1
   let lobe_a = $sign * 0.75 * q_access / 1.7e-9
-  let lobe_b = -$sign * 0.29 * q_access / 0.1e-9
+  let lobe_b = -$sign * 0.29 * q_access / 0.125e-9
   let lobe_c = $sign * 0.54 * q_access / 0.725e-9
   set amp_a = "$&lobe_a"
   set amp_b = "$&lobe_b"
   set amp_c = "$&lobe_c"
   alter @itra[pulse] = [ 0 $amp_a 1.0003e-6 0.6e-9 0.8e-9 1.0e-9 50e-9 16 ]
-  alter @itrb[pulse] = [ 0 $amp_b 1.02585e-6 0.1e-9 0.1e-9 1e-12 50e-9 16 ]
+  alter @itrb[pulse] = [ 0 $amp_b 1.02585e-6 0.075e-9 0.075e-9 0.05e-9 50e-9 16 ]
   alter @itrc[pulse] = [ 0 $amp_c 1.02605e-6 0.2e-9 0.25e-9 0.5e-9 50e-9 16 ]
   tran 0.1n $tstop 0 1n
   let offset = v(vmida) - 0.5 * v(vstka)

@@ -38,9 +38,15 @@ rmaxl vmax vss  1meg
 rok   vhok vss  1meg
 .ends railsw
 
-.subckt sky130_fd_pr__cap_mim_m3_1 c0 c1 w=1 l=1 mf=1
-cmim c0 c1 {2e-15 * w * l * mf}
-.ends sky130_fd_pr__cap_mim_m3_1
+.subckt cmid vstk vmid vss
+chi vstk vmid 18p
+clo vmid vss  18p
+.ends cmid
+
+.subckt cmidwells vstk vmid vss
+rpwdn vstk vmid 1e15
+rdnsub vstk vss 1e15
+.ends cmidwells
 
 .subckt wells vstk vmid vss
 rpwdn vstk vmid 33meg

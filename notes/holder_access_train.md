@@ -1,0 +1,37 @@
+# Holder under a one-window access train
+
+The stability bench now puts a train of 16 one-window accesses at 20 MHz on the active copy
+(holder, midref, nbias, the `cmid` leaf and four stacked pairs, TIB 01), then leaves it idle for
+twenty active loop periods. Each access puts `q_access` (1.02 pC) into VMID in three lobes taken
+from an upper read at fast_hot in the access bench: 0.75 of it 0.3 to 2.7 ns after EN rises, then
+-0.29 and +0.54 between 25.85 and 27 ns, as EN falls. The mirror image stands for the other sign.
+The bench checks the charge that reached VMID against 16 `q_access` before it prints anything.
+
+Runs: `signoff sim signoff/khastack.toml stability --corner C --samples 0`, schematic. Offsets are
+VMID - VSTK/2 in mV; "after" is the time of the worst from the end of the last access cycle, and a
+negative time lies inside the train.
+
+| Corner | Base | Charge in: worst, after (ns) | Charge out: worst, after (ns) | train_mv |
+|---|---|---|---|---|
+| tt | -12.0 | -41.2, +130 | -43.7, -697 | -43.7 |
+| slow_cold | -7.3 | -48.6, +243 | -47.5, -647 | -48.6 |
+| fast_hot | -17.9 | -39.7, +88 | -45.4, -747 | -45.4 |
+| sf_cold | -6.3 | +50.5, -547 | -47.6, -647 | +50.5 |
+| fs_hot | -10.6 | -47.0, +180 | -46.9, -697 | -47.0 |
+
+The `holder_train` row (within 75 mV) is met at every corner. The 50 mV design target is missed at
+sf_cold (+50.5 mV inside the train), and with charge into VMID the worst at tt, slow_cold, fast_hot
+and fs_hot comes 88 to 243 ns after the train has ended: the string integrator, wound up to sink
+the train's average current of about 20 uA, keeps the PMOS output on after the load stops and
+pulls VMID below its resting level. That is the late fall seen after a run of reads in the
+extracted column, at about the same delay.
+
+Cause: the active loop crosses over at 0.37 to 0.79 MHz over the TIB codes (0.56 MHz at tt, TIB
+01), so it answers a load that stops within about 1/(2 pi fu), 280 ns at tt, and the static offset
+of -6 to -18 mV takes up part of the budget before the train starts.
+
+Fix, not yet made: no change to `cells/holder.sch` was tried in this round. The means in view are a
+faster active loop (a larger active tail and servo current with the same CSTR, which raises the
+active quiescent current of 116 uA at tt towards its 200 uA limit), a zero in the string (a
+resistor in series with CSTR) to cut the integrator's overshoot, and a smaller static offset.
+Each must keep the phase margin at 45 degrees or more in both states at every corner and TIB code.
