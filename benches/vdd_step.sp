@@ -3,10 +3,10 @@
 
 * ---- VDD of its own, every corner
 * 1.98 V from the operating point, down to 1.62 V in 10 us at 1 ms, back up
-* in 10 us at 4.01 s, then held to 8.02 s. Each level is held 4 s, which is
-* five time constants of the slowest sleep loop (crossover about 0.22 Hz at
-* slow_cold with this CMID), so that the drift to the new settled offset is
-* seen whole and not only the division at the edge.
+* in 10 us at 4.01 s, then held to 8.02 s. Each level is held 4 s, over six
+* time constants of the slowest sleep loop (crossover 0.26 Hz at slow_cold,
+* 0.6 s), so that the drift to the new settled offset is seen whole and not
+* only the division at the edge.
 vvdd     vdd   0  pwl(0 1.98 1m 1.98 1.01m 1.62 4.01 1.62 4.01001 1.98 8.02 1.98)
 vqs      vdd   hst  0
 
