@@ -29,7 +29,7 @@ set t_vddh  1300.0 ;# VDDH starts to fall here, after ASLEEP
 set t_end   2000.0
 set t_from  1600.0 ;# currents over whole CLK periods from here to the end
 set t_quiet  200.0 ;# after the clock stops at t_end, the current without it
-set t_settle 3000000000.0 ;# the sleep state settles with CLK stopped until here
+set t_settle 3200000000.0 ;# the sleep state settles with CLK stopped until here
 set t_init     2.0 ;# the starting state is released here
 
 # ---- data that unbalances VMID: upper cells hold 0, lower cells hold 1
@@ -151,12 +151,13 @@ puts ".save $saves"
 puts ""
 puts ".control"
 puts "set num_threads=1"
-# The quiet sleep runs to 3 s, five time constants of the sleep loop at
-# slow_cold, with steps of up to 10 ms. Its cost is in the active and entry
-# phases, so the long tail adds little (notes/sleep_settled_op.md).
+# The quiet sleep runs to 3.2 s, over five time constants of the sleep loop
+# at slow_cold (crossover 0.264 Hz in the stability bench), with steps of up
+# to 10 ms. The cost is in the active and entry phases, so the long tail adds
+# little (notes/sleep_settled_op.md).
 puts "tran 0.1n [expr {$t_settle + 1}]n 0 10m"
 if {!$fake} {
-    # node voltages at 100 ms, from which benches/sleep_op.tcl finds the
+    # node voltages at the end, from which benches/sleep_op.tcl finds the
     # operating point of the sleep state (outside CI, notes/sleep_settled_op.md)
     puts "wrnodev sleep_state.ic"
 }

@@ -5,7 +5,7 @@
 # tclsh benches/sleep_op.tcl RUN_DIR         op of a finished sleep run's folder
 # tclsh benches/sleep_op.tcl -deck RUN_DIR   writes RUN_DIR/op.sp and stops
 # RUN_DIR is a folder that signoff sim wrote for the sleep bench, holding
-# run.sp, run.log and the sleep_state.ic that the deck writes at 100 ms.
+# run.sp, run.log and the sleep_state.ic that the deck writes at its end.
 
 # ---- rails that get a sense source in every block's supply pins
 set sensed_rails {vstk vmid vdd}

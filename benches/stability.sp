@@ -26,8 +26,10 @@ istepa   0 vmida dc 0 pulse(0 0 1e6 1 1 1e6 2e6)
 * in three lobes shaped after an upper read at fast_hot in the access bench:
 * 0.75 from 0.3 to 2.7 ns after EN rises, then -0.29 and +0.54 from 25.85
 * to 27 ns, as EN falls. The control block sets the lobes, and the mirror
-* image for the other sign; until then they idle.
-.param q_access = 1.02p
+* image for the other sign; until then they idle. The charge is the largest
+* of any access, an upper write at fs_hot with VDDH 3.6 V in the access bench
+* (notes/write_charge_cancel.md).
+.param q_access = 1.28p
 .csparam q_access = q_access
 vtrain   vmida  trn  0
 itra     0 trn  dc 0 pulse(0 0 1e6 1 1 1e6 2e6)
