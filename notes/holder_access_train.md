@@ -35,3 +35,13 @@ faster active loop (a larger active tail and servo current with the same CSTR, w
 active quiescent current of 116 uA at tt towards its 200 uA limit), a zero in the string (a
 resistor in series with CSTR) to cut the integrator's overshoot, and a smaller static offset.
 Each must keep the phase margin at 45 degrees or more in both states at every corner and TIB code.
+
+## With the largest access charge
+
+The access bench then put the charge of an upper write at up to 1.28 pC (fs_hot, VDDH 3.6 V), more
+than the upper read that the train first used, and the write firing table cancelled none of it
+(`notes/write_charge_cancel.md`). With `q_access` at 1.28 pC the same runs gave `train_mv` of
+-51.0 mV at tt, +63.3 mV at slow_cold, -52.2 mV at fast_hot, +65.8 mV at sf_cold and -58.2 mV at
+fs_hot. The row is met at every corner, and the 50 mV design target is missed at every corner.
+The holder was not changed in this round, because each of the means above moves the phase margin,
+the active current and every whole-macro figure, which then have to be run again at every corner.
