@@ -13,7 +13,7 @@ CONFIGS    := $(filter-out %.limits.toml,$(CONFIGS))
 LEAVES     := $(basename $(notdir $(wildcard cells/*.sch)))
 LEAF_NETS  := $(addprefix $(BUILD)/cells/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: all cells vvp synth layout picture seq-check lsu-check crossings pattern-crossings tsae-early sim test clean
+.PHONY: all cells vvp synth layout picture seq-check lsu-check crossings pattern-crossings tsae-early tsae-early-record sim test clean
 
 all: cells vvp synth layout
 
@@ -107,25 +107,37 @@ pattern-crossings: all
 	$(call run_crossings,pattern_crossings,doc/records/pattern_crossings.toml,&)
 
 # ---- reads at the earliest sense strobe, 20 mismatch samples at two corners
-# The access bench with TSAE at 00; the record keeps signoff's own lines.
-TSAE_EARLY := $(BUILD)/tsae_early
+# The access bench with TSAE at 00. The record keeps signoff's own lines and
+# each sample's read errors, strobe splits and access time from its log.
+TSAE_EARLY   := $(BUILD)/tsae_early
+TSAE_CORNERS := tt tt_vdd_high_vddh_low
 
 tsae-early: all
 	rm -rf $(TSAE_EARLY)
 	@mkdir -p $(TSAE_EARLY)
 	sed 's/^rts0 tsae0 vdd 1k$$/rts0 tsae0 0   1k/' benches/access.sp > $(TSAE_EARLY)/access.sp
 	@grep -q '^rts0 tsae0 0   1k$$' $(TSAE_EARLY)/access.sp || { echo "benches/access.sp has no TSAE0 tie to edit"; exit 1; }
-	@{ echo "# Reads at the earliest sense strobe"; echo; \
-	  echo "Written by \`make tsae-early\` from the run started $$(date -u '+%Y-%m-%d %H:%M UTC'). The access bench ran with"; \
-	  echo "TSAE at 00 and 20 seeded mismatch samples at each corner of \`doc/records/tsae_early.toml\`, by"; \
-	  echo "\`signoff sim doc/records/tsae_early.toml access --corner CORNER --samples 20 -j 2\` (schematic"; \
-	  echo "leaves, extracted column). The lines below are signoff's own output. This record is not a"; \
-	  echo "sign-off, and CI does not run it."; } > $(TSAE_EARLY)/record.md
-	@status=0; for corner in tt tt_vdd_high_vddh_low; do \
+	date -u '+%Y-%m-%d %H:%M UTC' > $(TSAE_EARLY)/started
+	@status=0; for corner in $(TSAE_CORNERS); do \
 	  signoff sim doc/records/tsae_early.toml access --corner $$corner --samples 20 -j 2 \
 	    --out $(TSAE_EARLY)/$$corner < /dev/null > $(TSAE_EARLY)/$$corner.log 2>&1 || status=1; \
-	  { echo; echo "## $$corner"; echo; echo '```'; cat $(TSAE_EARLY)/$$corner.log; echo '```'; } >> $(TSAE_EARLY)/record.md; \
-	done; cp $(TSAE_EARLY)/record.md doc/records/tsae_early.md; exit $$status
+	done; $(MAKE) --no-print-directory tsae-early-record; exit $$status
+
+tsae-early-record:
+	@test -s $(TSAE_EARLY)/started || { echo "no run in $(TSAE_EARLY)"; exit 1; }
+	@{ echo "# Reads at the earliest sense strobe"; echo; \
+	  echo "Written by \`make tsae-early\` from the run started $$(cat $(TSAE_EARLY)/started). The access bench ran with"; \
+	  echo "TSAE at 00 and 20 seeded mismatch samples at each corner of \`doc/records/tsae_early.toml\`, by"; \
+	  echo "\`signoff sim doc/records/tsae_early.toml access --corner CORNER --samples 20 -j 2\` (schematic"; \
+	  echo "leaves, extracted column). Each section gives signoff's own lines, then each sample's figures"; \
+	  echo "as its ngspice log printed them. This record is not a sign-off, and CI does not run it."; \
+	  for corner in $(TSAE_CORNERS); do \
+	    echo; echo "## $$corner"; echo; echo '```'; cat $(TSAE_EARLY)/$$corner.log; echo; \
+	    for sample in $$(seq 1 20); do \
+	      log=$(TSAE_EARLY)/$$corner/spec/access/$${corner}_sample_$$sample/run.log; \
+	      echo "sample $$sample: $$(grep -E '^(errors|t_access_ns|split_sae_hi_mv|split_sae_lo_mv) = ' $$log 2>/dev/null | tr '\n' ' ')"; \
+	    done; echo '```'; \
+	  done; } > doc/records/tsae_early.md
 
 # ---- pattern bench at typical
 sim: all

@@ -320,3 +320,114 @@ its finding stays open in ``signoff/pending``.
        gated by the upper write select (``notes/data_shift_gating.md``).
      - ``access`` ``q_read_pc`` and ``i_stk_*_ua``; ``midop``
        ``i_stk_*_ua``; ``pattern`` ``mid_read_mv`` and ``i_vddh_ua``.
+
+4 Findings on the drawn column
+==============================
+
+The design with its corners closed and its column drawn was reviewed as a
+design (R24 to R28), the amended plan once more (R29 to R31), and runs of
+sequences outside the benches added R32. A test marked *pending* stands in
+``signoff/pending`` with its figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R24
+     - The upper half of CMID, a pfet with its gate on VMID, was depleted
+       in sleep (3.47 pF against 11.7 pF at ss, 0 C, VSTK 1.62 V), so a
+       VDD step of 1.98 to 1.62 V in sleep moved VMID by +80.7 mV at
+       slow_cold and was corrected only by a sleep loop of 0.27 Hz.
+     - high
+     - ``cells/cmid.sch``: both halves are nfet_01v8 at ``|Vgs| = VSTK/2``,
+       the upper one in the isolated p-well with its gate on VSTK, with
+       MIM over each. One leaf serves the macro and every holder bench
+       (``notes/cmid_equal_halves.md``).
+     - ``vdd_step`` bench, row ``mid_vdd_step`` at every corner (worst
+       +16.6 mV at slow_cold, schematic); both halves printed at VSTK
+       1.62, 1.98 and 3.6 V.
+   * - R25
+     - Writes moved VMID more than reads (+113.5 mV in eight upper
+       writes at sf_cold), and the first read after a write burst started
+       on that residue.
+     - high
+     - The access bench prints the charge per write by block. The firing
+       table that drives the other window's write drivers was built and
+       measured, and cancelled nothing, because the partner row's read
+       already returned the bit-line charge. It was taken out again. The
+       rest, up to 1.28 pC per upper write, is U-domain shifter and cell
+       charge that the lower window cannot return, and the active holder
+       carries it (``notes/write_charge_cancel.md``).
+     - ``access`` ``q_write_pc`` and its breakdown; ``pattern``
+       ``mid_read_mv`` with a read straight after each flipping write
+       burst, at every corner.
+   * - R26
+     - The sleep loop's time constant is about 0.6 s at slow_cold, and the
+       100 ms sleep bench saw a sixth of it.
+     - medium
+     - The quiet sleep runs to 3.2 s, over five time constants at
+       slow_cold. The stability bench prints the sleep crossover
+       (0.264 Hz at slow_cold to 43.6 Hz at fast_hot with the new CMID).
+       ``benches/sleep_op.tcl`` converged at slow_cold (0 C) from the
+       3 s state, outside CI.
+     - ``sleep`` ``mid_end_mv`` and ``mid_offset_mv`` at every corner;
+       ``stability`` ``f_cross_sleep_hz``.
+   * - R27
+     - The pattern bench started from a failed operating point, with no
+       cell set.
+     - medium
+     - Every cell is set by the start-state switches, and the transient
+       operating point is turned off, so a failed one voids the run
+       (``notes/pattern_start_state.md``).
+     - ``pattern`` at every corner; ``tests/pattern_test.tcl``.
+   * - R28
+     - Both dummies of each StrongARM input pair sat on XL (3.27 fF
+       against 1.91 fF on sa_hi).
+     - medium
+     - Each pair is one common-centroid strip with a dummy from each X
+       diffusion to TAIL, gate on the low rail
+       (``notes/sa_x_balance.md``).
+     - ``column`` row ``sa_x_balance`` at most 5 % (1.89 % worst at
+       fast_hot, extracted); LVS with the planted fault.
+   * - R29
+     - A strobe timed by a VDD chain cannot hold a small split across the
+       VDD and VDDH ranges.
+     - high
+     - The default tap strobes on a large split. The access bench prints
+       the split at SAE per window (1.51 to 1.82 V at tt, sf_cold and
+       fs_hot).
+     - ``access`` ``split_sae_hi_mv`` and ``split_sae_lo_mv``;
+       ``make tsae-early`` (``doc/records/tsae_early.md``).
+   * - R30
+     - A write that also fired the other window's write drivers with its
+       partner row open would overwrite the partner word.
+     - high
+     - DEN never fires in the other window, so the partner row is only
+       read during a write (R25).
+     - ``access`` partner reads after a write in each window;
+       ``pattern`` partner words with complementary data, read after each
+       write burst.
+   * - R31
+     - The pattern bench missed ``mid_reads`` at VDD 1.62 V with VDDH
+       3.6 V (79.5 mV at sf, 0 C and 79.1 mV at ff, 70 C), crossings that
+       no corner covered.
+     - medium
+     - The corner fs_hot runs VDDH 3.6 V. Both crossings run as a make
+       target, because two more whole-macro runs do not fit CI's time.
+     - ``make pattern-crossings`` (``doc/records/pattern_crossings.md``);
+       *pending* ``pattern-crossings``.
+   * - R32
+     - A sustained one-window load wound up the holder's string
+       integrator, and VMID went on falling for 111 to 179 ns after a run
+       of reads stopped.
+     - high
+     - The stability bench runs 16 accesses of 1.28 pC at 20 MHz and
+       then idle. The row is met at every corner; the 50 mV target is not,
+       and the holder is unchanged (``notes/holder_access_train.md``).
+     - ``stability`` row ``holder_train`` at every corner (worst +65.8 mV
+       at sf_cold, schematic).
