@@ -80,3 +80,22 @@ The word-line drivers pass 7.6 nA from VSTK through VMID to VSS, and cancel to w
 The periphery (every block but the column, the holder and CMID) puts a net 93.6 pA into VMID,
 which the holder sinks. At 27 C the word-line drivers pass 0.36 nA and the periphery's net
 current into VMID is +0.46 pA.
+
+## 4 Slow and cold, from the 3.2 s quiet sleep
+
+The sleep bench now runs the quiet sleep to 3.2 s with CLK stopped, over five time constants of
+the sleep loop at slow_cold, with the `cmid` leaf in the macro. `benches/sleep_op.tcl` was run
+once on the folder that `signoff sim signoff/khastack.toml sleep --corner slow_cold --samples 0`
+wrote in the run started 16:17 UTC on 2026-12-25 (schematic blocks, extracted column, ss, 0 C,
+VDD 1.62 V). Newton converged in 132 iterations (133 CPU s) with the options of section 1, where
+the state at 100 ms had not converged at 0 C.
+
+| Figure | Transient, 2.88 to 3.2 s | Operating point |
+|---|---|---|
+| VMID - VSTK/2 (mV) | +4.26 | +4.14 |
+| VDD current (nA) | 0.281 | 0.287 |
+
+The periphery put a net +0.48 pA into VMID: wld_hi +1158 pA and wld_lo -1188 pA, the columns
++0.26 pA, lsu +0.21 pA, the wells of the CMID's upper half +0.21 pA and the other wells
++0.05 pA, against -0.73 pA from the holder. The columns (91 pA), the sequencer (92 pA) and omux
+(62 pA) drew most of the VDD current. The other corners were not run.
