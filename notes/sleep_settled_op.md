@@ -73,3 +73,13 @@ run's folder and prints the operating point, the block shares and the rows' figu
 operating point in place of the end of the transient (`mid_offset_op_mv`, `i_vdd_op_ua`). The
 comparison with long transients is in `doc/records/sleep_op.md`. The skewed corners and the
 mismatch samples have not been run with the operating point.
+
+## The quiet sleep to 3.2 s
+
+The stability bench put the sleep loop's crossover at 0.264 Hz at slow_cold (a time constant of
+0.60 s), so 100 ms covered a sixth of it. The sleep bench now runs the quiet sleep to 3.2 s with
+steps of up to 10 ms. A single run at slow_cold took 381 CPU s in `signoff sim` (6.3 minutes,
+shared machine) and one at fs_hot 287 CPU s, against 4.8 to 6.1 minutes for the 100 ms bench in
+the last whole run. From the 3.2 s state the operating point converged at slow_cold as well
+(`doc/records/sleep_op.md`), within 0.12 mV and 6 pA of the transient's last tenth, so the
+transient's settled figures stand as the bench's.
