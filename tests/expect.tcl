@@ -58,3 +58,13 @@ proc edit_deck {deck pattern replacement} {
     puts $handle $text
     close $handle
 }
+
+# ---- a deck written from its text after edits, each of which must match
+proc write_deck {path text edits} {
+    foreach {pattern replacement} $edits {
+        if {![regsub -- $pattern $text $replacement text]} { error "write_deck: no match for $pattern" }
+    }
+    set handle [open $path w]
+    puts $handle $text
+    close $handle
+}

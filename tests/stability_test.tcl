@@ -39,13 +39,8 @@ proc run {name params {edits {}}} {
     set deck "* stability stand-in $name\n"
     foreach {key value} $params { append deck ".param $key=$value\n" }
     append deck $standin\n$control\n.end\n
-    foreach {pattern replacement} $edits {
-        if {![regsub -- $pattern $deck $replacement deck]} { error "run: no match for $pattern" }
-    }
     set path $work/$name.sp
-    set handle [open $path w]
-    puts $handle $deck
-    close $handle
+    write_deck $path $deck $edits
     set figures {}
     catch {exec ngspice -b $path 2>@1} log
     foreach line [split $log \n] {

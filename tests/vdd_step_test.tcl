@@ -18,13 +18,8 @@ set names {mid_step_mv|mid_down_mv|mid_up_mv|mid_start_mv|mid_settled_low_mv|c_m
 proc run {name down up {edits {}}} {
     global work standin control names
     set deck "* vdd_step stand-in $name\n.param down=$down up=$up\n$standin\n$control\n.end\n"
-    foreach {pattern replacement} $edits {
-        if {![regsub -- $pattern $deck $replacement deck]} { error "run: no match for $pattern" }
-    }
     set path $work/$name.sp
-    set handle [open $path w]
-    puts $handle $deck
-    close $handle
+    write_deck $path $deck $edits
     return [deck_figures $path $names]
 }
 
