@@ -402,7 +402,9 @@ sequences outside the benches added R32. A test marked *pending* stands in
        the split at SAE per window (1.51 to 1.82 V at tt, sf_cold and
        fs_hot).
      - ``access`` ``split_sae_hi_mv`` and ``split_sae_lo_mv``;
-       ``make tsae-early`` (``doc/records/tsae_early.md``).
+       ``make tsae-early`` at TSAE 00 with 20 mismatch samples at tt and
+       at VDD 1.98 V with VDDH 3.0 V: 0 errors, split at least 1.39 V
+       (``doc/records/tsae_early.md``, extracted column).
    * - R30
      - A write that also fired the other window's write drivers with its
        partner row open would overwrite the partner word.
