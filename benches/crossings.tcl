@@ -100,6 +100,25 @@ proc parse_log {path bench corner} {
     }
     set result [lindex $results 1]
     set status [lindex $exits 1]
+
+    # signoff cuts a long list of figures short, so they come from the run's
+    # own ngspice log instead, as the lines "name = number" that it judges
+    if {[regexp { and [0-9]+ more$} $result]} {
+        set run_log [file join [file rootname $path] spec $bench $corner run.log]
+        if {![file exists $run_log]} {
+            dict set run message "figures cut short and no run log $run_log"
+            return $run
+        }
+        set result {}
+        foreach line [split [read_text $run_log] \n] {
+            if {[regexp "^(\\w+) = (${number})\$" $line -> name value]} { lappend result "$name=$value" }
+        }
+        if {$result eq {}} {
+            dict set run message "figures cut short and none in $run_log"
+            return $run
+        }
+        set result [join $result ", "]
+    }
     regexp -line {^cpu = ([0-9.]+) s$} $text -> cpu
     if {[info exists cpu]} { dict set run cpu $cpu }
     if {[regexp -line {^Not a sign-off\. (.*); runs in } $text -> source]} {
@@ -202,7 +221,7 @@ proc record {config logs output limit_paths} {
     append text "at each crossing without mismatch, by\n`signoff sim $config BENCH --corner CROSSING --samples 0`. This record is\n"
     append text "not a sign-off, and CI does not run it.\n\n"
     append text "The record was written by `make [string map {_ -} [file rootname [file tail $output]]]` from the run started $started. The\n"
-    append text "[expr {[llength $benches] * [llength $corner_names]}] runs took [format %.0f $total_cpu] CPU seconds in all, one run at a time.\n\n"
+    append text "[expr {[llength $benches] * [llength $corner_names]}] runs took [format %.0f $total_cpu] CPU seconds in all.\n\n"
 
     append text "## 1 Crossings\n\n"
     append text "The crossing corners are listed below, with the reasons in `$config`.\n\n"

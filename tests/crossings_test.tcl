@@ -144,3 +144,18 @@ set record [file join $work no_limits.md]
 file delete $record
 set status [catch {exec tclsh $script record $cases/crossings.toml $cases/met $record $cases/no_such_limits.toml 2>@1} output]
 check crossings_no_limits_fails {$status != 0 && ![file exists $record]} "accepted a missing limits file: $output"
+
+# ---- figures that signoff cut short come from the run's own log
+lassign [run_case cut] code text output
+set table [cells $text]
+check crossings_cut_from_run_log {[cell $table midop Run cold_a] eq "ok" && [cell $table midop iq_sleep_pa cold_a] eq "476.36" && [cell $table midop mid_active_mv cold_a] eq "-10.8"} \
+    "[cell $table midop Run cold_a] [cell $table midop iq_sleep_pa cold_a] [cell $table midop mid_active_mv cold_a]"
+check crossings_cut_meas_line_ignored {[cell $table midop mid_trace cold_a] eq "(absent)"} "[cell $table midop mid_trace cold_a]"
+lassign [run_case cut_no_run_log] code text output
+set table [cells $text]
+check crossings_cut_without_run_log_fails {$code == 1 && [cell $table midop Run cold_a] eq "failed" && [string match "*figures cut short and no run log*" $text]} \
+    "exit $code, [cell $table midop Run cold_a]"
+lassign [run_case cut_empty_run_log] code text output
+set table [cells $text]
+check crossings_cut_empty_run_log_fails {$code == 1 && [cell $table midop Run cold_a] eq "failed" && [string match "*figures cut short and none in*" $text]} \
+    "exit $code, [cell $table midop Run cold_a]"
