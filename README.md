@@ -11,9 +11,12 @@ paths at half the voltage. A class-AB holder keeps VMID at VSTK/2 in both states
 
 Every block exists at transistor level, and the column (eight stacked pairs with both precharge
 pairs and both sense amplifiers) is drawn in Magic, clean in DRC and LVS, and simulated in the
-macro from its capacitance extraction. The holder servos VMID itself, with separate sleep and active biases so
-that VMID stays put when the bias changes. The model, the sequencer's flow and the datasheet
-come next, and every row or part that is not met or not built stands in `signoff/pending`.
+macro from its capacitance extraction. The holder servos VMID itself, with separate sleep and
+active biases so that VMID stays put when the bias changes. CMID is split into two equal nfet
+halves at |Vgs| = VSTK/2, so VMID follows VSTK/2 by division through every rail step and every
+change of VDD in sleep, and the holder corrects only the remainder. The model, the sequencer's
+flow and the datasheet come next, and every row or part that is not met or not built stands in
+`signoff/pending`.
 
 ## 1 Block diagram
 
@@ -34,80 +37,114 @@ come next, and every row or part that is not met or not built stands in `signoff
 
 ## 2 Results
 
-The figures below come from the clean-clone `.ci/run` started at 08:47 UTC on 2026-12-25, which
-ended in `SIGNOFF PASS` for the column and `SIGNOFF OPEN` for the macro, with every failing row on
-the pending list, in 71 minutes of wall time with 7 jobs. The macro simulates the column from its
+The figures below come from the clean-clone `.ci/run` started at 17:30 UTC on 2026-12-25, which
+took 80 minutes of wall time with 7 jobs. It ended in `SIGNOFF PASS` for the column. For the
+macro every row was met except the model, logic and flow rows, which are pending, and one
+configuration error: the `mid_vdd_step` row lacked the reason that its bench drives VDD itself.
+The reason was added after that run, and `signoff run` on the row and its bench alone then
+passed at all five corners (+16.6 mV worst, slow_cold). The macro simulates the column from its
 Magic extraction (capacitance only) and every other block from its schematic. `signoff/pending`
 lists each row and part that is not met or not built.
 
-| Row | Limit | Figure | Corner | View | Status |
-|---|---|---|---|---|---|
-| function | 0 bit errors, every corner | 0 at every corner | all five | extracted column | met |
-| mid_reads | at most 75 mV | 51.1 (tt), 65.0 (slow_cold), 61.1 (fast_hot), 74.4 (sf_cold), 69.9 (fs_hot) mV | all five | extracted column | met, 0.6 mV to spare at sf_cold |
-| wake | at most 500 ns | 413.3 ns | slow_cold | extracted column | met |
-| active_current | at most 200 uA | 116.2 uA | tt | extracted column | met |
-| access | at most 6 ns | 3.19 ns (stretch 4 ns met) | slow_cold | extracted column | met |
-| read_mismatch | 0 errors, 20 samples | 0 in every sample | tt | extracted column | met |
-| hold_snm | at least 90 mV, mean - 3 sigma | 143.2 mV | fs_hot, 70 C, 1.62 V | schematic | met |
-| mid_sleep | within 75 mV | -25.2 to +17.8 mV | every corner | extracted column | met |
-| mid_sleep_mismatch | within 75 mV, mean +/- 3 sigma | -55.7 mV | tt | extracted column | met |
-| sleep_current | at most 2 uA | 0.154 uA at 27 C, 0.425 uA at 70 C (stretch 1 uA met) | tt | extracted column | met |
-| leakage_ratio | at most 0.5 | 0.447 (0.396 at 70 C) | tt | schematic | met |
-| holder_phase_margin | at least 45 degrees | 76.5 degrees | sf_cold | schematic | met |
-| holder_stability_active / sleep | at most 10 % | 0.10 % / 0.85 % | fast_hot / sf_cold | schematic | met |
-| mid_sleep / active_holder_mismatch | within 75 mV, mean +/- 3 sigma | +13.0 / -29.2 mV | slow_cold / fs_hot | schematic | met |
-| bias_startup | at most 1000 us | 962 us | slow_cold | schematic | met |
-| wake_novddh, abort (project rows) | data kept, stayed asleep, RDY back | met | tt, slow_cold, fast_hot | extracted column | met |
-| bitline_load (column.toml) | at most 159 fF | 9.91 fF | tt | extracted column | met |
-| model_access, logic, flow rows | | not built | | | pending |
+The table gives each row at the five corners. fs_hot now runs with VDDH at 3.6 V.
 
-The whole-macro benches took, in wall time of single-threaded runs in that whole run, 39 to 46
-minutes for the pattern bench at each corner, 4.8 to 6.1 minutes a sleep run, 8 to 8.4 for
-wake_novddh, 4.6 to 4.8 for abort and 2.2 to 3.2 for access, against 15 for the pattern bench and
-3 for the others (`bench-cpu-budget`).
+| Row | Limit | tt | slow_cold | fast_hot | sf_cold | fs_hot | View |
+|---|---|---|---|---|---|---|---|
+| function (bit errors) | 0 | 0 | 0 | 0 | 0 | 0 | extracted column |
+| mid_reads (mV) | at most 75 | 51.7 | 61.8 | 67.1 | 59.5 | 72.4 | extracted column |
+| wake (ns) | at most 500 | 362.2 | 413.2 | 361.7 | 362.9 | 412.7 | extracted column |
+| access (ns) | at most 6 (stretch 4) | 2.10 | 3.24 | 1.58 | 2.91 | 2.28 | extracted column |
+| mid_sleep (mV) | within 75 | -14.9 | -26.0 | -17.7 | +25.2 | -28.6 | extracted column |
+| hold_snm, mean - 3 sigma (mV) | at least 90 | 241.1 | 267.1 | 216.2 | 262.4 | 143.2 | schematic |
+| holder_phase_margin (deg) | at least 45 | 70.7 | 73.5 | 69.3 | 70.3 | 81.8 | schematic |
+| holder_stability_active (%) | at most 10 | 0.11 | 0.09 | 0.15 | 0.14 | 0.13 | schematic |
+| holder_stability_sleep (%) | at most 10 | 2.79 | 2.06 | 2.75 | 3.95 | 0.05 | schematic |
+| holder_train (mV) | within 75 | -51.0 | +63.3 | -52.2 | +65.8 | -58.2 | schematic |
+| mid_vdd_step (mV) | within 75 | +13.3 | +16.6 | +11.6 | +12.5 | +15.9 | schematic, run alone |
+| bias_startup (us) | at most 1000 | 142 | 962 | 17.8 | 107 | 105 | schematic |
 
-The pattern bench now takes the VDDH current from the charge integrated by the solver's own rule,
-which reads about 4 % above a trapezoidal average (111.3 uA at tt in a single run before the change). The access and midop
-benches print the active VDDH current by block. At tt the read pair took 64.1 uA (the upper
-address shifters 23.6, the control shifters 25.5, precharge and sa_hi 12.5, the row drivers 1.6
-and the gated data shifters 1.0) and the holder, rail switch and midref 23.3 uA without load (`notes/active_current_breakdown.md`).
+hold_snm is the worst over 0 C and 70 C at each corner (143.2 mV at fs_hot is at 70 C). The
+rows stated at fewer corners are below.
 
-The column is clean in Magic and KLayout DRC, matches its schematic in Netgen LVS, and
-`signoff run signoff/column.toml` ended in `SIGNOFF PASS` in the last whole run. Its planted
-fault (a missing p-well strap) is caught by LVS. The holder's planted fault (the sleep servo's
-inputs exchanged) is caught by `mid_sleep_holder_mismatch` (-516 mV at tt in a single run).
+| Row | Limit | Figure | Corners | View |
+|---|---|---|---|---|
+| active_current | at most 200 uA | 116.7 uA | tt | extracted column |
+| read_mismatch | 0 errors, 20 samples | 0 in every sample | tt | extracted column |
+| mid_sleep_mismatch | within 75 mV, mean +/- 3 sigma | -69.2 to +51.7 mV | tt | extracted column |
+| sleep_current | at most 2 uA (stretch 1 uA) | 0.157 uA at 27 C, 0.430 uA at 70 C | tt | extracted column |
+| leakage_ratio | at most 0.5 | 0.447 at 27 C, 0.396 at 70 C | tt | schematic |
+| mid_sleep_holder_mismatch | within 75 mV, mean +/- 3 sigma | -8.5 to +10.6 mV | tt, slow_cold, fs_hot | schematic |
+| mid_active_holder_mismatch | within 75 mV, mean +/- 3 sigma | -28.8 to +6.8 mV | tt, slow_cold, fs_hot | schematic |
+| wake_novddh, abort (project rows) | data kept, stayed asleep, RDY back | met | tt, slow_cold, fast_hot | extracted column |
+| bitline_load (column.toml) | at most 159 fF | 9.94 fF | tt, slow_cold, fast_hot | extracted column |
+| sa_x_balance (column.toml) | at most 5 % | 1.89 % | fast_hot | extracted column |
 
-The sleep bench enters sleep from VDDH, removes VDDH 150 ns after ASLEEP, averages the VDD
-current over whole CLK periods from 250 to 650 ns after that, then stops CLK and lets the sleep
-state settle to 100 ms. `mid_offset_mv` is the worst offset from ASLEEP to 100 ms, and `i_vdd_ua`
-the current over the last 10 ms plus the clock's share. `benches/sleep_op.tcl` finds the
-operating point of the sleep state from a finished run, outside CI, with the blocks' shares and
-the periphery's net current into VMID. At tt it agreed with the transient within 4 mV and
-0.02 nA at 27 C and 70 C, where the columns, omux and ctl drew most of the 15 nA and 279 nA
-(`doc/records/sleep_op.md`). It did not converge at 0 C with the same options, so the bench keeps
-the transient (`sleep-settled-op`).
+The benches took the CPU minutes below in that run, each run single-threaded, from the times of
+its deck and its log.
 
-The gated data shifters (`notes/data_shift_gating.md`) brought `mid_reads` within its limit at
-every corner. Its worst read excursion now falls on the first one-window read after eight upper
-and eight lower writes, where VMID still carries the writes' residue.
+| Bench | Runs | Minutes a run | Minutes in all |
+|---|---|---|---|
+| pattern | 5 | 42.0 to 46.4 | 222 |
+| sleep | 27 | 4.6 to 7.9 | 172 |
+| access | 25 | 2.6 to 3.8 | 81 |
+| wake_novddh | 3 | 6.8 to 7.0 | 21 |
+| abort | 3 | 4.0 to 4.2 | 12 |
+| stability | 5 | 1.1 to 2.2 | 9 |
+| snm, midop, startup, leakage, vdd_step | 372 | under 2.1 | 8 |
 
-The short benches (snm, stability, midop, startup, leakage and column) also ran once outside CI
-at eight crossings of the ranges, with slow devices at the high supplies, fast devices at the low
-ones, the passives against the devices and VDD apart from VDDH (`make crossings`, record in
-`doc/records/crossings.md`, schematic blocks and extracted column, run started 00:52 UTC on
-2026-12-25). No block failed at a crossing, and every figure met its limit except the leakage
-ratio at four crossings: 1.23 to 7.93 at 0 C, where the picoamp floor of the bias blocks
-outweighs the cells, and 0.533 at tt with VDD 1.98 V. The specification states that row at tt
-and 1.8 V only; the cases stand in `signoff/pending` with a note.
+### 2.1 The mid rail under writes
 
-Two short whole-macro benches, run alone at tt and slow_cold with the extracted column and the
-sequencer as kit cells, cover the sequencer's special cases. The wake_novddh bench enters sleep
-from VDDH, removes VDDH and holds a wake request for 400 ns before VDDH returns. RDY and HBA
-stayed low, MH open and ML closed, and VSTK stayed within 14 mV of VDD (`stayed_asleep = 1`), RDY
-rose 341 ns after VDDH was back, and both words read afterwards were intact. ASLEEP falls with
-SLP in that window, as section 4 of the architecture states. The abort bench withdraws SLP after
-two CLK edges. RDY fell, came back 141 ns after SLP fell with ASLEEP low throughout, and both
-words read afterwards were intact. They took 10 and 5 to 7 CPU minutes a run.
+The access bench prints the charge into VMID of each read and write by block. An upper write
+leaves 1.10 pC at tt, 0.89 pC at sf_cold and 1.28 pC at fs_hot with VDDH 3.6 V, about as much
+as an upper read, and a lower write less than 0.1 pC either way. Most of it (0.70 pC at tt) comes
+from the shifters of PRE0_N, WLE0, DEN0 and the data, which the lower window cannot return. A
+firing table that drives the other window's write drivers with every word line of that window
+held off was built and measured, and cancelled nothing, because the partner row's read in every
+cycle already returns the bit-line charge. It was taken out, and DEN never fires in the other
+window, so a write cannot reach the partner word (`notes/write_charge_cancel.md`). The active
+holder carries the rest. The stability bench drives it with 16 accesses of 1.28 pC at 20 MHz
+and then idle, and the worst excursion stays within the 75 mV row but above the 50 mV budget at
+every corner, with the string integrator winding up after the train (`notes/holder_access_train.md`).
+
+The pattern bench writes partner words with complementary data, reads the other window straight
+after each flipping one-window write burst and reads every partner word back. Its worst read
+excursion at every corner falls on the first upper read after the lower write burst. Every cell
+starts set through switches, and the transient operating point is turned off, so a run whose
+operating point fails gives no figure (`notes/pattern_start_state.md`).
+
+### 2.2 CMID and the sleep state
+
+Both halves of CMID are 10 nfet_01v8 of 20/10 um with 5 MIM of 20 x 20 um over each, and read
+18.2 to 20.3 pF a half at every corner and VSTK of 1.62, 1.98 and 3.6 V (`vdd_step` bench). With
+the former pfet upper half, a VDD step of 1.98 to 1.62 V in sleep moved VMID by +80.7 mV at
+slow_cold, against +16.6 mV now (`notes/cmid_equal_halves.md`). The sleep loop crosses over at
+0.264 Hz at slow_cold, so the sleep bench runs the quiet sleep to 3.2 s, over five time
+constants. From that state `benches/sleep_op.tcl` converged at slow_cold too, within 0.12 mV and
+6 pA of the transient (`doc/records/sleep_op.md`).
+
+### 2.3 Runs outside CI
+
+The pattern bench ran once at the two crossings of VDD 1.62 V with VDDH 3.6 V, sf at 0 C and ff
+at 70 C (`make pattern-crossings`, record in `doc/records/pattern_crossings.md`, run started
+16:40 UTC on 2026-12-25, extracted column). Both read 0 errors, with `mid_read_mv` of 70.7 and
+64.7 mV, where the design before this change gave 79.5 and 79.1 mV. CI cannot hold two more runs
+of 40 CPU minutes, so the row stands in `signoff/pending` with these figures.
+
+The access bench ran at the earliest strobe code (TSAE 00) with 20 mismatch samples at tt and at
+VDD 1.98 V with VDDH 3.0 V (`make tsae-early`, record in `doc/records/tsae_early.md`, extracted
+column). All 40 samples read 0 errors, and the bit lines were at least 1.39 V apart at the strobe,
+so even the earliest code strobes on a large split.
+
+The short benches also ran once at eight crossings of the ranges before CMID changed (`make
+crossings`, record in `doc/records/crossings.md`, run started 00:52 UTC on 2026-12-25). No block
+failed, and every figure met its limit except the leakage ratio at four crossings (1.23 to 7.93
+at 0 C and 0.533 at tt with VDD 1.98 V). The specification states that row at tt and 1.8 V
+only, and the cases stand in `signoff/pending`.
+
+The wake_novddh bench enters sleep from VDDH, removes VDDH and holds a wake request for 400 ns
+before VDDH returns, and the macro must stay asleep and keep both words. The abort bench withdraws
+SLP after two CLK edges, and RDY must come back with ASLEEP low and both words intact. Both met
+their rows at tt, slow_cold and fast_hot.
 
 ## 3 Pins
 
@@ -155,7 +192,7 @@ kit cells and draws the column. `make sim` runs the pattern bench at the typical
 and the figures. `make test` is what CI runs (`.ci/run` installs what it needs and calls it): the
 project's own tests, then `signoff run` on each configuration in `signoff/`, then the pending list.
 `make layout` draws the column into `build/layout/column.gds`, and `make picture` renders
-`doc/column_layout.png` from it. `make seq-check`, `make lsu-check` and `make crossings` are recorded runs outside CI.
+`doc/column_layout.png` from it. `make seq-check`, `make lsu-check`, `make crossings`, `make pattern-crossings` and `make tsae-early` are recorded runs outside CI.
 
 The project needs `signoff`, the sign-off tool installed on the build machine, together with
 ngspice 45 (with d_cosim and Icarus), xschem, Icarus Verilog, Yosys, Magic, Netgen, KLayout and
