@@ -3,11 +3,11 @@
 # pattern_gen.tcl  types out the pattern bench deck
 # ============================================================================
 # tclsh benches/pattern_gen.tcl             > benches/pattern.sp
-# tclsh benches/pattern_gen.tcl -fake [-peak PHASE] [-sleep MV] FLIPS > a stand-in deck
+# tclsh benches/pattern_gen.tcl -fake [-peak PHASE] [-sleep MV] [-pull BIT:OHMS:RAIL]... FLIPS > a stand-in deck
 # The stand-in replays the expected data with FLIPS bits inverted (a list of
 # read:bit pairs), VMID 60 mV high in the reads of PHASE and MV off while
-# asleep, so the checks
-# below can be tested without transistors.
+# asleep, and loads pin A<BIT> with OHMS to vss or vdd behind its 1 kOhm
+# stand-in driver, so the checks below can be tested without transistors.
 
 source [file join [file dirname [file normalize [info script]]] stimulus.tcl]
 source [file join [file dirname [file normalize [info script]]] start_state.tcl]
@@ -15,17 +15,19 @@ source [file join [file dirname [file normalize [info script]]] start_state.tcl]
 set fake  0
 set peak  none
 set sleep_mv 0
+set pulls {}
 set flips {}
 if {[llength $argv] >= 1 && [lindex $argv 0] eq "-fake"} {
     set fake 1
     set flips [lrange $argv 1 end]
-    if {[lindex $flips 0] eq "-peak"} {
-        set peak  [lindex $flips 1]
+    while {[string match -* [lindex $flips 0]]} {
+        switch -- [lindex $flips 0] {
+            -peak  {set peak [lindex $flips 1]}
+            -sleep {set sleep_mv [lindex $flips 1]}
+            -pull  {lappend pulls [split [lindex $flips 1] :]}
+            default {puts stderr "unknown option [lindex $flips 0]"; exit 1}
+        }
         set flips [lrange $flips 2 end]
-    }
-    if {[lindex $flips 0] eq "-sleep"} {
-        set sleep_mv [lindex $flips 1]
-        set flips    [lrange $flips 2 end]
     }
 }
 
@@ -157,11 +159,16 @@ proc host_once {} {
 # phase) and 100 mV high during writes. VDDH feeds 33 kOhm (100 uA) and a
 # 2 mA spike 0.5 ns wide every 50 ns (20 uA on average).
 proc stand_in {} {
-    global qs ds accesses flips peak reads_before_sleep t_slp_rise t_slp_fall wake_word wake_bit edge t_vddh_fall t_vddh_on sleep_mv
+    global qs ds accesses flips peak reads_before_sleep t_slp_rise t_slp_fall wake_word wake_bit edge t_vddh_fall t_vddh_on sleep_mv pulls
     puts ".subckt host_once clk enp rdy wake en vdd vss"
     puts "ben en vss V=(v(enp) > 0.9 && v(rdy) > 0.9) ? 1.8 : 0"
     puts ".ends host_once"
+    stand_in_buffer
     puts ".subckt macro vddh vdd vss clk rst_n slp rdy asleep en we a0 a1 a2 a3 [join $ds] [join $qs] tsae0 tsae1 tib0 tib1"
+    foreach pull $pulls {
+        lassign $pull bit ohms rail
+        puts "rpull$bit a$bit $rail $ohms"
+    }
     puts "rload vddh vss 33k"
     puts "ispike vddh vss PULSE(0 2m 3n 10p 10p 0.49n 50n)"
     puts "vstk vstk vss 3.3"
@@ -245,14 +252,17 @@ puts "renp  enp_s  enp 1k"
 puts "vwake wake 0 PWL(0 0 ${t_slp_fall}n 0 [expr {$t_slp_fall + $edge}]n {vdd} [expr {$t_resume - 30}]n {vdd} [expr {$t_resume - 30 + $edge}]n 0)"
 puts "xhost clk enp rdy wake en vdd 0 host_once"
 puts ""
-puts "* ---- address, data, write enable through 1 kOhm"
+puts "* ---- address from kit buffers on the host's supply"
 # the wake read: A held at the wake word from the sleep request on
-set wake_hold [list [list [expr {$t_slp_rise}] R $wake_word 0 wake] ]
+set a_points {}
 for {set b 0} {$b < 4} {incr b} {
-    set points [bus_points $accesses A $b]
-    puts "va$b  a${b}_s 0 [pwl [lsort -real -stride 2 -index 0 [concat $points [list $t_slp_rise [level [expr {($wake_word >> $b) & 1}]] [expr {$t_resume - 30}] [level [expr {($wake_word >> $b) & 1}]]]]]]"
-    puts "ra$b  a${b}_s a$b 1k"
+    set wake_level [level [expr {($wake_word >> $b) & 1}]]
+    set points [concat [bus_points $accesses A $b] [list $t_slp_rise $wake_level [expr {$t_resume - 30}] $wake_level]]
+    lappend a_points [lsort -real -stride 2 -index 0 $points]
 }
+address_drivers $a_points [expr {$fake ? "buffer_stand_in" : "sky130_fd_sc_hd__buf_2"}]
+puts ""
+puts "* ---- data and write enable through 1 kOhm"
 for {set b 0} {$b < 16} {incr b} {
     puts "vd$b  d${b}_s 0 [pwl [bus_points $accesses D $b]]"
     puts "rd$b  d${b}_s d$b 1k"
@@ -296,6 +306,7 @@ puts "bmid  middev 0 V=abs(v(xdut.vmid) - 0.5*v(xdut.vstk))"
 puts "bmids midsign 0 V=v(xdut.vmid) - 0.5*v(xdut.vstk)"
 puts ""
 puts ".save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)"
+puts ".save v(a0) v(a1) v(a2) v(a3)"
 puts ".save v(vdd) v(rdy) v(asleep) v(slp) v(en) v(middev) v(midsign) i(vvddh) v(xdut.vstk) v(xdut.vmid) v(qvddh)"
 puts ""
 puts "* ---- time step"
@@ -331,6 +342,30 @@ foreach a $accesses {
     dict lappend phases $phase $t
     incr readno
 }
+puts ""
+puts "* ---- address pins at their levels from EN rising to the Q sample"
+puts "let a_level = 0"
+puts "let a_checked = 0"
+set a_count 0
+foreach a $accesses {
+    lassign $a t op word
+    for {set b 0} {$b < 4} {incr b} {
+        set high_level [expr {($word >> $b) & 1}]
+        foreach at [list $t [expr {$t + $sample}]] {
+            set name a_${a_count}
+            puts "meas tran $name find v(a$b) at=${at}n"
+            if {$high_level} {
+                puts "let a_off = (vdd_at - $name) / vdd_at"
+            } else {
+                puts "let a_off = $name / vdd_at"
+            }
+            puts "let a_level = (a_off gt a_level) * a_off + (a_off le a_level) * a_level"
+            puts "let a_checked = a_checked + ($name gt -1)"
+            incr a_count
+        }
+    }
+}
+puts "let a_level_pct = 100 * a_level"
 puts ""
 puts "* ---- the sleep really removed VDDH only after ASLEEP, and wake needed RDY"
 puts "meas tran asleep_at find v(asleep) at=[expr {$t_vddh_fall - 1}]n"
@@ -391,5 +426,10 @@ puts "echo \"t_wake_ns = \$&t_wake_ns\""
 puts "echo \"i_vddh_ua = \$&i_vddh_ua\""
 puts "echo \"mid_read_mv = \$&mid_read_mv\""
 puts "echo \"mid_sleep_mv = \$&mid_sleep_mv\""
+puts "if a_checked = $a_count"
+puts "  echo \"a_level_pct = \$&a_level_pct\""
+puts "else"
+puts "  echo \"address level checks incomplete: \$&a_checked of $a_count\""
+puts "end"
 puts ".endc"
 puts ".end"

@@ -96,6 +96,7 @@ proc stand_in {} {
     puts ".subckt host clk enp rdy en vdd vss"
     puts "ben en vss V=(v(enp) > 0.9 && v(rdy) > 0.9) ? 1.8 : 0"
     puts ".ends host"
+    stand_in_buffer
     set qs {}
     set ds {}
     for {set b 0} {$b < 16} {incr b} {lappend qs q$b; lappend ds d$b}
@@ -217,10 +218,9 @@ foreach read $reads {
 puts "venp  enp_s  0 [pwl $en_points]"
 puts "renp  enp_s  enp 1k"
 puts "xhost clk enp rdy en vdd 0 host"
-for {set b 0} {$b < 4} {incr b} {
-    puts "va$b  a${b}_s 0 [pwl [lindex $a_points $b]]"
-    puts "ra$b  a${b}_s a$b 1k"
-}
+puts ""
+puts "* ---- address from kit buffers on the host's supply"
+address_drivers $a_points [expr {$fake ? "buffer_stand_in" : "sky130_fd_sc_hd__buf_2"}]
 puts ""
 puts "* ---- write enable and data idle, trims at their defaults"
 set idle {we}

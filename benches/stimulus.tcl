@@ -26,6 +26,26 @@ proc trims {} {
     puts "rtib1  tib1  0   1k"
 }
 
+# ---- address pins, each driven by a kit buf_2 on the host's own supply
+# An ideal source through 1 kOhm overdrives a fault that a logic output
+# cannot, such as a macro net folded onto its pin (notes/address_pin_folded.md).
+# POINTS holds one PWL point list for each of A0 to A3, DRIVER the cell.
+proc address_drivers {points driver} {
+    puts "vhost vhost 0 {vdd}"
+    for {set b 0} {$b < 4} {incr b} {
+        puts "va$b  a${b}_s 0 [pwl [lindex $points $b]]"
+        puts "xda$b a${b}_s 0 0 vhost vhost a$b $driver"
+    }
+}
+
+# ---- stand-in buf_2 for the stand-in decks: a level behind 1 kOhm
+proc stand_in_buffer {} {
+    puts ".subckt buffer_stand_in A VGND VNB VPB VPWR X"
+    puts "bx xi VGND V=v(A,VGND) > 0.5*v(VPWR,VGND) ? v(VPWR,VGND) : 0"
+    puts "rx xi X 1k"
+    puts ".ends buffer_stand_in"
+}
+
 # ---- the macro as xdut, with the bus and Q pins by name
 set qs {}
 set ds {}

@@ -17,7 +17,7 @@ proc run_case {name args} {
 }
 
 proc figures {deck} {
-    return [deck_figures $deck {errors|t_wake_ns|i_vddh_ua|mid_read_mv|mid_sleep_mv}]
+    return [deck_figures $deck {errors|t_wake_ns|i_vddh_ua|mid_read_mv|mid_sleep_mv|a_level_pct}]
 }
 
 source [file join [file dirname [file normalize [info script]]] expect.tcl]
@@ -30,6 +30,20 @@ expect pattern_vddh_120ua    $clean i_vddh_ua   119   121
 expect pattern_mid_40mv      $clean mid_read_mv 39.5  40.5
 
 expect pattern_sleep_centred $clean mid_sleep_mv -0.5 0.5
+expect pattern_address_clean $clean a_level_pct  0    0.5
+
+# ---- an address pin held off its level, high or low, worst pin wins
+# Behind the stand-in driver's 1 kOhm, 3 kOhm holds a pin 25 % off its level
+# and 1.5 kOhm 40 %. A load to vss shows only while the pin is driven high,
+# one to vdd only while it is driven low.
+set high_load [figures [run_case high_load -pull 3:3k:0]]
+expect pattern_address_high_25pct $high_load a_level_pct 24.5 25.5
+set low_load [figures [run_case low_load -pull 1:3k:vdd]]
+expect pattern_address_low_25pct  $low_load  a_level_pct 24.5 25.5
+set first [figures [run_case pulls_a -pull 0:1.5k:vdd -pull 3:3k:0]]
+expect pattern_address_worst_first $first a_level_pct 39.5 40.5
+set last [figures [run_case pulls_b -pull 0:3k:vdd -pull 3:1.5k:0]]
+expect pattern_address_worst_last  $last  a_level_pct 39.5 40.5
 
 # ---- VMID while asleep keeps its sign and stays out of the read figure
 set low [figures [run_case sleep_low -sleep -45]]
@@ -79,6 +93,11 @@ if {[dict exists $missing errors]} {
 } else {
     puts "PASS pattern_missing_q_fails"
 }
+
+# ---- a missing address pin voids the address figure
+set deck [run_case missing_address]
+edit_deck $deck { v\(a2\)} {}
+expect_void pattern_missing_address_fails [figures $deck] {a_level_pct}
 
 # ---- a garbled deck gives no figure
 set handle [open $deck w]
