@@ -63,24 +63,25 @@ xcsg  VSS vstk VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=20 W=20 nf=1 ad=5.8 as=5.8
 xcsm  vstk VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=12 m=12
 
 * ---- upper write select, before the data shifters
-xweu  WE a3 VSS VSS VDD VDD weu sky130_fd_sc_hd__and2_4
+xweu  WE abuf3 VSS VSS VDD VDD weu sky130_fd_sc_hd__and2_4
 
 * ---- access timer
-xctl  EN WE a3 acc TSAE0 TSAE1 wle0 wle1 pre0_n pre1_n den0 den1 sae0 sae1 VDD VSS ctl
+xctl  EN WE abuf3 acc TSAE0 TSAE1 wle0 wle1 pre0_n pre1_n den0 den1 sae0 sae1 VDD VSS ctl
 
 * ---- address buffers, lower window in VSS..VDD
-xba0  A0 VSS VSS VDD VDD a0 sky130_fd_sc_hd__buf_2
-xba1  A1 VSS VSS VDD VDD a1 sky130_fd_sc_hd__buf_2
-xba2  A2 VSS VSS VDD VDD a2 sky130_fd_sc_hd__buf_2
-xba3  A3 VSS VSS VDD VDD a3 sky130_fd_sc_hd__buf_2
+* SPICE folds case, so a buffered net spelt a0 would be the pin A0 itself.
+xba0  A0 VSS VSS VDD VDD abuf0 sky130_fd_sc_hd__buf_2
+xba1  A1 VSS VSS VDD VDD abuf1 sky130_fd_sc_hd__buf_2
+xba2  A2 VSS VSS VDD VDD abuf2 sky130_fd_sc_hd__buf_2
+xba3  A3 VSS VSS VDD VDD abuf3 sky130_fd_sc_hd__buf_2
 xia0  A0 VSS VSS VDD VDD a0b sky130_fd_sc_hd__inv_2
 xia1  A1 VSS VSS VDD VDD a1b sky130_fd_sc_hd__inv_2
 xia2  A2 VSS VSS VDD VDD a2b sky130_fd_sc_hd__inv_2
 
 * ---- shifts to the upper window, VMID..VSTK
-xsa0  a0     u0 u0b     VDD VSS vstk vmid lsu
-xsa1  a1     u1 u1b     VDD VSS vstk vmid lsu
-xsa2  a2     u2 u2b     VDD VSS vstk vmid lsu
+xsa0  abuf0  u0 u0b     VDD VSS vstk vmid lsu
+xsa1  abuf1  u1 u1b     VDD VSS vstk vmid lsu
+xsa2  abuf2  u2 u2b     VDD VSS vstk vmid lsu
 xswle wle0   wle0u wle0ub VDD VSS vstk vmid lsu
 xspre pre0_n pre0u pre0ub VDD VSS vstk vmid lsu
 xssae sae0   sae0u sae0ub VDD VSS vstk vmid lsu
@@ -97,14 +98,14 @@ xrh6  u0b u1  u2  wle0u wh6 vstk vmid wld_hi
 xrh7  u0  u1  u2  wle0u wh7 vstk vmid wld_hi
 
 * ---- lower row drivers (word line r of words r)
-xrl0  a0b a1b a2b wle1 wl0 vmid VSS wld_lo
-xrl1  a0  a1b a2b wle1 wl1 vmid VSS wld_lo
-xrl2  a0b a1  a2b wle1 wl2 vmid VSS wld_lo
-xrl3  a0  a1  a2b wle1 wl3 vmid VSS wld_lo
-xrl4  a0b a1b a2  wle1 wl4 vmid VSS wld_lo
-xrl5  a0  a1b a2  wle1 wl5 vmid VSS wld_lo
-xrl6  a0b a1  a2  wle1 wl6 vmid VSS wld_lo
-xrl7  a0  a1  a2  wle1 wl7 vmid VSS wld_lo
+xrl0  a0b   a1b   a2b   wle1 wl0 vmid VSS wld_lo
+xrl1  abuf0 a1b   a2b   wle1 wl1 vmid VSS wld_lo
+xrl2  a0b   abuf1 a2b   wle1 wl2 vmid VSS wld_lo
+xrl3  abuf0 abuf1 a2b   wle1 wl3 vmid VSS wld_lo
+xrl4  a0b   a1b   abuf2 wle1 wl4 vmid VSS wld_lo
+xrl5  abuf0 a1b   abuf2 wle1 wl5 vmid VSS wld_lo
+xrl6  a0b   abuf1 abuf2 wle1 wl6 vmid VSS wld_lo
+xrl7  abuf0 abuf1 abuf2 wle1 wl7 vmid VSS wld_lo
 
 * ---- word-line and control wires: columns 0..7 near, 8..15 far
 xwh0  wh0 whf0 VSS wlwire
@@ -130,42 +131,42 @@ xws1  sae1   sae1f  VSS ctlwire
 xwsd  sae0   sae0df VSS ctlwire
 xwd0  den0u  den0f  VSS ctlwire
 xwd1  den1   den1f  VSS ctlwire
-xwsel a3     a3f    VSS ctlwire
+xwsel abuf3  abuf3f VSS ctlwire
 xwweu weu    weuf   VSS ctlwire
 
 * ---- sixteen bit slices
 xb0  vstk vmid VSS VDD wh0 wh1 wh2 wh3 wh4 wh5 wh6 wh7 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7
-+ pre0u pre1_n sae0u sae1 sae0 den0u den1 a3 D0 weu Q0 slice
++ pre0u pre1_n sae0u sae1 sae0 den0u den1 abuf3 D0 weu Q0 slice
 xb1  vstk vmid VSS VDD wh0 wh1 wh2 wh3 wh4 wh5 wh6 wh7 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7
-+ pre0u pre1_n sae0u sae1 sae0 den0u den1 a3 D1 weu Q1 slice
++ pre0u pre1_n sae0u sae1 sae0 den0u den1 abuf3 D1 weu Q1 slice
 xb2  vstk vmid VSS VDD wh0 wh1 wh2 wh3 wh4 wh5 wh6 wh7 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7
-+ pre0u pre1_n sae0u sae1 sae0 den0u den1 a3 D2 weu Q2 slice
++ pre0u pre1_n sae0u sae1 sae0 den0u den1 abuf3 D2 weu Q2 slice
 xb3  vstk vmid VSS VDD wh0 wh1 wh2 wh3 wh4 wh5 wh6 wh7 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7
-+ pre0u pre1_n sae0u sae1 sae0 den0u den1 a3 D3 weu Q3 slice
++ pre0u pre1_n sae0u sae1 sae0 den0u den1 abuf3 D3 weu Q3 slice
 xb4  vstk vmid VSS VDD wh0 wh1 wh2 wh3 wh4 wh5 wh6 wh7 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7
-+ pre0u pre1_n sae0u sae1 sae0 den0u den1 a3 D4 weu Q4 slice
++ pre0u pre1_n sae0u sae1 sae0 den0u den1 abuf3 D4 weu Q4 slice
 xb5  vstk vmid VSS VDD wh0 wh1 wh2 wh3 wh4 wh5 wh6 wh7 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7
-+ pre0u pre1_n sae0u sae1 sae0 den0u den1 a3 D5 weu Q5 slice
++ pre0u pre1_n sae0u sae1 sae0 den0u den1 abuf3 D5 weu Q5 slice
 xb6  vstk vmid VSS VDD wh0 wh1 wh2 wh3 wh4 wh5 wh6 wh7 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7
-+ pre0u pre1_n sae0u sae1 sae0 den0u den1 a3 D6 weu Q6 slice
++ pre0u pre1_n sae0u sae1 sae0 den0u den1 abuf3 D6 weu Q6 slice
 xb7  vstk vmid VSS VDD wh0 wh1 wh2 wh3 wh4 wh5 wh6 wh7 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7
-+ pre0u pre1_n sae0u sae1 sae0 den0u den1 a3 D7 weu Q7 slice
++ pre0u pre1_n sae0u sae1 sae0 den0u den1 abuf3 D7 weu Q7 slice
 xb8  vstk vmid VSS VDD whf0 whf1 whf2 whf3 whf4 whf5 whf6 whf7 wlf0 wlf1 wlf2 wlf3 wlf4 wlf5 wlf6 wlf7
-+ pre0f pre1f sae0f sae1f sae0df den0f den1f a3f D8 weuf Q8 slice
++ pre0f pre1f sae0f sae1f sae0df den0f den1f abuf3f D8 weuf Q8 slice
 xb9  vstk vmid VSS VDD whf0 whf1 whf2 whf3 whf4 whf5 whf6 whf7 wlf0 wlf1 wlf2 wlf3 wlf4 wlf5 wlf6 wlf7
-+ pre0f pre1f sae0f sae1f sae0df den0f den1f a3f D9 weuf Q9 slice
++ pre0f pre1f sae0f sae1f sae0df den0f den1f abuf3f D9 weuf Q9 slice
 xb10 vstk vmid VSS VDD whf0 whf1 whf2 whf3 whf4 whf5 whf6 whf7 wlf0 wlf1 wlf2 wlf3 wlf4 wlf5 wlf6 wlf7
-+ pre0f pre1f sae0f sae1f sae0df den0f den1f a3f D10 weuf Q10 slice
++ pre0f pre1f sae0f sae1f sae0df den0f den1f abuf3f D10 weuf Q10 slice
 xb11 vstk vmid VSS VDD whf0 whf1 whf2 whf3 whf4 whf5 whf6 whf7 wlf0 wlf1 wlf2 wlf3 wlf4 wlf5 wlf6 wlf7
-+ pre0f pre1f sae0f sae1f sae0df den0f den1f a3f D11 weuf Q11 slice
++ pre0f pre1f sae0f sae1f sae0df den0f den1f abuf3f D11 weuf Q11 slice
 xb12 vstk vmid VSS VDD whf0 whf1 whf2 whf3 whf4 whf5 whf6 whf7 wlf0 wlf1 wlf2 wlf3 wlf4 wlf5 wlf6 wlf7
-+ pre0f pre1f sae0f sae1f sae0df den0f den1f a3f D12 weuf Q12 slice
++ pre0f pre1f sae0f sae1f sae0df den0f den1f abuf3f D12 weuf Q12 slice
 xb13 vstk vmid VSS VDD whf0 whf1 whf2 whf3 whf4 whf5 whf6 whf7 wlf0 wlf1 wlf2 wlf3 wlf4 wlf5 wlf6 wlf7
-+ pre0f pre1f sae0f sae1f sae0df den0f den1f a3f D13 weuf Q13 slice
++ pre0f pre1f sae0f sae1f sae0df den0f den1f abuf3f D13 weuf Q13 slice
 xb14 vstk vmid VSS VDD whf0 whf1 whf2 whf3 whf4 whf5 whf6 whf7 wlf0 wlf1 wlf2 wlf3 wlf4 wlf5 wlf6 wlf7
-+ pre0f pre1f sae0f sae1f sae0df den0f den1f a3f D14 weuf Q14 slice
++ pre0f pre1f sae0f sae1f sae0df den0f den1f abuf3f D14 weuf Q14 slice
 xb15 vstk vmid VSS VDD whf0 whf1 whf2 whf3 whf4 whf5 whf6 whf7 wlf0 wlf1 wlf2 wlf3 wlf4 wlf5 wlf6 wlf7
-+ pre0f pre1f sae0f sae1f sae0df den0f den1f a3f D15 weuf Q15 slice
++ pre0f pre1f sae0f sae1f sae0df den0f den1f abuf3f D15 weuf Q15 slice
 
 * ---- wells of both windows
 xwells vstk vmid VSS wells
