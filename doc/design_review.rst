@@ -326,7 +326,7 @@ its finding stays open in ``signoff/pending``.
 
 The design with its corners closed and its column drawn was reviewed as a
 design (R24 to R28), the amended plan once more (R29 to R31), and runs of
-sequences outside the benches added R32. A test marked *pending* stands in
+sequences outside the benches added R32 and R33. A test marked *pending* stands in
 ``signoff/pending`` with its figure.
 
 .. list-table::
@@ -433,3 +433,9 @@ sequences outside the benches added R32. A test marked *pending* stands in
        and the holder is unchanged (``notes/holder_access_train.md``).
      - ``stability`` row ``holder_train`` at every corner (worst +65.8 mV
        at sf_cold, schematic).
+   * - R33
+     - A kit buf_2 could not raise A0 to A3, because each pin was one node
+       with its own buffer's output (a0), so every access decoded word 0.
+     - high
+     - The buffered nets are abuf0 to abuf3.
+     - ``pattern`` row ``address_level``; ``tests/netnames_test.tcl``.

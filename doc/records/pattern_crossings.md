@@ -7,8 +7,8 @@ at each crossing without mismatch, by
 `signoff sim doc/records/pattern_crossings.toml BENCH --corner CROSSING --samples 0`. This record is
 not a sign-off, and CI does not run it.
 
-The record was written by `make pattern-crossings` from the run started 2026-12-25 16:40 UTC. The
-2 runs took 4903 CPU seconds in all.
+The record was written by `make pattern-crossings` from the run started 2026-12-26 08:47 UTC. The
+2 runs took 6795 CPU seconds in all.
 
 ## 1 Crossings
 
@@ -29,17 +29,18 @@ same limit.
 
 ### 2.1 pattern
 
-The pattern bench printed the figures below (schematic of sky130_fd_sc_hd__dfxtp_1, sky130_fd_sc_hd__and2_1, railsw, midref, nbias and 13 more, column extracted by Magic).
+The pattern bench printed the figures below (schematic of sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__dfxtp_1, sky130_fd_sc_hd__and2_1, railsw, midref and 13 more, column extracted by Magic).
 
 | Figure | Limit | sf_cold_vddh_high | ff_hot_vdd_low |
 |---|---|---|---|
 | Run | | ok | ok |
 | errors | at most 0 bits; at most 0 bits | 0 | 0 |
-| t_wake_ns | at most 500 ns | 362.855 | 362.33 |
-| i_vddh_ua | at most 200 uA | 124.22 | 131.603 |
-| mid_read_mv | at most 75 mV | 70.7323 | 64.6925 |
-| mid_sleep_mv |  | -52.2535 | -46.8399 |
-| CPU (s) | | 2583.73 | 2319.472 |
+| t_wake_ns | at most 500 ns | 362.856 | 362.33 |
+| i_vddh_ua | at most 200 uA | 158.498 | 149.977 |
+| mid_read_mv | at most 75 mV | 94.2388 missed | 73.4041 |
+| mid_sleep_mv |  | -54.9142 | -47.6744 |
+| a_level_pct | at most 10 % | 0.000185185 | 4.86378E-06 |
+| CPU (s) | | 3571.085 | 3223.578 |
 
 Sign-off rows on these figures:
 
@@ -48,7 +49,10 @@ Sign-off rows on these figures:
 - `wake` (pattern.t_wake_ns): at most 500 ns, every corner
 - `active_current` (pattern.i_vddh_ua): at most 200 uA, corners ["tt"]
 - `mid_reads` (pattern.mid_read_mv): at most 75 mV, every corner
+- `address_level` (pattern.a_level_pct): at most 10 %, every corner
 
 ## 3 Failed runs and missed limits
 
-Every run printed its figures, and every figure met its limit.
+The following runs failed or missed a limit.
+
+- pattern.mid_read_mv = 94.2388 at sf_cold_vddh_high, limit at most 75 mV
