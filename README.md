@@ -37,21 +37,20 @@ flow and the datasheet come next, and every row or part that is not met or not b
 
 ## 2 Results
 
-The figures below come from the clean-clone `.ci/run` started at 17:30 UTC on 2026-12-25, which
-took 80 minutes of wall time with 7 jobs. It ended in `SIGNOFF PASS` for the column. For the
-macro every row was met except the model, logic and flow rows, which are pending, and one
-configuration error: the `mid_vdd_step` row lacked the reason that its bench drives VDD itself.
-The reason was added after that run, and `signoff run` on the row and its bench alone then
-passed at all five corners (+16.6 mV worst, slow_cold). The macro simulates the column from its
-Magic extraction (capacitance only) and every other block from its schematic. `signoff/pending`
-lists each row and part that is not met or not built.
+The figures below come from the clean-clone `.ci/run` started at 11:59 UTC on 2026-12-26, which
+took 98 minutes of wall time with 7 jobs. It ended in `SIGNOFF PASS` for the column and in
+`SIGNOFF OPEN` for the macro: every row was met except `mid_reads` at sf_cold (77.3 mV) and the
+model, logic and flow rows, all of which stand in `signoff/pending`. The macro simulates the
+column from its Magic extraction (capacitance only) and every other block from its schematic.
+`signoff/pending` lists each row and part that is not met or not built.
 
 The table gives each row at the five corners. fs_hot now runs with VDDH at 3.6 V.
 
 | Row | Limit | tt | slow_cold | fast_hot | sf_cold | fs_hot | View |
 |---|---|---|---|---|---|---|---|
 | function (bit errors) | 0 | 0 | 0 | 0 | 0 | 0 | extracted column |
-| mid_reads (mV) | at most 75 | 51.7 | 61.8 | 67.1 | 59.5 | 72.4 | extracted column |
+| mid_reads (mV) | at most 75 | 57.0 | 66.1 | 69.3 | 77.3 (missed) | 68.8 | extracted column |
+| address_level (% of VDD) | at most 10 | < 0.001 | < 0.001 | < 0.001 | < 0.001 | < 0.001 | extracted column |
 | wake (ns) | at most 500 | 362.2 | 413.2 | 361.7 | 362.9 | 412.7 | extracted column |
 | access (ns) | at most 6 (stretch 4) | 2.10 | 3.24 | 1.58 | 2.91 | 2.28 | extracted column |
 | mid_sleep (mV) | within 75 | -14.9 | -26.0 | -17.7 | +25.2 | -28.6 | extracted column |
@@ -60,7 +59,7 @@ The table gives each row at the five corners. fs_hot now runs with VDDH at 3.6 V
 | holder_stability_active (%) | at most 10 | 0.11 | 0.09 | 0.15 | 0.14 | 0.13 | schematic |
 | holder_stability_sleep (%) | at most 10 | 2.79 | 2.06 | 2.75 | 3.95 | 0.05 | schematic |
 | holder_train (mV) | within 75 | -51.0 | +63.3 | -52.2 | +65.8 | -58.2 | schematic |
-| mid_vdd_step (mV) | within 75 | +13.3 | +16.6 | +11.6 | +12.5 | +15.9 | schematic, run alone |
+| mid_vdd_step (mV) | within 75 | +13.3 | +16.6 | +11.6 | +12.5 | +15.9 | schematic |
 | bias_startup (us) | at most 1000 | 142 | 962 | 17.8 | 107 | 105 | schematic |
 
 hold_snm is the worst over 0 C and 70 C at each corner (143.2 mV at fs_hot is at 70 C). The
@@ -68,10 +67,10 @@ rows stated at fewer corners are below.
 
 | Row | Limit | Figure | Corners | View |
 |---|---|---|---|---|
-| active_current | at most 200 uA | 116.7 uA | tt | extracted column |
+| active_current | at most 200 uA | 144.7 uA | tt | extracted column |
 | read_mismatch | 0 errors, 20 samples | 0 in every sample | tt | extracted column |
 | mid_sleep_mismatch | within 75 mV, mean +/- 3 sigma | -69.2 to +51.7 mV | tt | extracted column |
-| sleep_current | at most 2 uA (stretch 1 uA) | 0.157 uA at 27 C, 0.430 uA at 70 C | tt | extracted column |
+| sleep_current | at most 2 uA (stretch 1 uA) | 0.157 uA at 27 C, 0.320 uA at 70 C | tt | extracted column |
 | leakage_ratio | at most 0.5 | 0.447 at 27 C, 0.396 at 70 C | tt | schematic |
 | mid_sleep_holder_mismatch | within 75 mV, mean +/- 3 sigma | -8.5 to +10.6 mV | tt, slow_cold, fs_hot | schematic |
 | mid_active_holder_mismatch | within 75 mV, mean +/- 3 sigma | -28.8 to +6.8 mV | tt, slow_cold, fs_hot | schematic |
@@ -79,18 +78,18 @@ rows stated at fewer corners are below.
 | bitline_load (column.toml) | at most 159 fF | 9.94 fF | tt, slow_cold, fast_hot | extracted column |
 | sa_x_balance (column.toml) | at most 5 % | 1.89 % | fast_hot | extracted column |
 
-The benches took the CPU minutes below in that run, each run single-threaded, from the times of
-its deck and its log.
+The benches took the minutes below in that run, each run single-threaded with seven runs at once,
+from the times of its deck and its log.
 
 | Bench | Runs | Minutes a run | Minutes in all |
 |---|---|---|---|
-| pattern | 5 | 42.0 to 46.4 | 222 |
-| sleep | 27 | 4.6 to 7.9 | 172 |
-| access | 25 | 2.6 to 3.8 | 81 |
-| wake_novddh | 3 | 6.8 to 7.0 | 21 |
-| abort | 3 | 4.0 to 4.2 | 12 |
-| stability | 5 | 1.1 to 2.2 | 9 |
-| snm, midop, startup, leakage, vdd_step | 372 | under 2.1 | 8 |
+| pattern | 5 | 51.6 to 58.6 | 278 |
+| sleep | 27 | 5.2 to 8.0 | 176 |
+| access | 25 | 3.6 to 5.1 | 108 |
+| wake_novddh | 3 | 9.6 to 9.8 | 29 |
+| abort | 3 | 5.4 to 5.7 | 17 |
+| stability | 5 | 2.7 to 5.6 | 21 |
+| snm, midop, startup, leakage, vdd_step | 372 | under 1.8 | 10 |
 
 ### 2.1 The mid rail under writes
 
@@ -108,9 +107,18 @@ every corner, with the string integrator winding up after the train (`notes/hold
 
 The pattern bench writes partner words with complementary data, reads the other window straight
 after each flipping one-window write burst and reads every partner word back. Its worst read
-excursion at every corner falls on the first upper read after the lower write burst. Every cell
-starts set through switches, and the transient operating point is turned off, so a run whose
-operating point fails gives no figure (`notes/pattern_start_state.md`).
+excursion falls in the lower reads after the upper write burst at tt and fast_hot, in the upper
+reads after the lower write burst at fs_hot, and in the reads after the wake at slow_cold and
+sf_cold. At sf_cold it reaches 77.3 mV in the sixth read after the wake read, so `mid_reads`
+stands in `signoff/pending` there. Every cell starts set through switches, and the transient
+operating point is turned off, so a run whose operating point fails gives no figure
+(`notes/pattern_start_state.md`).
+
+The pattern, abort and wake_novddh benches drive A0 to A3 from kit buf_2 cells on a supply of
+their own, as a host's logic does. The row `address_level` holds every pin within 10 % of VDD of
+its driven level from EN rising to the Q sample. The macro's address buffers drive the nets
+abuf0 to abuf3, because SPICE folds case and a net spelt a0 would be the pin A0 itself
+(`notes/address_pin_folded.md`).
 
 ### 2.2 CMID and the sleep state
 
@@ -126,9 +134,10 @@ constants. From that state `benches/sleep_op.tcl` converged at slow_cold too, wi
 
 The pattern bench ran once at the two crossings of VDD 1.62 V with VDDH 3.6 V, sf at 0 C and ff
 at 70 C (`make pattern-crossings`, record in `doc/records/pattern_crossings.md`, run started
-16:40 UTC on 2026-12-25, extracted column). Both read 0 errors, with `mid_read_mv` of 70.7 and
-64.7 mV, where the design before this change gave 79.5 and 79.1 mV. CI cannot hold two more runs
-of 40 CPU minutes, so the row stands in `signoff/pending` with these figures.
+08:47 UTC on 2026-12-26, extracted column). Both read 0 errors. `mid_read_mv` was 73.4 mV at ff,
+70 C, and 94.2 mV at sf, 0 C, in the same read after the wake that misses at sf_cold, with every
+other phase within 49.4 mV. CI cannot hold two more runs of about 60 CPU minutes, so the
+crossings stand in `signoff/pending` with these figures.
 
 The access bench ran at the earliest strobe code (TSAE 00) with 20 mismatch samples at tt and at
 VDD 1.98 V with VDDH 3.0 V (`make tsae-early`, record in `doc/records/tsae_early.md`, extracted

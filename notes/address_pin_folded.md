@@ -54,14 +54,24 @@ so where the extra charge goes is not known.
 
 | tt, alternating reads | Pins through 1 kOhm | Pins from kit buf_2 |
 |---|---|---|
-| buffered nets spelt `a0` to `a3`, `i_vddh_ua` | 116.7 | |
+| buffered nets spelt `a0` to `a3`, `i_vddh_ua` | 116.7 | 47.9 (every access at word 0) |
 | `abuf0` to `abuf3`, `i_vddh_ua` | 128.2 | 144.7 (whole run) |
 | `mid_read_alternate` (mV) | 39.7 (folded), 38.8 (mended) | 38.3 |
 
-The whole runs of the mended netlist with kit drivers gave `mid_read_mv` of 57.0 mV at tt (worst
-in the lower reads after the upper write burst, against 51.7 mV in the last whole run of the
-folded netlist) and 68.8 mV at fs_hot (worst in the upper reads after the lower write burst,
-against 72.4 mV). At the crossing of VDD 1.62 V with VDDH 3.6 V at sf and 0 C the reads after the
-wake reached 94.2 mV, where the folded netlist's worst over every phase was 70.7 mV, while
-every other phase stayed within 49.4 mV (`doc/records/pattern_crossings.md`). That crossing runs outside CI and stands in
-`signoff/pending`.
+The clean-clone run started 11:59 UTC on 2026-12-26 gave `mid_read_mv` at each corner as below,
+against the last clean-clone run of the folded netlist with the pins through 1 kOhm (started 17:30
+UTC on 2026-12-25). Both took the column from its extraction.
+
+| Corner | Folded, 1 kOhm | Mended, kit buf_2 | Worst phase now |
+|---|---|---|---|
+| tt | 51.7 | 57.0 | lower reads after the upper write burst |
+| slow_cold | 61.8 | 66.1 | reads after the wake |
+| fast_hot | 67.1 | 69.3 | lower reads after the upper write burst |
+| sf_cold | 59.5 | 77.3, missed | reads after the wake |
+| fs_hot | 72.4 | 68.8 | upper reads after the lower write burst |
+
+At sf_cold every phase but the reads after the wake stayed within 45.5 mV, and the worst fell in
+the sixth of the alternating reads that follow the wake read (word 10, upper), 3.9 ns after EN
+fell. The crossing of VDD 1.62 V with VDDH 3.6 V at sf and 0 C reached 94.2 mV at the same read
+(`doc/records/pattern_crossings.md`). The row stands in `signoff/pending` until VMID's recovery
+after the wake is mended.
