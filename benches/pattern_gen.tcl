@@ -305,9 +305,14 @@ puts "* ---- mid-rail deviation probe"
 puts "bmid  middev 0 V=abs(v(xdut.vmid) - 0.5*v(xdut.vstk))"
 puts "bmids midsign 0 V=v(xdut.vmid) - 0.5*v(xdut.vstk)"
 puts ""
+puts "* ---- address pin probe: distance from the host's source level over VDD"
+puts "* The host's EN pulse lies inside the window where A must be valid."
+set terms {}
+for {set b 0} {$b < 4} {incr b} {lappend terms "abs(v(a$b) - v(a${b}_s))"}
+puts "badr  adev 0 V=(v(enp_s) > {vdd/2}) * max(max([lindex $terms 0], [lindex $terms 1]), max([lindex $terms 2], [lindex $terms 3])) / {vdd}"
+puts ""
 puts ".save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)"
-puts ".save v(a0) v(a1) v(a2) v(a3)"
-puts ".save v(vdd) v(rdy) v(asleep) v(slp) v(en) v(middev) v(midsign) i(vvddh) v(xdut.vstk) v(xdut.vmid) v(qvddh)"
+puts ".save v(vdd) v(rdy) v(asleep) v(slp) v(en) v(adev) v(middev) v(midsign) i(vvddh) v(xdut.vstk) v(xdut.vmid) v(qvddh)"
 puts ""
 puts "* ---- time step"
 puts "* d_cosim makes ngspice cut trtol to 1. Twice the analog default saves 15 % of"
@@ -343,28 +348,9 @@ foreach a $accesses {
     incr readno
 }
 puts ""
-puts "* ---- address pins at their levels from EN rising to the Q sample"
-puts "let a_level = 0"
-puts "let a_checked = 0"
-set a_count 0
-foreach a $accesses {
-    lassign $a t op word
-    for {set b 0} {$b < 4} {incr b} {
-        set high_level [expr {($word >> $b) & 1}]
-        foreach at [list $t [expr {$t + $sample}]] {
-            set name a_${a_count}
-            puts "meas tran $name find v(a$b) at=${at}n"
-            if {$high_level} {
-                puts "let a_off = (vdd_at - $name) / vdd_at"
-            } else {
-                puts "let a_off = $name / vdd_at"
-            }
-            puts "let a_level = (a_off gt a_level) * a_off + (a_off le a_level) * a_level"
-            puts "let a_checked = a_checked + ($name gt -1)"
-            incr a_count
-        }
-    }
-}
+puts "* ---- worst address pin distance from its driven level while EN is high"
+puts "meas tran a_level max v(adev)"
+puts "let a_measured = a_level gt -1"
 puts "let a_level_pct = 100 * a_level"
 puts ""
 puts "* ---- the sleep really removed VDDH only after ASLEEP, and wake needed RDY"
@@ -426,10 +412,10 @@ puts "echo \"t_wake_ns = \$&t_wake_ns\""
 puts "echo \"i_vddh_ua = \$&i_vddh_ua\""
 puts "echo \"mid_read_mv = \$&mid_read_mv\""
 puts "echo \"mid_sleep_mv = \$&mid_sleep_mv\""
-puts "if a_checked = $a_count"
+puts "if a_measured"
 puts "  echo \"a_level_pct = \$&a_level_pct\""
 puts "else"
-puts "  echo \"address level checks incomplete: \$&a_checked of $a_count\""
+puts "  echo \"address level not measured\""
 puts "end"
 puts ".endc"
 puts ".end"

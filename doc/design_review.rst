@@ -325,8 +325,9 @@ its finding stays open in ``signoff/pending``.
 ==============================
 
 The design with its corners closed and its column drawn was reviewed as a
-design (R24 to R28), the amended plan once more (R29 to R31), and runs of
-sequences outside the benches added R32 and R33. A test marked *pending* stands in
+design (R24 to R28), the amended plan once more (R29 to R31), runs of
+sequences outside the benches added R32, and a host's logic drive on the
+address pins added R33. A test marked *pending* stands in
 ``signoff/pending`` with its figure.
 
 .. list-table::

@@ -94,9 +94,9 @@ if {[dict exists $missing errors]} {
     puts "PASS pattern_missing_q_fails"
 }
 
-# ---- a missing address pin voids the address figure
+# ---- a missing address probe voids the address figure
 set deck [run_case missing_address]
-edit_deck $deck { v\(a2\)} {}
+edit_deck $deck { v\(adev\)} {}
 expect_void pattern_missing_address_fails [figures $deck] {a_level_pct}
 
 # ---- a garbled deck gives no figure

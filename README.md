@@ -116,9 +116,7 @@ operating point is turned off, so a run whose operating point fails gives no fig
 
 The pattern, abort and wake_novddh benches drive A0 to A3 from kit buf_2 cells on a supply of
 their own, as a host's logic does. The row `address_level` holds every pin within 10 % of VDD of
-its driven level from EN rising to the Q sample. The macro's address buffers drive the nets
-abuf0 to abuf3, because SPICE folds case and a net spelt a0 would be the pin A0 itself
-(`notes/address_pin_folded.md`).
+its driven level while the host's EN pulse is high (`notes/address_pin_folded.md`).
 
 ### 2.2 CMID and the sleep state
 

@@ -29,11 +29,14 @@ buf_2 on a supply of its own, ran at tt (1.8 V, 27 C) in plain ngspice with sign
   other fold.
 - The pattern, abort and wake_novddh decks drive each A pin from a kit buf_2 on the host's own
   supply (`vhost`), and the pattern bench prints `a_level_pct`, the worst pin distance from its
-  driven level between EN rising and the Q sample, held to 10 % of VDD by the row
+  driven level while the host's EN pulse is high, held to 10 % of VDD by the row
   `address_level`.
 
 The decks with these drivers ran by `signoff sim signoff/khastack.toml BENCH --corner tt
 --samples 0` (schematic leaves, extracted column), on both netlists.
+
+The runs below took `a_level_pct` at EN rising and at the Q sample of every access, before the
+deck took it as the maximum over each EN pulse.
 
 | Bench at tt | Buffered nets `a0` to `a3` | `abuf0` to `abuf3` |
 |---|---|---|
