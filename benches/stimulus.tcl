@@ -32,9 +32,14 @@ proc trims {} {
 # POINTS holds one PWL point list for each of A0 to A3, DRIVER the cell.
 proc address_drivers {points driver} {
     puts "vhost vhost 0 {vdd}"
-    for {set b 0} {$b < 4} {incr b} {
-        puts "va$b  a${b}_s 0 [pwl [lindex $points $b]]"
-        puts "xda$b a${b}_s 0 0 vhost vhost a$b $driver"
+    pin_drivers {a0 a1 a2 a3} $points $driver
+}
+
+# ---- any pins, each from DRIVER on the host supply vhost
+proc pin_drivers {names points driver} {
+    foreach name $names list $points {
+        puts "v$name  ${name}_s 0 [pwl $list]"
+        puts "xd$name ${name}_s 0 0 vhost vhost $name $driver"
     }
 }
 

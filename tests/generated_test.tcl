@@ -6,7 +6,8 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 
 foreach {generator deck} {pattern_gen.tcl pattern.sp sleep_gen.tcl sleep.sp leakage_gen.tcl leakage.sp
-                          {seqcase_gen.tcl wake_novddh} wake_novddh.sp {seqcase_gen.tcl abort} abort.sp} {
+                          {seqcase_gen.tcl wake_novddh} wake_novddh.sp {seqcase_gen.tcl abort} abort.sp
+                          burst_gen.tcl burst.sp} {
     set fresh [exec tclsh $root/benches/[lindex $generator 0] {*}[lrange $generator 1 end]]
     set handle [open $root/benches/$deck]
     set committed [string trimright [read $handle] \n]
