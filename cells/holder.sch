@@ -440,7 +440,15 @@ nrd="'0.29/4'" nrs="'0.29/4'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 240 420 0 0 {name=MPSBA W=4 L=4 nf=1 mult=1
 ad="'4*0.29'" pd="'2*(4+0.29)'" as="'4*0.29'" ps="'2*(4+0.29)'"
 nrd="'0.29/4'" nrs="'0.29/4'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 390 0 0 {name=l115 lab=VSTK}
+N 20 360 20 390 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 330 0 0 {name=MPSWB W=2 L=0.5 nf=1 mult=1
+ad="'2*0.29'" pd="'2*(2+0.29)'" as="'2*0.29'" ps="'2*(2+0.29)'"
+nrd="'0.29/2'" nrs="'0.29/2'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 20 300 0 0 {name=l115 lab=VSTK}
+N 20 330 40 330 {}
+C {lab_pin.sym} 40 330 0 1 {name=l250 lab=VSTK}
+C {lab_pin.sym} -20 330 0 0 {name=l251 lab=VSS}
+T {always on: MPSWA's drop at half its current, so MPSETA mirrors 2:1} 60 345 0 0 0.2 0.2 {}
 N 20 420 40 420 {}
 C {lab_pin.sym} 40 420 0 1 {name=l116 lab=VSTK}
 C {lab_pin.sym} 260 390 0 0 {name=l117 lab=VSTK}
@@ -455,7 +463,7 @@ N 200 450 260 450 {}
 N 20 450 20 500 {}
 N 20 500 20 590 {}
 N 260 450 260 590 {}
-C {sky130_fd_pr/pfet_01v8.sym} 480 420 0 0 {name=MPSETA W=4 L=4 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 480 420 0 0 {name=MPSETA W=4 L=4 nf=1 mult=2
 ad="'4*0.29'" pd="'2*(4+0.29)'" as="'4*0.29'" ps="'2*(4+0.29)'"
 nrd="'0.29/4'" nrs="'0.29/4'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 500 420 520 420 {}
@@ -465,7 +473,7 @@ N 440 500 440 420 {}
 N 440 420 460 420 {}
 N 500 360 500 390 {}
 C {lab_pin.sym} 500 450 0 1 {name=l120 lab=GN}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 480 330 0 0 {name=MPSWA W=2 L=0.5 nf=1 mult=1
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 480 330 0 0 {name=MPSWA W=2 L=0.5 nf=1 mult=2
 ad="'2*0.29'" pd="'2*(2+0.29)'" as="'2*0.29'" ps="'2*(2+0.29)'"
 nrd="'0.29/2'" nrs="'0.29/2'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 500 300 0 0 {name=l121 lab=VSTK}
@@ -473,7 +481,7 @@ N 500 330 520 330 {}
 C {lab_pin.sym} 520 330 0 1 {name=l122 lab=VSTK}
 C {lab_pin.sym} 460 330 0 0 {name=l123 lab=HBAB}
 T {thick switch: HBAB = VDD = VSTK in sleep cuts MPSETA} 540 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 920 220 0 0 {name=MNSINKA W=2 L=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 920 220 0 0 {name=MNSINKA W=2 L=4 nf=1 mult=2
 ad="'2*0.29'" pd="'2*(2+0.29)'" as="'2*0.29'" ps="'2*(2+0.29)'"
 nrd="'0.29/2'" nrs="'0.29/2'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 940 190 940 130 {}
@@ -481,7 +489,7 @@ C {lab_pin.sym} 900 220 0 0 {name=l124 lab=IBA}
 C {lab_pin.sym} 940 250 0 0 {name=l125 lab=VSS}
 N 940 220 960 220 {}
 C {lab_pin.sym} 960 220 0 1 {name=l126 lab=VSS}
-T {active sink, one unit of IBA} 900 300 0 0 0.2 0.2 {}
+T {active sink, two units of IBA: twice the string current, so the output's gm and the loop are twice as fast} 900 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 560 0 0 0 {name=CSTRH model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 560 60 0 0 {name=CSTRL model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {lab_pin.sym} 560 -30 0 0 {name=l127 lab=VSTK}

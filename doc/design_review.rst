@@ -326,8 +326,8 @@ its finding stays open in ``signoff/pending``.
 
 The design with its corners closed and its column drawn was reviewed as a
 design (R24 to R28), the amended plan once more (R29 to R31), runs of
-sequences outside the benches added R32, and a host's logic drive on the
-address pins added R33. A test marked *pending* stands in
+sequences outside the benches added R32, a host's logic drive on the
+address pins added R33, and a host that holds its bus added R34. A test marked *pending* stands in
 ``signoff/pending`` with its figure.
 
 .. list-table::
@@ -430,9 +430,9 @@ address pins added R33. A test marked *pending* stands in
        of reads stopped.
      - high
      - The stability bench runs 16 accesses of 1.28 pC at 20 MHz and
-       then idle. The row is met at every corner; the 50 mV target is not,
-       and the holder is unchanged (``notes/holder_access_train.md``).
-     - ``stability`` row ``holder_train`` at every corner (worst +65.8 mV
+       then idle. The active string carries two units of IBA, which
+       doubles the output's gm and the loop's crossover (R34).
+     - ``stability`` row ``holder_train`` at every corner (worst +45.0 mV
        at sf_cold, schematic).
    * - R33
      - A kit buf_2 could not raise A0 to A3, because each pin was one node
@@ -440,3 +440,10 @@ address pins added R33. A test marked *pending* stands in
      - high
      - The buffered nets are abuf0 to abuf3.
      - ``pattern`` row ``address_level``; ``tests/netnames_test.tcl``.
+   * - R34
+     - Lower reads after write bursts from a host that holds its bus
+       reached -80.2 mV at fast_hot.
+     - medium
+     - A matched switch removes the active offset, and twice the active
+       string current speeds recovery.
+     - ``burst`` rows ``burst_mid_reads`` and ``burst_data``.

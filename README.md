@@ -101,18 +101,25 @@ firing table that drives the other window's write drivers with every word line o
 held off was built and measured, and cancelled nothing, because the partner row's read in every
 cycle already returns the bit-line charge. It was taken out, and DEN never fires in the other
 window, so a write cannot reach the partner word (`notes/write_charge_cancel.md`). The active
-holder carries the rest. The stability bench drives it with 16 accesses of 1.28 pC at 20 MHz
-and then idle, and the worst excursion stays within the 75 mV row but above the 50 mV budget at
-every corner, with the string integrator winding up after the train (`notes/holder_access_train.md`).
+holder carries the rest. In active its output pair carries 36 uA at tt, so CMID recovers with a
+time constant of about 34 ns, and its loop crosses over at 0.47 to 2.26 MHz over the TIB codes
+and corners. The stability bench drives it with 16 accesses of 1.28 pC at 20 MHz and then idle,
+and the worst excursion stays within 45.0 mV at every corner (`notes/holder_access_train.md`,
+`notes/holder_burst_recovery.md`).
 
 The pattern bench writes partner words with complementary data, reads the other window straight
 after each flipping one-window write burst and reads every partner word back. Its worst read
-excursion falls in the lower reads after the upper write burst at tt and fast_hot, in the upper
-reads after the lower write burst at fs_hot, and in the reads after the wake at slow_cold and
-sf_cold. At sf_cold it reaches 77.3 mV in the sixth read after the wake read, so `mid_reads`
-stands in `signoff/pending` there. Every cell starts set through switches, and the transient
-operating point is turned off, so a run whose operating point fails gives no figure
-(`notes/pattern_start_state.md`).
+excursion falls in the lower reads after the upper write burst at fast_hot and fs_hot, and in the
+reads after the wake at tt, slow_cold and sf_cold, where it is largest (52.4 mV at sf_cold).
+Every cell starts set through switches, and the transient operating point is turned off, so a
+run whose operating point fails gives no figure (`notes/pattern_start_state.md`).
+
+The burst bench powers the macro up from zero (VDD over 200 ns, VDDH from 100 to 300 ns, RST_N
+released at 300 ns). From 1.0 us it writes the checkerboard to words 0 to 15 in order, reads them,
+writes the inverse and reads again, from a host that holds A, D and WE between accesses, with every
+input from a kit buf_2 and both supplies through 0.5 Ohm. Its rows `burst_mid_reads` and
+`burst_data` hold the worst read excursion within 75 mV and every bit correct at fast_hot, where
+the lower reads after the write bursts come closest to the limit.
 
 The pattern, abort and wake_novddh benches drive A0 to A3 from kit buf_2 cells on a supply of
 their own, as a host's logic does. The row `address_level` holds every pin within 10 % of VDD of
