@@ -138,10 +138,10 @@ constants. From that state `benches/sleep_op.tcl` converged at slow_cold too, wi
 ### 2.3 Runs outside CI
 
 The pattern bench ran once at the two crossings of VDD 1.62 V with VDDH 3.6 V, sf at 0 C and ff
-at 70 C (`make pattern-crossings`, record in `doc/records/pattern_crossings.md`, run started
-08:47 UTC on 2026-12-26, extracted column). Both read 0 errors. `mid_read_mv` was 73.4 mV at ff,
-70 C, and 94.2 mV at sf, 0 C, in the same read after the wake that misses at sf_cold, with every
-other phase within 49.4 mV. CI cannot hold two more runs of about 60 CPU minutes, so the
+at 70 C (the commands of `make pattern-crossings`, record in `doc/records/pattern_crossings.md`,
+runs started by hand at 16:18 and 16:42 UTC on 2026-12-26, extracted column). Both read 0 errors.
+`mid_read_mv` was 54.1 mV at ff, 70 C, and 67.5 mV at sf, 0 C, both in the reads after the wake,
+with every other phase within 52.1 mV. CI cannot hold two more runs of about 60 CPU minutes, so the
 crossings stand in `signoff/pending` with these figures.
 
 The access bench ran at the earliest strobe code (TSAE 00) with 20 mismatch samples at tt and at

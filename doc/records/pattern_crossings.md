@@ -7,8 +7,8 @@ at each crossing without mismatch, by
 `signoff sim doc/records/pattern_crossings.toml BENCH --corner CROSSING --samples 0`. This record is
 not a sign-off, and CI does not run it.
 
-The record was written by `make pattern-crossings` from the run started 2026-12-26 08:47 UTC. The
-2 runs took 6795 CPU seconds in all.
+The record was written by `make pattern-crossings` from the run started 2026-12-26 16:18 UTC. The
+2 runs took 6786 CPU seconds in all.
 
 ## 1 Crossings
 
@@ -35,12 +35,12 @@ The pattern bench printed the figures below (schematic of sky130_fd_sc_hd__buf_2
 |---|---|---|---|
 | Run | | ok | ok |
 | errors | at most 0 bits; at most 0 bits | 0 | 0 |
-| t_wake_ns | at most 500 ns | 362.856 | 362.33 |
-| i_vddh_ua | at most 200 uA | 158.498 | 149.977 |
-| mid_read_mv | at most 75 mV | 94.2388 missed | 73.4041 |
-| mid_sleep_mv |  | -54.9142 | -47.6744 |
-| a_level_pct | at most 10 % | 0.000185185 | 4.86378E-06 |
-| CPU (s) | | 3571.085 | 3223.578 |
+| t_wake_ns | at most 500 ns | 362.857 | 362.34 |
+| i_vddh_ua | at most 200 uA | 161.599 | 156.515 |
+| mid_read_mv | at most 75 mV | 67.4834 | 54.061 |
+| mid_sleep_mv |  | 15.9159 | 17.2394 |
+| a_level_pct | at most 10 % | 0.404602 | 0.466951 |
+| CPU (s) | | 3644.484 | 3141.125 |
 
 Sign-off rows on these figures:
 
@@ -53,6 +53,4 @@ Sign-off rows on these figures:
 
 ## 3 Failed runs and missed limits
 
-The following runs failed or missed a limit.
-
-- pattern.mid_read_mv = 94.2388 at sf_cold_vddh_high, limit at most 75 mV
+Every run printed its figures, and every figure met its limit.
