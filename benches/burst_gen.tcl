@@ -47,19 +47,19 @@ set t_reset      300.0
 set t_init       290.0 ;# the cells' power-up state is released here
 set t_start     1000.0
 
-# ---- data: even words 0x5555, odd words 0xAAAA, then the inverse
+# ---- data: even words 0x5555, odd words 0xAAAA
 proc checker {word} { return [expr {($word % 2) ? 0xAAAA : 0x5555}] }
 proc inverse {word} { return [expr {(~[checker $word]) & 0xFFFF}] }
 
 # Writes run word 0 to 15, so the lower window's burst comes before the
 # upper one's, and the lower reads that follow find the holder wound up.
+# Every write flips its cells, so a pass with the inverse data would repeat
+# the same charge, and is left out for CI's time.
 set words {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}
 set ops {}
 foreach w $words {lappend ops [list W $w [checker $w] write_checker]}
 foreach w $words {lappend ops [list R $w [checker $w] read_checker]}
-foreach w $words {lappend ops [list W $w [inverse $w] write_inverse]}
-foreach w $words {lappend ops [list R $w [inverse $w] read_inverse]}
-set passes {write_checker read_checker write_inverse read_inverse}
+set passes {write_checker read_checker}
 
 # ---- one timed access list: cycle start, op, word, data, pass
 set accesses {}

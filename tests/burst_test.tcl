@@ -30,18 +30,18 @@ expect burst_start_mid    $clean mid_start_mv -10.5 -9.5
 expect burst_start_ref    $clean ref_start_mv -5.5  -4.5
 expect burst_rdy_400ns    $clean t_rdy_ns     399.5 400.6
 
-# ---- the worst read wins in either pass, with either sign
-set first [figures [run_case first -peak read_checker:72]]
-expect burst_peak_first_high $first mid_read_mv 71.5 72.5
-set last [figures [run_case last -peak read_inverse:-63]]
-expect burst_peak_last_low   $last  mid_read_mv 62.5 63.5
+# ---- the worst read wins with either sign
+set high [figures [run_case high -peak read_checker:72]]
+expect burst_peak_high $high mid_read_mv 71.5 72.5
+set low [figures [run_case low -peak read_checker:-63]]
+expect burst_peak_low  $low  mid_read_mv 62.5 63.5
 
 # ---- a write burst's excursion stays out of the read figure
-set writes [figures [run_case writes -peak write_inverse:-90]]
+set writes [figures [run_case writes -peak write_checker:-90]]
 expect burst_writes_not_read $writes mid_read_mv 39.5 40.5
 
 # ---- flipped bits of both polarities are counted once each
-set flipped [figures [run_case flipped 0:0 17:15 31:7]]
+set flipped [figures [run_case flipped 0:0 9:15 15:7]]
 expect burst_flips_counted $flipped errors 3 3
 
 # ---- RDY still low when the accesses begin voids every figure

@@ -115,11 +115,11 @@ Every cell starts set through switches, and the transient operating point is tur
 run whose operating point fails gives no figure (`notes/pattern_start_state.md`).
 
 The burst bench powers the macro up from zero (VDD over 200 ns, VDDH from 100 to 300 ns, RST_N
-released at 300 ns). From 1.0 us it writes the checkerboard to words 0 to 15 in order, reads them,
-writes the inverse and reads again, from a host that holds A, D and WE between accesses, with every
-input from a kit buf_2 and both supplies through 0.5 Ohm. Its rows `burst_mid_reads` and
-`burst_data` hold the worst read excursion within 75 mV and every bit correct at fast_hot, where
-the lower reads after the write bursts come closest to the limit.
+released at 300 ns). From 1.0 us it writes the checkerboard to words 0 to 15 in order and reads
+them back, every write flipping its cells, from a host that holds A, D and WE between accesses.
+Every input comes from a kit buf_2, and both supplies pass through 0.5 Ohm. Its rows
+`burst_mid_reads` and `burst_data` hold the worst read excursion within 75 mV and every bit
+correct at fast_hot, where the lower reads after the write bursts come closest to the limit.
 
 The pattern, abort and wake_novddh benches drive A0 to A3 from kit buf_2 cells on a supply of
 their own, as a host's logic does. The row `address_level` holds every pin within 10 % of VDD of

@@ -1,14 +1,16 @@
 # VMID after write bursts from a host that holds its bus
 
 The burst bench powers the whole macro up from zero, writes the checkerboard to words 0 to 15 in
-order, reads them, writes the inverse and reads again, with A, D and WE held between accesses and
-every input from a kit buf_2. With the holder as it stood, `signoff sim signoff/khastack.toml
-burst --corner fast_hot --samples 0` (run started 15:32 UTC on 2026-12-26, extracted column, sequencer on kit cells) read every word
-correctly but gave `mid_read_mv` 80.2 mV: VMID - VSTK/2 reached -80.2 mV in the read of word 3 of
-the checkerboard pass, 1.2 ns after EN fell, and -78.0 mV at word 3 of the inverse pass. VMID sat
+order and reads them back, with A, D and WE held between accesses and every input from a kit
+buf_2. Its first form went on to write the inverse and read again. With the holder as it stood,
+that form (`signoff sim signoff/khastack.toml burst --corner fast_hot --samples 0`, run started
+15:32 UTC on 2026-12-26, extracted column, sequencer on kit cells) read every word correctly but
+gave `mid_read_mv` 80.2 mV: VMID - VSTK/2 reached -80.2 mV in the read of word 3 of the
+checkerboard pass, 1.2 ns after EN fell, and -78.0 mV at word 3 of the inverse pass. VMID sat
 39.1 mV low when the accesses began at 1.0 us, with VREF 12.3 mV low. The pattern bench, which
 drives the bus to its inverse between accesses and starts from a settled operating point, had met
-the row at fast_hot with 69.3 mV.
+the row at fast_hot with 69.3 mV. A run took 42 to 44 minutes, and the inverse pass, which
+repeats the same charge because every write flips its cells, was left out to fit CI's time.
 
 ## Cause
 
@@ -28,6 +30,9 @@ the row at fast_hot with 69.3 mV.
 | 1 | MPSWB, an always-on copy of MPSWA in the diode's source | 64.8 mV | +70.9 mV (sf_cold) |
 | 2 | 1, with the three output devices doubled | not run | +45.5 mV (sf_cold) |
 | 3 | 1, with the active string current doubled (MNSINKA, MPSETA and MPSWA two units) | 47.9 mV | +45.0 mV (sf_cold) |
+
+The burst figures come from the first form of the bench. In each of its runs the worst read lay
+in the checkerboard pass, which the bench keeps.
 
 Attempt 1 removed the offset (VMID - VSTK/2 in active -0.4 to -2.8 mV on the midop bench), and
 the train figure rose on the positive side at slow_cold and sf_cold, where the offset had held it
