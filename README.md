@@ -37,11 +37,15 @@ flow and the datasheet come next, and every row or part that is not met or not b
 
 ## 2 Results
 
-The figures below come from the clean-clone `.ci/run` started at 11:59 UTC on 2026-12-26, which
-took 98 minutes of wall time with 7 jobs. It ended in `SIGNOFF PASS` for the column and in
-`SIGNOFF OPEN` for the macro: every row was met except `mid_reads` at sf_cold (77.3 mV) and the
-model, logic and flow rows, all of which stand in `signoff/pending`. The macro simulates the
-column from its Magic extraction (capacitance only) and every other block from its schematic.
+The figures below come from the clean-clone `.ci/run` started at 17:44 UTC on 2026-12-26, which
+took 129 minutes of wall time with 7 jobs. It ended in `SIGNOFF PASS` for the column and in
+`SIGNOFF OPEN` for the macro: every row was met, and what failed were the model, logic and flow
+rows, all of which stand in `signoff/pending`. In that run the burst bench still wrote and read
+the inverse data after the checkerboard pass, and its one run took 42 minutes at the end of the
+queue. The bench now stops after the checkerboard pass, and its figures below come from
+`signoff sim signoff/khastack.toml burst --corner fast_hot` started 19:21 UTC (23 minutes), which
+gave the same 47.9 mV as that run's checkerboard pass. The macro simulates the column from its
+Magic extraction (capacitance only) and every other block from its schematic.
 `signoff/pending` lists each row and part that is not met or not built.
 
 The table gives each row at the five corners. fs_hot now runs with VDDH at 3.6 V.
@@ -49,17 +53,17 @@ The table gives each row at the five corners. fs_hot now runs with VDDH at 3.6 V
 | Row | Limit | tt | slow_cold | fast_hot | sf_cold | fs_hot | View |
 |---|---|---|---|---|---|---|---|
 | function (bit errors) | 0 | 0 | 0 | 0 | 0 | 0 | extracted column |
-| mid_reads (mV) | at most 75 | 57.0 | 66.1 | 69.3 | 77.3 (missed) | 68.8 | extracted column |
-| address_level (% of VDD) | at most 10 | < 0.001 | < 0.001 | < 0.001 | < 0.001 | < 0.001 | extracted column |
+| mid_reads (mV) | at most 75 | 43.6 | 41.0 | 47.0 | 52.4 | 50.8 | extracted column |
+| address_level (% of VDD) | at most 10 | 0.52 | 0.41 | 0.59 | 0.37 | 0.28 | extracted column |
 | wake (ns) | at most 500 | 362.2 | 413.2 | 361.7 | 362.9 | 412.7 | extracted column |
 | access (ns) | at most 6 (stretch 4) | 2.10 | 3.24 | 1.58 | 2.91 | 2.28 | extracted column |
-| mid_sleep (mV) | within 75 | -14.9 | -26.0 | -17.7 | +25.2 | -28.6 | extracted column |
+| mid_sleep (mV) | within 75 | +29.8 | +33.7 | +27.6 | +36.7 | +21.3 | extracted column |
 | hold_snm, mean - 3 sigma (mV) | at least 90 | 241.1 | 267.1 | 216.2 | 262.4 | 143.2 | schematic |
-| holder_phase_margin (deg) | at least 45 | 70.7 | 73.5 | 69.3 | 70.3 | 81.8 | schematic |
-| holder_stability_active (%) | at most 10 | 0.11 | 0.09 | 0.15 | 0.14 | 0.13 | schematic |
-| holder_stability_sleep (%) | at most 10 | 2.79 | 2.06 | 2.75 | 3.95 | 0.05 | schematic |
-| holder_train (mV) | within 75 | -51.0 | +63.3 | -52.2 | +65.8 | -58.2 | schematic |
-| mid_vdd_step (mV) | within 75 | +13.3 | +16.6 | +11.6 | +12.5 | +15.9 | schematic |
+| holder_phase_margin (deg) | at least 45 | 71.3 | 73.9 | 69.8 | 70.4 | 73.5 | schematic |
+| holder_stability_active (%) | at most 10 | 1.46 | 0.68 | 2.62 | 1.74 | 1.13 | schematic |
+| holder_stability_sleep (%) | at most 10 | 2.53 | 1.96 | 2.49 | 3.98 | 0.03 | schematic |
+| holder_train (mV) | within 75 | -31.4 | +43.0 | -28.9 | +45.0 | +36.4 | schematic |
+| mid_vdd_step (mV) | within 75 | +10.8 | +15.2 | -9.0 | +11.8 | -13.6 | schematic |
 | bias_startup (us) | at most 1000 | 142 | 962 | 17.8 | 107 | 105 | schematic |
 
 hold_snm is the worst over 0 C and 70 C at each corner (143.2 mV at fs_hot is at 70 C). The
@@ -67,13 +71,14 @@ rows stated at fewer corners are below.
 
 | Row | Limit | Figure | Corners | View |
 |---|---|---|---|---|
-| active_current | at most 200 uA | 144.7 uA | tt | extracted column |
+| active_current | at most 200 uA | 155.8 uA | tt | extracted column |
 | read_mismatch | 0 errors, 20 samples | 0 in every sample | tt | extracted column |
-| mid_sleep_mismatch | within 75 mV, mean +/- 3 sigma | -69.2 to +51.7 mV | tt | extracted column |
-| sleep_current | at most 2 uA (stretch 1 uA) | 0.157 uA at 27 C, 0.320 uA at 70 C | tt | extracted column |
-| leakage_ratio | at most 0.5 | 0.447 at 27 C, 0.396 at 70 C | tt | schematic |
-| mid_sleep_holder_mismatch | within 75 mV, mean +/- 3 sigma | -8.5 to +10.6 mV | tt, slow_cold, fs_hot | schematic |
-| mid_active_holder_mismatch | within 75 mV, mean +/- 3 sigma | -28.8 to +6.8 mV | tt, slow_cold, fs_hot | schematic |
+| mid_sleep_mismatch | within 75 mV, mean +/- 3 sigma | +15.6 to +41.3 mV | tt | extracted column |
+| sleep_current | at most 2 uA (stretch 1 uA) | 0.176 uA at 27 C, 0.438 uA at 70 C | tt | extracted column |
+| leakage_ratio | at most 0.5 | 0.448 at 27 C, 0.397 at 70 C | tt | schematic |
+| mid_sleep_holder_mismatch | within 75 mV, mean +/- 3 sigma | -17.3 to +10.0 mV | tt, slow_cold, fs_hot | schematic |
+| mid_active_holder_mismatch | within 75 mV, mean +/- 3 sigma | -15.6 to +11.4 mV | tt, slow_cold, fs_hot | schematic |
+| burst_mid_reads, burst_data (project rows) | within 75 mV, 0 bits | 47.9 mV, 0 bits | fast_hot | extracted column |
 | wake_novddh, abort (project rows) | data kept, stayed asleep, RDY back | met | tt, slow_cold, fast_hot | extracted column |
 | bitline_load (column.toml) | at most 159 fF | 9.94 fF | tt, slow_cold, fast_hot | extracted column |
 | sa_x_balance (column.toml) | at most 5 % | 1.89 % | fast_hot | extracted column |
@@ -83,13 +88,14 @@ from the times of its deck and its log.
 
 | Bench | Runs | Minutes a run | Minutes in all |
 |---|---|---|---|
-| pattern | 5 | 51.6 to 58.6 | 278 |
-| sleep | 27 | 5.2 to 8.0 | 176 |
-| access | 25 | 3.6 to 5.1 | 108 |
-| wake_novddh | 3 | 9.6 to 9.8 | 29 |
-| abort | 3 | 5.4 to 5.7 | 17 |
-| stability | 5 | 2.7 to 5.6 | 21 |
-| snm, midop, startup, leakage, vdd_step | 372 | under 1.8 | 10 |
+| pattern | 5 | 51.6 to 58.3 | 276 |
+| sleep | 27 | 5.3 to 9.9 | 185 |
+| access | 25 | 3.8 to 5.3 | 109 |
+| burst (with the inverse pass) | 1 | 42.2 | 42 |
+| wake_novddh | 3 | 9.1 to 9.3 | 28 |
+| abort | 3 | 4.9 to 6.1 | 16 |
+| stability | 5 | 1.1 to 2.2 | 8 |
+| snm, midop, startup, leakage, vdd_step | 372 | under 2.2 | 11 |
 
 ### 2.1 The mid rail under writes
 

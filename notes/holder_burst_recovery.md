@@ -54,3 +54,11 @@ and VREF 11.2 mV low at 1.0 us, and on the pattern bench 0 errors and `mid_read_
 (tt), 41.0 (slow_cold), 47.0 (fast_hot), 52.4 (sf_cold, in the reads after the wake, where the
 former holder gave 77.3) and 50.8 (fs_hot). `i_vddh_ua` at tt rose from 144.7 to 155.8 uA. VREF's
 settling after power-up (11 to 12 mV low at 1.0 us in every burst run) was not changed.
+
+One row moved the other way. The sleep bench's worst offset after ASLEEP, which lies in the first
+milliseconds to 0.24 s of sleep, went from -14.9 to -28.6 mV (+25.2 at sf_cold) in the whole run
+before the change to +21.3 to +36.7 mV in the clean-clone whole run started 17:44 UTC, within the
+75 mV row, while the settled offset at the end of the run stays within 3 mV. The same tt deck at
+70 C gave -18.0 mV with the former holder and +29.7 mV with this one (0.473 and 0.438 uA of sleep
+current). The larger step when the doubled active string stops at sleep entry is the likely
+cause; it was not traced further.
