@@ -101,22 +101,12 @@ proc stand_in {} {
     }
     puts "vmid vmid vss [pwl $mid]"
     puts "vrdy rdy vss PWL(0 0 [expr {$t_reset + $rdy_ns}]n 0 [expr {$t_reset + $rdy_ns + 0.1}]n 1.8)"
-    set q [lrepeat 16 {0 0}]
-    set readno 0
+    set reads {}
     foreach access $accesses {
         lassign $access t op word data
-        if {$op ne "R"} continue
-        for {set b 0} {$b < 16} {incr b} {
-            set bit [expr {(($data >> $b) & 1) ^ ("$readno:$b" in $flips)}]
-            set points [lindex $q $b]
-            lappend points [expr {$t + 8}] [expr {$bit ? 1.8 : 0}]
-            lset q $b $points
-        }
-        incr readno
+        if {$op eq "R"} {lappend reads [list $t $data]}
     }
-    for {set b 0} {$b < 16} {incr b} {
-        puts "vq$b q$b vss [pwl [lindex $q $b]]"
-    }
+    stand_in_reads $reads 8 $flips
     puts ".ends macro"
 }
 

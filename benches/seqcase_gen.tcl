@@ -140,21 +140,7 @@ proc stand_in {} {
     }
 
     # each read's word 5 ns after EN rises
-    set q [lrepeat 16 {0 0}]
-    set readno 0
-    foreach read $reads {
-        lassign $read t word data
-        for {set b 0} {$b < 16} {incr b} {
-            set bit [expr {(($data >> $b) & 1) ^ ("$readno:$b" in $flips)}]
-            set points [lindex $q $b]
-            lappend points [expr {$t + 5}] [expr {$bit ? 1.8 : 0}]
-            lset q $b $points
-        }
-        incr readno
-    }
-    for {set b 0} {$b < 16} {incr b} {
-        puts "vq$b q$b vss [pwl [lindex $q $b]]"
-    }
+    stand_in_reads [lmap read $reads {list [lindex $read 0] [lindex $read 2]}] 5 $flips
     puts ".ends macro"
 }
 

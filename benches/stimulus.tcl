@@ -51,6 +51,27 @@ proc stand_in_buffer {} {
     puts ".ends buffer_stand_in"
 }
 
+# ---- stand-in Q pins: each read's word DELAY ns after its time
+# READS holds a time and a word for each read, FLIPS the read:bit pairs
+# to invert.
+proc stand_in_reads {reads delay flips} {
+    set q [lrepeat 16 {0 0}]
+    set readno 0
+    foreach read $reads {
+        lassign $read t data
+        for {set b 0} {$b < 16} {incr b} {
+            set bit [expr {(($data >> $b) & 1) ^ ("$readno:$b" in $flips)}]
+            set points [lindex $q $b]
+            lappend points [expr {$t + $delay}] [expr {$bit ? 1.8 : 0}]
+            lset q $b $points
+        }
+        incr readno
+    }
+    for {set b 0} {$b < 16} {incr b} {
+        puts "vq$b q$b vss [pwl [lindex $q $b]]"
+    }
+}
+
 # ---- the macro as xdut, with the bus and Q pins by name
 set qs {}
 set ds {}
