@@ -66,15 +66,17 @@ The table gives each row at the five corners. fs_hot now runs with VDDH at 3.6 V
 | mid_vdd_step (mV) | within 75 | +10.8 | +15.2 | -9.0 | +11.8 | -13.6 | schematic |
 | bias_startup (us) | at most 1000 | 142 | 962 | 17.8 | 107 | 105 | schematic |
 
-hold_snm is the worst over 0 C and 70 C at each corner (143.2 mV at fs_hot is at 70 C). The
-rows stated at fewer corners are below.
+The access row runs from the word line's rise to Q at half VDD, as the specification defines it,
+and not from EN. Timed from EN, Q settles later by the delay from EN through the control logic to
+the word line, which no bench prints. hold_snm is the worst over 0 C and 70 C at each corner
+(143.2 mV at fs_hot is at 70 C). The rows stated at fewer corners are below.
 
 | Row | Limit | Figure | Corners | View |
 |---|---|---|---|---|
 | active_current | at most 200 uA | 155.8 uA | tt | extracted column |
 | read_mismatch | 0 errors, 20 samples | 0 in every sample | tt | extracted column |
 | mid_sleep_mismatch | within 75 mV, mean +/- 3 sigma | +15.6 to +41.3 mV | tt | extracted column |
-| sleep_current | at most 2 uA (stretch 1 uA) | 0.176 uA at 27 C, 0.438 uA at 70 C | tt | extracted column |
+| sleep_current, from VDD alone with VDDH removed, CLK running, sequencer cells without layout parasitics | at most 2 uA (stretch 1 uA) | 0.176 uA at 27 C, 0.438 uA at 70 C | tt | extracted column |
 | leakage_ratio | at most 0.5 | 0.448 at 27 C, 0.397 at 70 C | tt | schematic |
 | mid_sleep_holder_mismatch | within 75 mV, mean +/- 3 sigma | -17.3 to +10.0 mV | tt, slow_cold, fs_hot | schematic |
 | mid_active_holder_mismatch | within 75 mV, mean +/- 3 sigma | -15.6 to +11.4 mV | tt, slow_cold, fs_hot | schematic |
@@ -82,6 +84,10 @@ rows stated at fewer corners are below.
 | wake_novddh, abort (project rows) | data kept, stayed asleep, RDY back | met | tt, slow_cold, fast_hot | extracted column |
 | bitline_load (column.toml) | at most 159 fF | 9.94 fF | tt, slow_cold, fast_hot | extracted column |
 | sa_x_balance (column.toml) | at most 5 % | 1.89 % | fast_hot | extracted column |
+
+The sleep bench simulates the sequencer's kit cells from their netlists, without the wiring
+capacitance of their layouts, so the clock's share of sleep_current leaves that capacitance out.
+With VDDH left on in sleep, the macro also draws current from VDDH, which no bench measures.
 
 The benches took the minutes below in that run, each run single-threaded with seven runs at once,
 from the times of its deck and its log.
@@ -189,7 +195,19 @@ The macro's signal pins are all in the VDD domain.
 | TIB[1:0] | input | Holder active-bias trim, default 01 |
 
 A, WE and D must be valid 2 ns before EN rises and held 2 ns after EN falls. A and WE are
-held until Q has been taken.
+held until Q has been taken. The benches hold EN high for 25 ns of each 50 ns cycle and take Q
+24 ns after EN rises, and no shorter EN pulse or earlier sample of Q has been simulated.
+
+RST_N is held low for a time after VDD and VDDH are valid, so that the active holder can bring
+VMID to VREF before the sequencer acts, and the mid-rail figures of section 2 assume it. Each of
+them except the burst bench's comes from a run that starts from an operating point with both
+supplies valid. A reset released as the supplies arrive, with SLP high, leaves VMID beyond 75 mV
+from VSTK/2 when ASLEEP rises, because the sequencer's four settle cycles end before the holder
+has brought VMID to VREF. No bench in this repository powers the macro up with SLP high, so no
+hold time is given for that case. The burst bench powers up with SLP low and releases RST_N at
+0.3 us, as VDDH reaches its level, and raises EN first at 1.0 us. RDY rose 400.4 ns after the
+reset, and at 1.0 us VMID was 13.5 mV and VREF 11.2 mV below VSTK/2 (`signoff sim` at fast_hot
+started 19:21 UTC on 2026-12-26, extracted column).
 
 ## 4 Repository
 
