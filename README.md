@@ -201,13 +201,13 @@ held until Q has been taken. The benches hold EN high for 25 ns of each 50 ns cy
 RST_N is held low for a time after VDD and VDDH are valid, so that the active holder can bring
 VMID to VREF before the sequencer acts, and the mid-rail figures of section 2 assume it. Each of
 them except the burst bench's comes from a run that starts from an operating point with both
-supplies valid. A reset released as the supplies arrive, with SLP high, leaves VMID beyond 75 mV
-from VSTK/2 when ASLEEP rises, because the sequencer's four settle cycles end before the holder
-has brought VMID to VREF. No bench in this repository powers the macro up with SLP high, so no
-hold time is given for that case. The burst bench powers up with SLP low and releases RST_N at
-0.3 us, as VDDH reaches its level, and raises EN first at 1.0 us. RDY rose 400.4 ns after the
-reset, and at 1.0 us VMID was 13.5 mV and VREF 11.2 mV below VSTK/2 (`signoff sim` at fast_hot
-started 19:21 UTC on 2026-12-26, extracted column).
+supplies valid. Power-up runs made outside this repository's benches, with SLP high and RST_N
+released as the supplies arrive, reached ASLEEP with VMID beyond 75 mV from VSTK/2, because the
+sequencer's four settle cycles ended before the holder had brought VMID to VREF. No bench here
+powers the macro up with SLP high, so no hold time is given for that case. The burst bench
+(section 2.1) powers up with SLP low. RDY rose 400.4 ns after its reset, and when its accesses
+began VMID was 13.5 mV and VREF 11.2 mV below VSTK/2 (`signoff sim` at fast_hot started 19:21 UTC
+on 2026-12-26, extracted column).
 
 ## 4 Repository
 
