@@ -144,12 +144,26 @@ sim: all
 	signoff sim signoff/khastack.toml pattern --corner tt
 
 # ---- what CI runs
-# A whole-macro run holds about 3 GB, so seven at once fit in 24 GB.
+# A whole-macro run holds about 3.4 GB, so seven at once fit in 24 GB. The
+# macro's sign-off takes those seven cores, and the project's tests and the
+# other configurations run one after another on the eighth beside it. Their
+# output is printed when the macro's sign-off has ended.
+# glibc backs ngspice's heap with transparent huge pages, which cut the time
+# of a whole-macro run and change no figure (notes/huge_pages.md).
 JOBS       ?= 7
+MACRO      := signoff/khastack.toml
+SIDE       := $(filter-out $(MACRO),$(CONFIGS))
+export GLIBC_TUNABLES := glibc.malloc.hugetlb=1
 
 test: all
-	tclsh tests/run.tcl
-	@status=0; for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || status=1; done; \
+	@mkdir -p $(BUILD)/test
+	@status=0; \
+	{ side=0; tclsh tests/run.tcl || side=1; \
+	  for config in $(SIDE); do signoff run $$config -j 1 || side=1; done; exit $$side; \
+	} > $(BUILD)/test/side.log 2>&1 & pid=$$!; \
+	signoff run $(MACRO) -j $(JOBS) || status=1; \
+	wait $$pid || status=1; \
+	echo "---- tests and $(SIDE)"; cat $(BUILD)/test/side.log; \
 	echo "---- signoff/pending"; cat signoff/pending; exit $$status
 
 clean:

@@ -227,8 +227,10 @@ on 2026-12-26, extracted column).
 
 `make` netlists the leaves with xschem, builds the sequencer for d_cosim, synthesises it to
 kit cells and draws the column. `make sim` runs the pattern bench at the typical corner and prints what was read back
-and the figures. `make test` is what CI runs (`.ci/run` installs what it needs and calls it): the
-project's own tests, then `signoff run` on each configuration in `signoff/`, then the pending list.
+and the figures. `make test` is what CI runs (`.ci/run` installs what it needs and calls it):
+`signoff run` on the macro's configuration with seven jobs, and beside it on one core the
+project's own tests and then `signoff run` on every other configuration in `signoff/`, whose
+output follows the macro's, then the pending list.
 `make layout` draws the column into `build/layout/column.gds`, and `make picture` renders
 `doc/column_layout.png` from it. `make seq-check`, `make lsu-check`, `make crossings`, `make pattern-crossings` and `make tsae-early` are recorded runs outside CI.
 
