@@ -37,14 +37,14 @@ flow and the datasheet come next, and every row or part that is not met or not b
 
 ## 2 Results
 
-The figures below come from the clean-clone `.ci/run` started at 17:44 UTC on 2026-12-26, which
-took 129 minutes of wall time with 7 jobs. It ended in `SIGNOFF PASS` for the column and in
-`SIGNOFF OPEN` for the macro: every row was met, and what failed were the model, logic and flow
-rows, all of which stand in `signoff/pending`. In that run the burst bench still wrote and read
-the inverse data after the checkerboard pass, and its one run took 42 minutes at the end of the
-queue. The bench now stops after the checkerboard pass, and its figures below come from
-`signoff sim signoff/khastack.toml burst --corner fast_hot` started 19:21 UTC (23 minutes), which
-gave the same 47.9 mV as that run's checkerboard pass. The macro simulates the column from its
+The figures below come from the clean-clone `.ci/run` started at 06:48 UTC on 2026-12-27, which
+took 110 minutes of wall time: the macro's sign-off with 7 jobs, the project's tests and the
+column's sign-off beside it on the eighth core, and ngspice's heap in transparent huge pages
+(`notes/huge_pages.md`). It ended in `SIGNOFF PASS` for the column and in `SIGNOFF OPEN` for the
+macro: every row was met, and what failed were the model, logic and flow rows, all of which stand
+in `signoff/pending`. Its `values.csv` is the same, line for line, as that of the clean-clone run
+started 00:20 UTC, which took 139 minutes without huge pages and with the tests before the
+sign-off. The macro simulates the column from its
 Magic extraction (capacitance only) and every other block from its schematic.
 `signoff/pending` lists each row and part that is not met or not built.
 
@@ -78,7 +78,7 @@ the word line, which no bench prints. hold_snm is the worst over 0 C and 70 C at
 | mid_sleep_mismatch | within 75 mV, mean +/- 3 sigma | +15.6 to +41.3 mV | tt | extracted column |
 | sleep_current, from VDD alone with VDDH removed, CLK running, sequencer cells without layout parasitics | at most 2 uA (stretch 1 uA) | 0.176 uA at 27 C, 0.438 uA at 70 C | tt | extracted column |
 | leakage_ratio | at most 0.5 | 0.448 at 27 C, 0.397 at 70 C | tt | schematic |
-| mid_sleep_holder_mismatch | within 75 mV, mean +/- 3 sigma | -17.3 to +10.0 mV | tt, slow_cold, fs_hot | schematic |
+| mid_sleep_holder_mismatch | within 75 mV, mean +/- 3 sigma | -17.3 to +10.3 mV | tt, slow_cold, fs_hot | schematic |
 | mid_active_holder_mismatch | within 75 mV, mean +/- 3 sigma | -15.6 to +11.4 mV | tt, slow_cold, fs_hot | schematic |
 | burst_mid_reads, burst_data (project rows) | within 75 mV, 0 bits | 47.9 mV, 0 bits | fast_hot | extracted column |
 | wake_novddh, abort (project rows) | data kept, stayed asleep, RDY back | met | tt, slow_cold, fast_hot | extracted column |
@@ -90,18 +90,20 @@ capacitance of their layouts, so the clock's share of sleep_current leaves that 
 With VDDH left on in sleep, the macro also draws current from VDDH, which no bench measures.
 
 The benches took the minutes below in that run, each run single-threaded with seven runs at once,
-from the times of its deck and its log.
+from the times of its deck and its log. The two access runs that took 8.2 minutes ran while the
+tests and the column's sign-off shared the machine. The burst run started 87 minutes in, after
+every locked row's runs, and ran its last 11 minutes alone.
 
 | Bench | Runs | Minutes a run | Minutes in all |
 |---|---|---|---|
-| pattern | 5 | 51.6 to 58.3 | 276 |
-| sleep | 27 | 5.3 to 9.9 | 185 |
-| access | 25 | 3.8 to 5.3 | 109 |
-| burst (with the inverse pass) | 1 | 42.2 | 42 |
-| wake_novddh | 3 | 9.1 to 9.3 | 28 |
-| abort | 3 | 4.9 to 6.1 | 16 |
-| stability | 5 | 1.1 to 2.2 | 8 |
-| snm, midop, startup, leakage, vdd_step | 372 | under 2.2 | 11 |
+| pattern | 5 | 54.8 to 62.6 | 295 |
+| sleep | 27 | 5.4 to 11.3 | 184 |
+| access | 25 | 3.7 to 8.2 | 113 |
+| wake_novddh | 3 | 9.8 to 10.1 | 30 |
+| burst | 1 | 22.6 | 23 |
+| abort | 3 | 5.2 to 5.9 | 17 |
+| stability | 5 | 1.7 to 3.1 | 13 |
+| snm, midop, startup, leakage, vdd_step | 372 | under 2.5 | 17 |
 
 ### 2.1 The mid rail under writes
 

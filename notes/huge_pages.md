@@ -60,3 +60,13 @@ and 1061 s of transient, against 20708 and 540 s); `option itl4=40` in the contr
 same 20708 iterations); `.option itl4=30` in the deck (stopped after 12 minutes, longer than the
 plain deck's whole run). KLU in place of Sparse 1.3 in the access deck ran past 19 minutes,
 against 6.4 with Sparse, and was stopped.
+
+## Whole run
+
+The clean-clone `.ci/run` started 06:48 UTC on 2026-12-27, with both changes, took 110 minutes,
+with 692 minutes of runs in the macro's sign-off (pattern 295, sleep 184, access 113,
+wake_novddh 30, burst 23, abort 17, the rest 30). Its `values.csv` is the same, line for line, as
+that of the 00:20 UTC run. The pattern bench still took 54.8 to 62.6 minutes a corner and sets the
+first hour, and the burst run, which signoff queues after every locked row's runs, started 87
+minutes in and ran its last 11 minutes alone. The margin to CI's 120 minutes is about 10 minutes
+on this machine.
