@@ -144,7 +144,8 @@ sim: all
 	signoff sim signoff/khastack.toml pattern --corner tt
 
 # ---- what CI runs
-# A whole-macro run holds about 3.4 GB, so seven at once fit in 24 GB. The
+# A whole-macro run holds about 3.4 GB, so seven at once all but fill 24 GB
+# (131 MB was left with seven sleep runs, notes/huge_pages.md). The
 # macro's sign-off takes those seven cores, and the project's tests and the
 # other configurations run one after another on the eighth beside it. Their
 # output is printed when the macro's sign-off has ended.
