@@ -37,7 +37,7 @@ huge pages (12 %).
 
 ## Cause
 
-The runs are bound by memory traffic and address translation: 3.4 GB of small heap objects in 4 kB
+The measurements point to memory traffic and address translation as the bound: 3.4 GB of small heap objects in 4 kB
 pages, read once per Newton iteration, and seven processes at once. The kernel here gives huge
 pages only where a process asks for them (`/sys/kernel/mm/transparent_hugepage/enabled` is
 `madvise`), and ngspice does not ask.
