@@ -149,8 +149,8 @@ sim: all
 # macro's sign-off takes those seven cores, and the project's tests and the
 # other configurations run one after another on the eighth beside it. Their
 # output is printed when the macro's sign-off has ended.
-# glibc backs ngspice's heap with transparent huge pages, which cut the time
-# of a whole-macro run and change no figure (notes/huge_pages.md).
+# For every target, glibc backs ngspice's heap with transparent huge pages,
+# which cut the time of a whole-macro run and change no figure.
 JOBS       ?= 7
 MACRO      := signoff/khastack.toml
 SIDE       := $(filter-out $(MACRO),$(CONFIGS))

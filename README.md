@@ -44,8 +44,8 @@ column's sign-off beside it on the eighth core, and ngspice's heap in transparen
 macro: every row was met, and what failed were the model, logic and flow rows, all of which stand
 in `signoff/pending`. Its `values.csv` is the same, line for line, as that of the clean-clone run
 started 00:20 UTC, which took 139 minutes without huge pages and with the tests before the
-sign-off. The macro simulates the column from its
-Magic extraction (capacitance only) and every other block from its schematic.
+sign-off. The macro simulates the column from its Magic extraction (capacitance only) and every
+other block from its schematic.
 `signoff/pending` lists each row and part that is not met or not built.
 
 The table gives each row at the five corners. fs_hot now runs with VDDH at 3.6 V.

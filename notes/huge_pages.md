@@ -63,12 +63,8 @@ against 6.4 with Sparse, and was stopped.
 
 ## Whole run
 
-The clean-clone `.ci/run` started 06:48 UTC on 2026-12-27, with both changes, took 110 minutes,
-with 692 minutes of runs in the macro's sign-off (pattern 295, sleep 184, access 113,
-wake_novddh 30, burst 23, abort 17, the rest 30). Its `values.csv` is the same, line for line, as
-that of the 00:20 UTC run. The pattern bench still took 54.8 to 62.6 minutes a corner and sets the
-first hour, and the burst run, which signoff queues after every locked row's runs, started 87
-minutes in and ran its last 11 minutes alone. The margin to CI's 120 minutes is about 10 minutes
-on this machine. With seven sleep runs at once (08:06 UTC) the ngspice processes held 24.05 GB
-of the machine's 24.1 GB and 131 MB was available, so an eighth whole-macro job does not fit, and
-a machine with less free memory would kill one of the seven.
+The clean-clone `.ci/run` started 06:48 UTC on 2026-12-27, with both changes, took 110 minutes
+and gave the same `values.csv`, line for line, as the 00:20 UTC run; README section 2 gives its
+bench times. With seven sleep runs at once (08:06 UTC) the ngspice processes held 24.05 GB of the
+machine's 24.1 GB and 131 MB was available, so an eighth whole-macro job does not fit, and a
+machine with less free memory would kill one of the seven.
