@@ -146,25 +146,30 @@ sim: all
 # ---- what CI runs
 # A whole-macro run holds about 3.4 GB, so seven at once all but fill 24 GB
 # (131 MB was left with seven sleep runs, notes/huge_pages.md). The
-# macro's sign-off takes those seven cores, and the project's tests and the
-# other configurations run one after another on the eighth beside it. Their
-# output is printed when the macro's sign-off has ended.
+# macro's sign-off takes those seven cores. On the eighth, one after
+# another, run the burst bench's sign-off, the project's tests and the other
+# configurations. The burst run comes first: it ends within about half an
+# hour, while the macro's seven hold the five pattern runs (about 3 GB each)
+# and the short benches, and before its sleep runs (about 3.4 GB each) fill
+# memory about an hour in. Their output is printed when the macro's
+# sign-off has ended.
 # For every target, glibc backs ngspice's heap with transparent huge pages,
 # which cut the time of a whole-macro run and change no figure.
 JOBS       ?= 7
 MACRO      := signoff/khastack.toml
-SIDE       := $(filter-out $(MACRO),$(CONFIGS))
+BURST      := signoff/burst.toml
+SIDE       := $(filter-out $(MACRO) $(BURST),$(CONFIGS))
 export GLIBC_TUNABLES := glibc.malloc.hugetlb=1
 
 test: all
 	@mkdir -p $(BUILD)/test
 	@status=0; \
-	{ side=0; tclsh tests/run.tcl || side=1; \
+	{ side=0; signoff run $(BURST) -j 1 || side=1; tclsh tests/run.tcl || side=1; \
 	  for config in $(SIDE); do signoff run $$config -j 1 || side=1; done; exit $$side; \
 	} > $(BUILD)/test/side.log 2>&1 & pid=$$!; \
 	signoff run $(MACRO) -j $(JOBS) || status=1; \
 	wait $$pid || status=1; \
-	echo "---- tests and $(SIDE)"; cat $(BUILD)/test/side.log; \
+	echo "---- $(BURST), tests and $(SIDE)"; cat $(BUILD)/test/side.log; \
 	echo "---- signoff/pending"; cat signoff/pending; exit $$status
 
 clean:

@@ -153,8 +153,9 @@ puts ".control"
 puts "set num_threads=1"
 # The quiet sleep runs to 3.2 s, over five time constants of the sleep loop
 # at slow_cold (crossover 0.264 Hz in the stability bench), with steps of up
-# to 10 ms. The cost is in the active and entry phases, so the long tail adds
-# little (notes/sleep_settled_op.md).
+# to 10 ms. The tail from 0.1 s takes about half of the run's Newton
+# iterations; a 100 ms limit cut them but moved the slow_cold excursion
+# (notes/sleep_settled_op.md, notes/burst_config.md).
 puts "tran 0.1n [expr {$t_settle + 1}]n 0 10m"
 if {!$fake} {
     # node voltages at the end, from which benches/sleep_op.tcl finds the

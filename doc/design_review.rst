@@ -446,4 +446,5 @@ address pins added R33, and a host that holds its bus added R34. A test marked *
      - medium
      - A matched switch removes the active offset, and twice the active
        string current speeds recovery.
-     - ``burst`` rows ``burst_mid_reads`` and ``burst_data``.
+     - ``burst`` rows ``burst_mid_reads`` and ``burst_data``
+       (``signoff/burst.toml``).

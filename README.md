@@ -80,7 +80,7 @@ the word line, which no bench prints. hold_snm is the worst over 0 C and 70 C at
 | leakage_ratio | at most 0.5 | 0.448 at 27 C, 0.397 at 70 C | tt | schematic |
 | mid_sleep_holder_mismatch | within 75 mV, mean +/- 3 sigma | -17.3 to +10.3 mV | tt, slow_cold, fs_hot | schematic |
 | mid_active_holder_mismatch | within 75 mV, mean +/- 3 sigma | -15.6 to +11.4 mV | tt, slow_cold, fs_hot | schematic |
-| burst_mid_reads, burst_data (project rows) | within 75 mV, 0 bits | 47.9 mV, 0 bits | fast_hot | extracted column |
+| burst_mid_reads, burst_data (burst.toml) | within 75 mV, 0 bits | 47.9 mV, 0 bits | fast_hot | extracted column |
 | wake_novddh, abort (project rows) | data kept, stayed asleep, RDY back | met | tt, slow_cold, fast_hot | extracted column |
 | bitline_load (column.toml) | at most 159 fF | 9.94 fF | tt, slow_cold, fast_hot | extracted column |
 | sa_x_balance (column.toml) | at most 5 % | 1.89 % | fast_hot | extracted column |
@@ -91,8 +91,11 @@ With VDDH left on in sleep, the macro also draws current from VDDH, which no ben
 
 The benches took the minutes below in that run, each run single-threaded with seven runs at once,
 from the times of its deck and its log. The two access runs that took 8.2 minutes ran while the
-tests and the column's sign-off shared the machine. The burst run started 87 minutes in, after
-every locked row's runs, and ran its last 11 minutes alone.
+tests and the column's sign-off shared the machine. The burst run, then one of the macro's, started
+87 minutes in, after every locked row's runs, because signoff queues a configuration's runs by
+row with the locked rows first, and it ran its last 11 minutes alone. The burst bench's rows have
+since moved to a configuration of their own, `signoff/burst.toml`, whose run CI starts first on
+the eighth core (section 5, `notes/burst_config.md`).
 
 | Bench | Runs | Minutes a run | Minutes in all |
 |---|---|---|---|
@@ -220,7 +223,7 @@ on 2026-12-26, extracted column).
 | `spice/` | Hand-written levels above the leaves (`column.spice`, `macro.spice`), the wire and well estimates (`wires.spice`) and the d_cosim wrapper of the sequencer |
 | `rtl/` | Sequencer (`seq.sv`), its testbench, synthesis and SPICE writer |
 | `benches/` | ngspice decks of the sign-off benches, and the Tcl generators of the long ones |
-| `signoff/` | Configuration, the copy of the locked limits, and `pending` |
+| `signoff/` | Configurations (`khastack.toml` the macro, `burst.toml` its write-burst bench, `column.toml` the drawn column), the copy of the locked limits, and `pending` |
 | `tests/` | Tests of the project's own measurements, with inputs in `tests/cases/`, and planted faults in `tests/faults/` |
 | `doc/` | Design review table, picture of the column layout, records of runs outside CI |
 | `notes/` | Design failures met, with cause and fix |
@@ -230,9 +233,10 @@ on 2026-12-26, extracted column).
 `make` netlists the leaves with xschem, builds the sequencer for d_cosim, synthesises it to
 kit cells and draws the column. `make sim` runs the pattern bench at the typical corner and prints what was read back
 and the figures. `make test` is what CI runs (`.ci/run` installs what it needs and calls it):
-`signoff run` on the macro's configuration with seven jobs, and beside it on one core the
-project's own tests and then `signoff run` on every other configuration in `signoff/`, whose
-output follows the macro's, then the pending list.
+`signoff run` on the macro's configuration with seven jobs, and beside it on one core, one after
+another, `signoff run` on `signoff/burst.toml`, the project's own tests and `signoff run` on every
+other configuration in `signoff/`. Their output follows the macro's, then the pending list. The
+burst run comes first so that it ends before the macro's sleep runs fill memory.
 `make layout` draws the column into `build/layout/column.gds`, and `make picture` renders
 `doc/column_layout.png` from it. `make seq-check`, `make lsu-check`, `make crossings`, `make pattern-crossings` and `make tsae-early` are recorded runs outside CI.
 

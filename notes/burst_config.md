@@ -1,0 +1,57 @@
+# CI over its time: the burst run last in signoff's queue
+
+CI stops a run at 7200 s. The landing run on commit 33db45d was stopped there, inside the macro's
+sign-off. The clean-clone `.ci/run` started 06:48 UTC on 2026-12-27 on the same design took 110
+minutes on this machine, and in it signoff started the burst run 87 minutes in, after every
+locked row's runs. The burst run took 22.6 minutes and ran its last 11 minutes alone.
+
+## Cause
+
+signoff queues a configuration's runs by row, the locked rows first. The burst bench's rows,
+`burst_mid_reads` and `burst_data`, are the project's own, so in `signoff/khastack.toml` their
+one whole-macro run waited for every locked run to start, and the end of CI waited for it.
+
+## Fix
+
+The burst bench and its two rows moved to `signoff/burst.toml`, a configuration of kind models of
+its own with the macro's leaves, the extracted column, the same solver options and the fast_hot
+corner as the macro's limits give it. `make test` runs it first on the eighth core, then the
+project's tests and the column's sign-off, while the macro's sign-off runs on seven. No bench,
+row, limit or figure changed.
+
+Memory sets the order on the eighth core. Seven whole-macro sleep runs at once hold 24.05 GB of
+the machine's 24.1 GB (`notes/huge_pages.md`), so the burst run (3.55 GB, from the resident size
+of a copy of its deck run here) must not meet them. In the first hour the macro's seven jobs hold
+the five pattern runs (2.9 GB each, `notes/pattern_bench_cost.md`), the access runs (1.45 GB
+each, `rusage` of a copy at tt) and the short benches. The sleep runs come after the 25 access
+runs and the 300 snm runs on the two remaining jobs: in the clean-clone run started 08:42 UTC on
+2026-12-27 the access runs were at mismatch sample 13 of 20 after 39 minutes. The burst run alone
+takes about 23 minutes.
+
+## Tried and not kept
+
+Each run below is a copy of a deck that `signoff sim signoff/khastack.toml BENCH --corner C
+--samples 0` wrote on 2026-12-27 (schematic leaves, extracted column), run with plain ngspice on
+one thread beside two to five other jobs, with `rusage all` after the transient.
+
+The quiet sleep of the sleep deck (CLK stopped, VDDH removed) costs more Newton iterations a time
+point as it settles. At tt with the 10 ms step limit the run took 22590 iterations: 11785 to
+0.1 s (1920 points), 2258 from 0.1 s to 1 s (96 points) and 8547 from 1 s to 3.2 s (257 points),
+from copies stopped at 0.1 s and 1 s.
+
+| Step limit | Corner | Iterations | mid_offset_mv | mid_end_mv | i_vdd_ua |
+|---|---|---|---|---|---|
+| 10 ms | tt | 22590 | 29.8154 | 0.2527 | 0.176111 |
+| 40 ms | tt | 18705 | 29.8154 | 0.4135 | 0.176113 |
+| 100 ms | tt | 13600 | 29.8154 | -0.0404 | 0.176109 |
+| 10 ms | fast_hot | not printed | 27.5629 | 1.0369 | 1.64467 |
+| 100 ms | fast_hot | 11606 | 27.5628 | 1.0380 | 1.64467 |
+| 10 ms | slow_cold | not printed | 33.7437 | 2.3817 | 0.138095 |
+| 100 ms | slow_cold | 15861 | 29.9390 | 2.7061 | 0.138096 |
+
+At slow_cold the worst offset lies in the quiet sleep, at 0.24 s, and the 100 ms limit gave it
+3.8 mV lower, so the step no longer resolves the figure. The limit stays at 10 ms.
+
+The access deck at tt took 17921 iterations. With a 5 ns step limit in place of 1 ns it took
+16515 (8 % fewer), and t_access_ns moved from 2.0977 to 2.1038 at tt and from 3.2436 to 3.2538
+at slow_cold. With `.option bypass=1` it took 18051. Neither was kept.
