@@ -37,15 +37,15 @@ flow and the datasheet come next, and every row or part that is not met or not b
 
 ## 2 Results
 
-The figures below come from the clean-clone `.ci/run` started at 06:48 UTC on 2026-12-27, which
-took 110 minutes of wall time: the macro's sign-off with 7 jobs, the project's tests and the
-column's sign-off beside it on the eighth core, and ngspice's heap in transparent huge pages
-(`notes/huge_pages.md`). It ended in `SIGNOFF PASS` for the column and in `SIGNOFF OPEN` for the
-macro: every row was met, and what failed were the model, logic and flow rows, all of which stand
-in `signoff/pending`. Its `values.csv` is the same, line for line, as that of the clean-clone run
-started 00:20 UTC, which took 139 minutes without huge pages and with the tests before the
-sign-off. The macro simulates the column from its Magic extraction (capacitance only) and every
-other block from its schematic.
+The figures below come from the clean-clone `.ci/run` started at 12:53 UTC on 2026-12-27, which
+took 108 minutes of wall time: the macro's sign-off with 7 jobs, and beside it on the eighth core
+the burst bench's sign-off, the project's tests and the column's sign-off, with ngspice's heap in
+transparent huge pages (`notes/huge_pages.md`). It ended in `SIGNOFF PASS` for the burst bench
+and the column and in `SIGNOFF OPEN` for the macro: every row was met, and what failed were the
+model, logic and flow rows, all of which stand in `signoff/pending`. Each figure in the tables
+below, to the digits given there, is also the one that the clean-clone run started 06:48 UTC
+gave, when the burst rows were still in the macro's configuration. The macro simulates the column from its Magic extraction (capacitance
+only) and every other block from its schematic.
 `signoff/pending` lists each row and part that is not met or not built.
 
 The table gives each row at the five corners. fs_hot now runs with VDDH at 3.6 V.
@@ -89,24 +89,25 @@ The sleep bench simulates the sequencer's kit cells from their netlists, without
 capacitance of their layouts, so the clock's share of sleep_current leaves that capacitance out.
 With VDDH left on in sleep, the macro also draws current from VDDH, which no bench measures.
 
-The benches took the minutes below in that run, each run single-threaded with seven runs at once,
-from the times of its deck and its log. The two access runs that took 8.2 minutes ran while the
-tests and the column's sign-off shared the machine. The burst run, then one of the macro's, started
-87 minutes in, after every locked row's runs, because signoff queues a configuration's runs by
-row with the locked rows first, and it ran its last 11 minutes alone. The burst bench's rows have
-since moved to a configuration of their own, `signoff/burst.toml`, whose run CI starts first on
-the eighth core (section 5, `notes/burst_config.md`).
+The benches took the minutes below in that run, each run single-threaded with seven runs at once
+in the macro's sign-off and the burst run beside them, from the times of its deck and its log.
+The burst run started with the macro's first runs and ended 30 minutes in, and the tests and the
+column's sign-off ended 35 minutes in. The macro's access runs took 4.8 to 7.1 minutes until
+about 50 minutes in and 4.1 to 4.9 after. The pattern runs took 64.5 to 72.4 minutes, against
+54.8 to 62.6 in the 06:48 UTC run, where the burst run started 87 minutes in, after every locked
+row's runs, and ran its last 11 minutes alone; the whole of that run took 110 minutes
+(`notes/burst_config.md`).
 
 | Bench | Runs | Minutes a run | Minutes in all |
 |---|---|---|---|
-| pattern | 5 | 54.8 to 62.6 | 295 |
-| sleep | 27 | 5.4 to 11.3 | 184 |
-| access | 25 | 3.7 to 8.2 | 113 |
-| wake_novddh | 3 | 9.8 to 10.1 | 30 |
-| burst | 1 | 22.6 | 23 |
-| abort | 3 | 5.2 to 5.9 | 17 |
-| stability | 5 | 1.7 to 3.1 | 13 |
-| snm, midop, startup, leakage, vdd_step | 372 | under 2.5 | 17 |
+| pattern | 5 | 64.5 to 72.4 | 341 |
+| sleep | 27 | 5.5 to 11.9 | 202 |
+| access | 25 | 4.1 to 7.1 | 131 |
+| burst (burst.toml) | 1 | 30.2 | 30 |
+| wake_novddh | 3 | 8.6 to 8.8 | 26 |
+| abort | 3 | 4.9 to 5.2 | 15 |
+| stability | 5 | 1.3 to 2.3 | 9 |
+| snm, midop, startup, leakage, vdd_step | 372 | under 1.5 | 13 |
 
 ### 2.1 The mid rail under writes
 
