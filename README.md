@@ -40,12 +40,12 @@ flow and the datasheet come next, and every row or part that is not met or not b
 The figures below come from the clean-clone `.ci/run` started at 12:53 UTC on 2026-12-27, which
 took 108 minutes of wall time: the macro's sign-off with 7 jobs, and beside it on the eighth core
 the burst bench's sign-off, the project's tests and the column's sign-off, with ngspice's heap in
-transparent huge pages (`notes/huge_pages.md`). It ended in `SIGNOFF PASS` for the burst bench
-and the column and in `SIGNOFF OPEN` for the macro: every row was met, and what failed were the
-model, logic and flow rows, all of which stand in `signoff/pending`. Each figure in the tables
-below, to the digits given there, is also the one that the clean-clone run started 06:48 UTC
-gave, when the burst rows were still in the macro's configuration. The macro simulates the column from its Magic extraction (capacitance
-only) and every other block from its schematic.
+transparent huge pages (`notes/huge_pages.md`). It ended in `SIGNOFF PASS` for the burst bench and
+the column and in `SIGNOFF OPEN` for the macro: every row was met, and what failed were the model,
+logic and flow rows, all of which stand in `signoff/pending`. Each figure in the tables below, to
+the digits given there, is also the one that the clean-clone run started 06:48 UTC gave, when the
+burst rows were still in the macro's configuration. The macro simulates the column from its Magic
+extraction (capacitance only) and every other block from its schematic.
 `signoff/pending` lists each row and part that is not met or not built.
 
 The table gives each row at the five corners. fs_hot now runs with VDDH at 3.6 V.
@@ -90,13 +90,13 @@ capacitance of their layouts, so the clock's share of sleep_current leaves that 
 With VDDH left on in sleep, the macro also draws current from VDDH, which no bench measures.
 
 The benches took the minutes below in that run, each run single-threaded with seven runs at once
-in the macro's sign-off and the burst run beside them, from the times of its deck and its log.
-The burst run started with the macro's first runs and ended 30 minutes in, and the tests and the
-column's sign-off ended 35 minutes in. The macro's access runs took 4.8 to 7.1 minutes until
-about 50 minutes in and 4.1 to 4.9 after. The pattern runs took 64.5 to 72.4 minutes, against
-54.8 to 62.6 in the 06:48 UTC run, where the burst run started 87 minutes in, after every locked
-row's runs, and ran its last 11 minutes alone; the whole of that run took 110 minutes
-(`notes/burst_config.md`).
+in the macro's sign-off and the burst run beside them, from the times of its deck and its log. The
+burst run started with the macro's first runs and ended 30 minutes in, and the tests and the
+column's sign-off ended 35 minutes in. The macro's access runs that started in its first 46
+minutes took 4.8 to 7.1 minutes, and the later ones 4.1 to 4.9. The pattern runs took 64.5 to 72.4
+minutes, against 54.8 to 62.6 in the 06:48 UTC run, where the burst run started 87 minutes in,
+after every locked row's runs, and ran its last 11 minutes alone; the whole of that run took 110
+minutes (`notes/burst_config.md`).
 
 | Bench | Runs | Minutes a run | Minutes in all |
 |---|---|---|---|

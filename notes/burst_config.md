@@ -39,9 +39,9 @@ Its times, from each run's deck and log:
   ended 35 minutes in. With the macro's seven jobs beside the burst run, 2.5 GB of memory was
   available (`free`, once a minute).
 - The pattern runs took 64.5 to 72.4 minutes, against 54.8 to 62.6 in the 06:48 UTC run. The
-  access runs took 4.8 to 7.1 minutes until about 50 minutes in and 4.1 to 4.9 after. The sleep
-  runs began at 69 minutes and took 5.5 to 11.9; with seven of them at once 130 to 310 MB was
-  available, and with three abort, three wake_novddh and one sleep run 54 MB.
+  access runs that started in the first 46 minutes took 4.8 to 7.1 minutes, and the later ones 4.1
+  to 4.9. The sleep runs began at 69 minutes and took 5.5 to 11.9; with seven of them at once 130
+  to 310 MB was available, and with three abort, three wake_novddh and one sleep run 54 MB.
 - The locked rows' last runs (stability and startup) started 95 to 98 minutes in, and the project
   rows' runs ran from 98 to 108 minutes. wake_novddh, at 8.6 to 8.8 minutes a run, ended last.
 
