@@ -151,8 +151,8 @@ sim: all
 # configurations. The burst run comes first: it ends within about half an
 # hour, while the macro's seven hold the five pattern runs (about 3 GB each),
 # the access runs (1.45 GB) and the short benches, and before its sleep runs
-# (about 3.4 GB each) fill memory about an hour in (notes/burst_config.md). Their output is printed when the macro's
-# sign-off has ended.
+# (about 3.4 GB each) fill memory about an hour in (notes/burst_config.md).
+# Their output is printed when the macro's sign-off has ended.
 # For every target, glibc backs ngspice's heap with transparent huge pages,
 # which cut the time of a whole-macro run and change no figure.
 JOBS       ?= 7

@@ -155,7 +155,7 @@ puts "set num_threads=1"
 # at slow_cold (crossover 0.264 Hz in the stability bench), with steps of up
 # to 10 ms. The tail from 0.1 s takes about half of the run's Newton
 # iterations; a 100 ms limit cut them but moved the slow_cold excursion
-# (notes/sleep_settled_op.md, notes/burst_config.md).
+# (notes/sleep_settled_op.md).
 puts "tran 0.1n [expr {$t_settle + 1}]n 0 10m"
 if {!$fake} {
     # node voltages at the end, from which benches/sleep_op.tcl finds the

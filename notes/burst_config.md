@@ -54,28 +54,5 @@ jobs here (pending row `bench-cpu-budget`).
 
 ## Tried and not kept
 
-Each run below is a copy of a deck that `signoff sim signoff/khastack.toml BENCH --corner C
---samples 0` wrote on 2026-12-27 (schematic leaves, extracted column), run with plain ngspice on
-one thread beside two to five other jobs, with `rusage all` after the transient.
-
-The quiet sleep of the sleep deck (CLK stopped, VDDH removed) costs more Newton iterations a time
-point as it settles. At tt with the 10 ms step limit the run took 22590 iterations: 11785 to
-0.1 s (1920 points), 2258 from 0.1 s to 1 s (96 points) and 8547 from 1 s to 3.2 s (257 points),
-from copies stopped at 0.1 s and 1 s.
-
-| Step limit | Corner | Iterations | mid_offset_mv | mid_end_mv | i_vdd_ua |
-|---|---|---|---|---|---|
-| 10 ms | tt | 22590 | 29.8154 | 0.2527 | 0.176111 |
-| 40 ms | tt | 18705 | 29.8154 | 0.4135 | 0.176113 |
-| 100 ms | tt | 13600 | 29.8154 | -0.0404 | 0.176109 |
-| 10 ms | fast_hot | not printed | 27.5629 | 1.0369 | 1.64467 |
-| 100 ms | fast_hot | 11606 | 27.5628 | 1.0380 | 1.64467 |
-| 10 ms | slow_cold | not printed | 33.7437 | 2.3817 | 0.138095 |
-| 100 ms | slow_cold | 15861 | 29.9390 | 2.7061 | 0.138096 |
-
-At slow_cold the worst offset lies in the quiet sleep, at 0.24 s, and the 100 ms limit gave it
-3.8 mV lower, so the step no longer resolves the figure. The limit stays at 10 ms.
-
-The access deck at tt took 17921 iterations. With a 5 ns step limit in place of 1 ns it took
-16515 (8 % fewer), and t_access_ns moved from 2.0977 to 2.1038 at tt and from 3.2436 to 3.2538
-at slow_cold. With `.option bypass=1` it took 18051. Neither was kept.
+A coarser step limit on the sleep deck's quiet tail (`notes/sleep_settled_op.md`) and on the
+access deck (`notes/huge_pages.md`), each to cut the macro's own work.

@@ -59,7 +59,10 @@ Tried and not kept, on the sleep deck at tt: a 1 ms step limit in place of 10 ms
 and 1061 s of transient, against 20708 and 540 s); `option itl4=40` in the control section (the
 same 20708 iterations); `.option itl4=30` in the deck (stopped after 12 minutes, longer than the
 plain deck's whole run). KLU in place of Sparse 1.3 in the access deck ran past 19 minutes,
-against 6.4 with Sparse, and was stopped.
+against 6.4 with Sparse, and was stopped. On a copy of the access deck at tt (17921 iterations), run
+on 2026-12-27: a 5 ns step limit in place of 1 ns took 16515 iterations (8 % fewer) and moved
+t_access_ns from 2.0977 to 2.1038, and from 3.2436 to 3.2538 on the slow_cold copy;
+`.option bypass=1` took 18051. Neither was kept.
 
 ## Whole run
 

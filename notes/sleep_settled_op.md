@@ -83,3 +83,25 @@ shared machine) and one at fs_hot 287 CPU s, against 4.8 to 6.1 minutes for the 
 the last whole run. From the 3.2 s state the operating point converged at slow_cold as well
 (`doc/records/sleep_op.md`), within 0.12 mV and 6 pA of the transient's last tenth, so the
 transient's settled figures stand as the bench's.
+
+## A coarser step in the quiet sleep
+
+The quiet sleep takes about half of a run's Newton iterations (`notes/huge_pages.md`): at tt with
+the 10 ms limit, copies stopped at 0.1 s and 1 s took 11785 and 14043 of the whole run's 22590,
+so a time point costs 23 iterations from 0.1 s to 1 s and 33 from 1 s to 3.2 s. Each run below
+is a copy of a deck that `signoff sim signoff/khastack.toml sleep --corner C --samples 0` wrote
+on 2026-12-27 (schematic leaves, extracted column), run with plain ngspice on one thread beside
+two to five other jobs, with only the step limit changed.
+
+| Step limit | Corner | Iterations | mid_offset_mv | mid_end_mv | i_vdd_ua |
+|---|---|---|---|---|---|
+| 10 ms | tt | 22590 | 29.8154 | 0.2527 | 0.176111 |
+| 40 ms | tt | 18705 | 29.8154 | 0.4135 | 0.176113 |
+| 100 ms | tt | 13600 | 29.8154 | -0.0404 | 0.176109 |
+| 10 ms | fast_hot | not printed | 27.5629 | 1.0369 | 1.64467 |
+| 100 ms | fast_hot | 11606 | 27.5628 | 1.0380 | 1.64467 |
+| 10 ms | slow_cold | not printed | 33.7437 | 2.3817 | 0.138095 |
+| 100 ms | slow_cold | 15861 | 29.9390 | 2.7061 | 0.138096 |
+
+At slow_cold the worst offset lies in the quiet sleep, at 0.24 s, and the 100 ms limit gave it
+3.8 mV lower, so that step no longer resolves the figure. The limit stays at 10 ms.
